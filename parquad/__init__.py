@@ -1,0 +1,1 @@
+"""Parquad: sizing, netlists, layouts and benches for weak-inversion translinear blocks."""

@@ -1,0 +1,24 @@
+"""ngspice benches rendered from the sizing."""
+
+from pathlib import Path
+
+from .netlist import TEMPLATES
+
+
+def squarer(sizing, source):
+    bench = sizing["benches"]["squarer"]
+    ib, points = bench["ib_a"], bench["points"]
+    if points < 5 or points % 2 == 0:
+        raise ValueError(f"the squarer sweep needs an odd number of points (5 or more) to hit Iin = 0, not {points}")
+    step = 4 * ib / (points - 1)
+    return TEMPLATES.get_template("squarer.sp.j2").render(
+        source=source, ib=f"{ib:.6e}", start=f"{-2 * ib:.6e}", stop=f"{2 * ib + step / 2:.6e}", step=f"{step:.6e}",
+        sense=bench["sense"])
+
+
+def build(sizing, folder):
+    folder = Path(folder)
+    (folder / "benches").mkdir(parents=True, exist_ok=True)
+    path = folder / "benches" / "squarer.sp"
+    path.write_text(squarer(sizing, folder / "sizing.json"))
+    return [path]

@@ -1,0 +1,1 @@
+"""Short ngspice probes of the kits' device models."""

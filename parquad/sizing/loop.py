@@ -1,0 +1,197 @@
+"""Sizing of the translinear loop cell tl_loop.
+
+The loop's bias IB is the rms of the largest sine (m = 1), and its devices carry up to (1 + sqrt 2) IB at
+the edge of eq. 11. Gate areas come from the Monte Carlo row through the kit's measured current mismatch,
+aspect ratios from a current density per square that keeps each device in weak inversion, and the nmos
+cascodes from the drain voltage they must give the lower devices. The headroom is read from an ngspice
+operating point at the slow corner, cold, at low supply and the largest input.
+"""
+
+import math
+
+from .. import kits, spice
+from ..probes import mismatch
+from . import equations, report, statistics
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+# Design choices per kit. Densities are per square at the largest loop current; the pmos figure is low
+# because the pfet's source slope in ngspice falls with current well before the nfet's does.
+DESIGN = {
+    "sky130": {
+        "probe_current_a": 70e-9,
+        "largest_over_bias": 1 + math.sqrt(2),
+        "nmos_density_a": 50e-9,
+        "pmos_density_a": 0.66e-9,
+        "cascode_vds_vt": 4.0,
+        "cascode_length_um": 0.5,
+        "finger_max_um": {"nmos": 8.0, "pmos": 16.0, "cascode": 10.0},
+        "sense": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 8.0, "l": 8.0},
+        "mc_confidence": 0.98,
+        "mc_mean_allowance": 0.01,
+        "mc_error_terms": 8,
+        "headroom_extra_v": 0.05,
+    },
+}
+
+PORTS = ["A", "X", "D2", "D3", "D4", "VSS"]
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_Q * (celsius + 273.15)
+
+
+def round_up(value, step):
+    return math.ceil(value / step - 1e-9) * step
+
+
+def device(model, area, aspect, length_min, finger_max, nets):
+    length = max(round_up(math.sqrt(area / aspect), 0.01), length_min)
+    width = aspect * length
+    fingers = max(2, math.ceil(width / finger_max))
+    fingers += fingers % 2
+    finger = round_up(width / fingers, 0.01)
+    return {"model": model, "w": round(finger * fingers, 3), "l": round(length, 3), "fingers": fingers, **nets}
+
+
+def cascode(model, lower, ratio, length, finger_max, nets):
+    width = ratio * lower["w"] / lower["l"] * length
+    fingers = max(2, math.ceil(width / finger_max))
+    fingers += fingers % 2
+    finger = round_up(width / fingers, 0.01)
+    return {"model": model, "w": round(finger * fingers, 3), "l": round(length, 3), "fingers": fingers, **nets}
+
+
+def size(spec):
+    table, design = kits.kit(spec.kit), DESIGN[spec.kit]
+    rows = report.Report()
+
+    # bias and largest device current
+    peak = spec.input_peak_a[1]
+    bias = peak / math.sqrt(2)
+    rows.add("IB", "I_B = m I_rms,max = I_pk,max / sqrt(2)", {"I_pk,max": (peak, "A"), "m": (1, "")}, bias, "A")
+    largest = equations.i2(-2 * bias, bias)
+    rows.add("I2,max", "I_2(I_in = -2 I_B), " + equations.text(equations.EQ8), {"I_B": (bias, "A")}, largest, "A")
+    inside = equations.within_input_limit(peak, bias)
+    rows.add("input limit", "-2 I_B <= I_in <= 2 I_B", {"I_in": (peak, "A"), "I_B": (bias, "A")}, peak, "A",
+             limit=("<=", 2 * bias), passed=inside)
+
+    # matching budget
+    runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
+    per_run = statistics.pass_probability(runs, need, design["mc_confidence"])
+    rows.add("p(run)", f"P(at least {need} of {runs} runs pass) >= confidence", {"confidence": (design["mc_confidence"], "")},
+             per_run, "")
+    sigma_out = statistics.sigma_for(per_run, spec.mismatch_error, design["mc_mean_allowance"])
+    rows.add("sigma(err)", "P(|N(mean, sigma)| <= limit) = p(run)",
+             {"limit": (spec.mismatch_error, ""), "mean": (design["mc_mean_allowance"], "")}, sigma_out, "")
+    terms = design["mc_error_terms"]
+    sigma_device = sigma_out / (2 * math.sqrt(terms))
+    rows.add("sigma(I)/I", "sigma(err) / (2 m^2 sqrt(n))", {"n": (terms, "terms"), "m": (1, "")}, sigma_device, "")
+
+    figures = mismatch.read(spec.kit)
+    devices = {}
+    for role in ("nmos", "pmos"):
+        model = table[role]
+        if model not in figures:
+            raise ValueError(f"the mismatch probe result has no figure for {model}")
+        figure = figures[model][0]
+        area = (figure / (100 * sigma_device)) ** 2
+        aspect = largest / design[f"{role}_density_a"]
+        rows.add(f"WL {role}", "(A_I / sigma(I)/I)^2", {"A_I": (figure, "% um")}, area, "um2")
+        rows.add(f"W/L {role}", "I_2,max / J", {"J": (design[f"{role}_density_a"], "A/sq")}, aspect, "")
+        devices[role] = (model, area, aspect)
+
+    model, area, aspect = devices["nmos"]
+    minimum = table["length_min_um"][model]
+    finger = design["finger_max_um"]
+    cell = {
+        "M1": device(model, area, aspect, minimum, finger["nmos"], {"d": "mid1", "g": "A", "s": "S", "b": "VSS"}),
+        "M2": device(model, area, aspect, minimum, finger["nmos"], {"d": "mid2", "g": "A", "s": "X", "b": "VSS"}),
+    }
+    ratio = math.exp(design["cascode_vds_vt"]) - 1
+    rows.add("S(M1C)/S(M1)", "exp(V_DS1 / V_T) - 1", {"V_DS1": (design["cascode_vds_vt"], "V_T")}, ratio, "")
+    cell["M1C"] = cascode(model, cell["M1"], ratio, design["cascode_length_um"], finger["cascode"],
+                          {"d": "A", "g": "A", "s": "mid1", "b": "VSS"})
+    cell["M2C"] = cascode(model, cell["M2"], ratio, design["cascode_length_um"], finger["cascode"],
+                          {"d": "D2", "g": "A", "s": "mid2", "b": "VSS"})
+    model, area, aspect = devices["pmos"]
+    minimum = table["length_min_um"][model]
+    cell["M3"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D3", "g": "VSS", "s": "S", "b": "S"})
+    cell["M4"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D4", "g": "VSS", "s": "X", "b": "S"})
+    for name in ("M1", "M1C", "M3"):
+        item = cell[name]
+        rows.add(f"{name} W/L", "drawn", {"fingers": (item["fingers"], "")}, f"{item['w']:g}/{item['l']:g}", "um")
+
+    order = ["M1", "M1C", "M2", "M2C", "M3", "M4"]
+    sizing = {
+        "kit": spec.kit,
+        "spec": str(spec.path),
+        "cells": {"tl_loop": {
+            "ports": PORTS,
+            "devices": {name: cell[name] for name in order},
+            "pairs": [["M1", "M2"], ["M1C", "M2C"], ["M3", "M4"]],
+            "wells": {"S": ["M3", "M4"]},
+        }},
+        "benches": {"squarer": {"ib_a": bias, "points": 41, "sense": dict(design["sense"])}},
+    }
+    headroom(spec, sizing, rows)
+    sizing["report"] = rows.as_list()
+    return sizing, rows
+
+
+NODES = ("vdd", "a", "s", "mid1", "mid2", "x", "d2")
+
+
+def loop_deck(spec, sizing, section, celsius, supply, inputs):
+    """An operating-point deck of the loop with the squarer's stand-ins: IB from the supply and the sense diode."""
+    cell = sizing["cells"]["tl_loop"]["devices"]
+    bench = sizing["benches"]["squarer"]
+    sense = bench["sense"]
+    lines = ["* loop operating point", *kits.model_lines(spec.kit, section), f".temp {celsius}",
+             f"Vdd vdd 0 {supply}", f"Ib vdd A {bench['ib_a']}", "Iin 0 X 0", "V3 D3 0 0", "V4 D4 0 0",
+             "Vsense top D2 0", f"Xsense top top vdd vdd {sense['model']} w={sense['w']} l={sense['l']}"]
+    for name, item in cell.items():
+        nets = " ".join("0" if item[key] == "VSS" else item[key] for key in ("d", "g", "s", "b"))
+        lines.append(f"X{name} {nets} {item['model']} w={item['w']} l={item['l']}")
+    lines.append(".control")
+    for index, value in enumerate(inputs):
+        lines += [f"alter iin = {value}", "op"]
+        lines += [f"let n{node}{index} = v({node})" for node in NODES]
+        lines += [f"print n{node}{index}" for node in NODES]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def headroom(spec, sizing, rows):
+    design = DESIGN[spec.kit]
+    celsius, supply, peak = spec.temp_range_c[0], spec.supply_low_v, spec.input_peak_a[1]
+    inputs = [-peak, 0.0, peak]
+    found = spice.run(spec.kit, loop_deck(spec, sizing, "ss", celsius, supply, inputs))
+    least = {}
+    for index in range(len(inputs)):
+        volts = {node: spice.last(found, f"n{node}{index}") for node in NODES}
+        stack = {
+            "IB source": volts["vdd"] - volts["a"],
+            "M1C": volts["a"] - volts["mid1"],
+            "M2C": volts["d2"] - volts["mid2"],
+            "M1 with M1C": volts["a"] - volts["s"],
+            "M2 with M2C": volts["d2"] - volts["x"],
+            "M3": volts["s"],
+            "M4": volts["x"],
+            "M1": volts["mid1"] - volts["s"],
+            "M2": volts["mid2"] - volts["x"],
+        }
+        for name, value in stack.items():
+            least[name] = min(least.get(name, math.inf), value)
+    thermal = thermal_voltage(celsius)
+    floor = 4 * thermal + design["headroom_extra_v"]
+    where = {"corner": ("ss", ""), "T": (celsius, "C"), "VDD": (supply, "V"), "I_pk": (peak, "A")}
+    for name, value in least.items():
+        if name in ("M1", "M2"):
+            partner = least["M2" if name == "M1" else "M1"]
+            rows.add(f"Vds {name}", "lower device of a self-cascode: |V_DS - V_DS(partner)| <= V_T", where, value, "V",
+                     limit=("~", partner), passed=abs(value - partner) <= thermal)
+        else:
+            rows.add(f"Vds {name}", "least |V_DS| over -I_pk, 0, +I_pk >= 4 V_T + 50 mV", where, value, "V",
+                     limit=(">=", floor), passed=value >= floor)
+    sizing["headroom_v"] = {name: round(value, 4) for name, value in least.items()}

@@ -1,0 +1,41 @@
+# Parquad
+
+Parquad sizes, draws and signs off weak-inversion translinear blocks on open PDKs. Its first product is a current-mode true RMS-to-DC converter and the 4:1 current-input mux in front of it, on SKY130 and SG13G2, re-targeted from a short spec file (`specs/<kit>.toml`). Every device size comes from the design equations in `parquad/sizing`, and the netlists, benches and layouts are generated from `build/<kit>/sizing.json`, never from a hand-typed number.
+
+This tree holds the first cell, the translinear loop `tl_loop` on SKY130, from sizing through layout and sign-off. The rest of the converter, the SG13G2 kit and the mux are listed as open in `signoff/pending`.
+
+## Use
+
+Two commands do all the set-up on a fresh machine. Each creates the Python environment in `.venv` on its first run.
+
+```
+make          # sizes every spec file and builds its netlists, benches and layouts into build/
+make check    # the same, then the unit tests and a whole signoff run; this is what CI runs
+```
+
+`parquad size specs/sky130.toml` prints every derived value with its equation, inputs, result, limit and margin, and writes `build/sky130/sizing.json` and `sizing.md`. It exits non-zero when a value misses its limit. `parquad build specs/sky130.toml` renders the netlists and benches and draws the layouts from that file.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows at tt, ss and ff |
+| ngspice 45 | sizing operating points, the mismatch probe and every bench |
+| Magic 8.3, netgen, KLayout 0.30 | run by `signoff` for DRC, LVS and extraction |
+| the SKY130 PDK under `$PDK_ROOT` | models and rules |
+| Python 3.10 or newer | numpy, scipy, sympy, jinja2, pytest and klayout from PyPI, installed by `make` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing it lists is signed off.
+
+The specification asked for KLayout LVS on SG13G2. We do not run it, because the project writes no runner for a check that `signoff` makes; `signoff` runs LVS with Magic and netgen on both kits.
+
+## Layout of the tree
+
+| Path | Content |
+|---|---|
+| `parquad/` | the package: `spec`, `kits`, `sizing`, `probes`, `netlist`, `benches`, `layout`, `post`, `cli` |
+| `parquad/templates/` | Jinja2 netlist and bench templates |
+| `specs/` | the short spec files, one per kit |
+| `signoff/` | sign-off configurations, the locked limits copies and `pending` |
+| `tests/` | pytest; `tests/cases/` for inputs we write, `tests/fixtures/` for files from elsewhere |
+| `doc/` | design notes and the design review table |
