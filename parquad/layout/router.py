@@ -16,6 +16,7 @@ from .sky130 import metal_strip_width, min_length, via_stack
 class Track:
     net: str
     y: int
+    column: str
     xs: list = field(default_factory=list)
 
 
@@ -36,12 +37,13 @@ class Router:
         self.strip = metal_strip_width(canvas)
         self.column_pitch = self.strip + canvas["m1.2"]
         self.tracks = []
-        self.trunks = {}
+        self.columns = {}
+        self.joins = []
 
-    def channel(self, bottom, nets):
+    def channel(self, bottom, nets, column="main"):
         tracks = {}
         for index, net in enumerate(nets):
-            track = Track(net, bottom + self.landing + index * self.pitch)
+            track = Track(net, bottom + self.landing + index * self.pitch, column)
             tracks[net] = track
             self.tracks.append(track)
         top = bottom + 2 * self.landing + (len(nets) - 1) * self.pitch
@@ -66,30 +68,44 @@ class Router:
         via_stack(self.canvas, x, track.y)
         track.xs.append(x)
 
-    def finish(self, right, order):
-        """Draw the tracks and one trunk per net, packed leftwards from right."""
+    def column(self, name, right, nets):
+        """Reserve trunks for the nets, packed leftwards from the right edge."""
+        self.columns[name] = {net: right - self.strip // 2 - index * self.column_pitch
+                              for index, net in enumerate(nets)}
+        return self.column_width(len(nets))
+
+    def column_width(self, count):
+        return count * self.column_pitch - self.canvas["m1.2"]
+
+    def join(self, name, bus):
+        """Run every trunk of a column down to its own track in a bus channel."""
+        for net, x in self.columns[name].items():
+            via_stack(self.canvas, x, bus.tracks[net].y)
+            bus.tracks[net].xs.append(x)
+            self.joins.append((name, net, bus.tracks[net].y))
+
+    def finish(self):
+        """Draw the tracks out to their trunks, then the trunks; returns each trunk's span."""
         canvas = self.canvas
-        nets = [net for net in order if any(track.net == net for track in self.tracks)]
-        for index, net in enumerate(nets):
-            self.trunks[net] = right - self.strip // 2 - index * self.column_pitch
         extend = self.via_half + canvas["m2.5"]
+        half = self.track_width // 2
+        reach = {}
         for track in self.tracks:
             if not track.xs:
                 continue
-            trunk = self.trunks[track.net]
+            trunk = self.columns[track.column][track.net]
             via_stack(canvas, trunk, track.y)
-            half = self.track_width // 2
-            canvas.box("met2", trunk - extend, track.y - half, max(track.xs) + extend, track.y + half)
-        spans = {}
-        for net, x in self.trunks.items():
-            ys = [track.y for track in self.tracks if track.net == net and track.xs]
-            bottom, top = min(ys) - self.landing, max(ys) + self.landing
-            length = min_length(canvas, self.strip, canvas.areas["m1.6"], top - bottom)
-            top = bottom + length
-            half = self.strip // 2
-            canvas.box("met1", x - half, bottom, x + half, top)
-            spans[net] = (x, bottom, top)
-        return spans
+            canvas.box("met2", min(trunk, *track.xs) - extend, track.y - half,
+                       max(trunk, *track.xs) + extend, track.y + half)
+            reach.setdefault((track.column, track.net), []).append(track.y)
+        for name, net, y in self.joins:
+            reach.setdefault((name, net), []).append(y)
 
-    def left_edge(self):
-        return min(self.trunks.values()) - self.strip // 2
+        spans = {}
+        for (name, net), ys in reach.items():
+            x = self.columns[name][net]
+            bottom, top = min(ys) - self.landing, max(ys) + self.landing
+            top = bottom + min_length(canvas, self.strip, canvas.areas["m1.6"], top - bottom)
+            canvas.box("met1", x - self.strip // 2, bottom, x + self.strip // 2, top)
+            spans[(name, net)] = (x, bottom, top)
+        return spans

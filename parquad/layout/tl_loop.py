@@ -193,17 +193,42 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
-def draw_group(canvas, router, rows, kind, ring_net, x_left, y_bottom):
+@dataclass
+class Group:
+    devices: list
+    kind: str
+    ring_net: str
+    rows: list
+    nets: list
+    width: int = 0
+    column: str = "main"
+
+
+def row_width(canvas, row):
+    return sum(finger_width(canvas, unit.length) for unit in row) + canvas["difftap.3"] * (len(row) - 1)
+
+
+def ring_clearance(canvas):
+    return canvas["difftap.3"] + max(canvas["nsd.5a"], canvas["psd.5a"])
+
+
+def group_width(canvas, rows):
+    inner = max(row_width(canvas, row) for row in rows)
+    return 2 * tap_bar_width(canvas) + 2 * ring_clearance(canvas) + inner
+
+
+def draw_group(canvas, router, group, x_left, y_bottom):
     """Draw one group bottom up and return its outer box and the drawn gates."""
+    rows, kind, ring_net = group.rows, group.kind, group.ring_net
     bar = tap_bar_width(canvas)
-    clear = canvas["difftap.3"] + max(canvas["nsd.5a"], canvas["psd.5a"])
+    clear = ring_clearance(canvas)
     space = canvas["difftap.3"]
     gap = canvas["m1.2"]
     implant = "nsdm" if kind == "n" else "psdm"
     enclose = canvas["nsd.5a"] if kind == "n" else canvas["psd.5a"]
     tap_kind = "p" if kind == "n" else "n"
 
-    widths = [sum(finger_width(canvas, unit.length) for unit in row) + space * (len(row) - 1) for row in rows]
+    widths = [row_width(canvas, row) for row in rows]
     inner = max(widths)
     x_rows = x_left + bar + clear
     x_right = x_rows + inner + clear
@@ -214,7 +239,7 @@ def draw_group(canvas, router, rows, kind, ring_net, x_left, y_bottom):
     bars = [y_bottom]
     for index, row in enumerate(rows):
         x = x_rows + (inner - widths[index]) // 2
-        source_drain = router.channel(y, unique(net for unit in row for net in (unit.s, unit.d)))
+        source_drain = router.channel(y, unique(net for unit in row for net in (unit.s, unit.d)), group.column)
         ties += [track for track in source_drain.tracks.values() if track.net == ring_net]
         tallest = max(unit.width for unit in row)
         diff_top = source_drain.top + canvas["poly.8"] + tallest
@@ -230,7 +255,7 @@ def draw_group(canvas, router, rows, kind, ring_net, x_left, y_bottom):
         npc_strip(canvas, row_left, row_right, diff_top, kind)
 
         pad_top = max(geometry.gate_pad.y2 for geometry in geometries)
-        gate_channel = router.channel(pad_top, unique(unit.g for unit in row))
+        gate_channel = router.channel(pad_top, unique(unit.g for unit in row), group.column)
         ties += [track for track in gate_channel.tracks.values() if track.net == ring_net]
         for geometry in geometries:
             router.connect(geometry.source, source_drain)
@@ -255,37 +280,85 @@ def draw_group(canvas, router, rows, kind, ring_net, x_left, y_bottom):
     return (x_left, y_bottom, right, top), gates
 
 
+def shelves(canvas, router, groups):
+    """Pack the groups into shelves no wider than the widest group with a trunk column.
+
+    The first group of a shelf uses the main trunks on the left. Every other
+    group gets a column of trunks of its own on its left, and those trunks
+    reach the main ones through a bus channel under the shelf.
+    """
+    gap = group_spacing(canvas)
+    for group in groups:
+        group.width = group_width(canvas, group.rows)
+    limit = max(group.width + gap + router.column_width(len(group.nets)) + gap for group in groups)
+    packed = []
+    for group in sorted(groups, key=lambda group: -group.width):
+        for shelf in packed:
+            if shelf_width(canvas, router, shelf + [group]) <= limit:
+                shelf.append(group)
+                break
+        else:
+            packed.append([group])
+    return packed
+
+
+def shelf_width(canvas, router, shelf):
+    gap = group_spacing(canvas)
+    columns = sum(2 * gap + router.column_width(len(group.nets)) for group in shelf[1:])
+    return sum(group.width for group in shelf) + columns
+
+
+def group_spacing(canvas):
+    implant_gap = 2 * max(canvas["nsd.5b"], canvas["psd.5b"]) + max(canvas["nsd.2"], canvas["psd.2"])
+    well_gap = canvas["difftap.10"] + canvas["difftap.11"]
+    return max(implant_gap, well_gap)
+
+
 def draw(data):
     """Draw the cell; returns the canvas, the port label spots and the gates."""
     ports, devices, groups = validate(data)
     canvas = Canvas(CELL)
     router = Router(canvas)
 
-    nets = unique(list(ports) + [net for device in devices.values()
-                                 for net in (device.d, device.g, device.s, device.b)])
-    routed = [net for net in nets if any(net in (device.d, device.g, device.s) for device in devices.values())
-              or any(devices[group[0]].b == net for group in groups)]
-    x_left = len(routed) * router.column_pitch
+    placed = []
+    for members in groups:
+        rows = centroid_rows(members, devices)
+        nets = unique([devices[members[0]].b] + [net for row in rows for unit in row
+                                                 for net in (unit.s, unit.d, unit.g)])
+        placed.append(Group(members, devices[members[0]].kind, devices[members[0]].b, rows, nets))
 
-    implant_gap = 2 * max(canvas["nsd.5b"], canvas["psd.5b"]) + max(canvas["nsd.2"], canvas["psd.2"])
-    well_gap = canvas["difftap.10"] + canvas["difftap.11"]
-    group_gap = max(implant_gap, well_gap)
+    routed = unique(list(ports) + [net for group in placed for net in group.nets])
+    routed = [net for net in routed if any(net in group.nets for group in placed)]
+    x_left = router.column("main", router.column_width(len(routed)), routed) + canvas["m1.2"]
 
+    gap = group_spacing(canvas)
     y = 0
     gates = []
-    for group in groups:
-        rows = centroid_rows(group, devices)
-        kind = devices[group[0]].kind
-        box, drawn = draw_group(canvas, router, rows, kind, devices[group[0]].b, x_left, y)
-        gates += drawn
-        y = box[3] + group_gap
+    for level, shelf in enumerate(shelves(canvas, router, placed)):
+        if len(shelf) > 1:
+            bus = router.channel(y, unique(net for group in shelf[1:] for net in group.nets))
+            y = bus.top + gap
+        x = x_left
+        top = y
+        for index, group in enumerate(shelf):
+            if index:
+                group.column = f"shelf{level}.{index}"
+                right = x + gap + router.column_width(len(group.nets))
+                router.column(group.column, right, group.nets)
+                router.join(group.column, bus)
+                x = right + gap
+            box, drawn = draw_group(canvas, router, group, x, y)
+            gates += drawn
+            x = box[2]
+            top = max(top, box[3])
+        y = top + gap
 
-    spans = router.finish(x_left - canvas["m1.2"], routed)
+    spans = router.finish()
     labels = {}
     for port in ports:
-        if port not in spans:
+        if ("main", port) not in spans:
             raise SizingError(f"port {port} has no wire to label")
-        x, bottom, top = spans[port]
+        x, bottom, top = spans[("main", port)]
         spot = (x, canvas.snap_down((bottom + top) // 2))
         canvas.label("met1.label", port, *spot)
         labels[port] = spot
