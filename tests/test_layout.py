@@ -99,6 +99,7 @@ def broken(edit):
     (lambda cell: cell["devices"]["M1C"].update(l=0.1), "below"),
     (lambda cell: cell["devices"]["M2"].update(w=32.003), "grid"),
     (lambda cell: cell["devices"]["M4"].update(model="nfet"), "model"),
+    (lambda cell: [cell["devices"][name].update(w=1600.0, fingers=40) for name in ("M3", "M4")], "tap"),
 ])
 def test_bad_sizing_is_refused_and_nothing_written(tmp_path, edit, message):
     with pytest.raises(SizingError, match=message):

@@ -166,7 +166,11 @@ def validate(data, rules=rules_sky130.RULES):
 
 
 def centroid_rows(group, devices):
-    """Two rows of units in cross-coupled order, each with a dummy at both ends."""
+    """Two rows of units in cross-coupled order, each with a dummy at both ends.
+
+    With an odd finger count one device has an extra finger in the lower row,
+    so the two centroids then line up along the rows but not across them.
+    """
     first = devices[group[0]]
     second = devices[group[-1]]
     total = sum(devices[name].fingers for name in group)
@@ -235,6 +239,7 @@ def draw_group(canvas, router, group, x_left, y_bottom):
 
     gates = []
     ties = []
+    islands = []
     y = y_bottom + bar + gap
     bars = [y_bottom]
     for index, row in enumerate(rows):
@@ -247,6 +252,7 @@ def draw_group(canvas, router, group, x_left, y_bottom):
         for unit in row:
             geometry = finger(canvas, kind, x, diff_top, unit.width, unit.length, unit.d, unit.g, unit.s)
             geometries.append(geometry)
+            islands.append((index, geometry.island))
             gates.append((unit.device, geometry.gate))
             x += finger_width(canvas, unit.length) + space
         row_left = geometries[0].island[0]
@@ -267,6 +273,7 @@ def draw_group(canvas, router, group, x_left, y_bottom):
 
     right = x_right + bar
     top = bars[-1] + bar
+    check_tap_reach(canvas, kind, islands, bars, (x_left, right))
     for bottom in bars:
         tap_bar(canvas, x_left, bottom, right, bottom + bar, tap_kind)
     for lower, upper in zip(bars, bars[1:]):
@@ -278,6 +285,26 @@ def draw_group(canvas, router, group, x_left, y_bottom):
         well = canvas["difftap.10"]
         canvas.box("nwell", x_left - well, y_bottom - well, right + well, top + well)
     return (x_left, y_bottom, right, top), gates
+
+
+def farthest(low, high, first, second):
+    """Largest distance from a point of [first, second] to the nearer of low and high."""
+    middle = (low + high) / 2
+    inside = min(max(middle, first), second)
+    return min(inside - low, high - inside)
+
+
+def check_tap_reach(canvas, kind, islands, bars, sides):
+    """Refuse fingers so tall and rows so wide that a diffusion is out of a tap's reach."""
+    reach = canvas["LU.2" if kind == "n" else "LU.3"]
+    half = tap_bar_width(canvas) / 2
+    for row, (x1, y1, x2, y2) in islands:
+        across = farthest(bars[row] + half, bars[row + 1] + half, y1, y2)
+        along = farthest(sides[0] + half, sides[1] - half, x1, x2)
+        if min(across, along) > reach:
+            raise SizingError(
+                f"a {(y2 - y1) / 1000:g} um finger in a {(sides[1] - sides[0]) / 1000:g} um wide row is "
+                f"more than {reach / 1000:g} um from the nearest tap; use more, narrower fingers")
 
 
 def shelves(canvas, router, groups):
