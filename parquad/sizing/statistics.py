@@ -5,6 +5,8 @@ import math
 
 def binomial_tail(probability, runs, need):
     """P(at least need of runs pass) when each passes with the given probability."""
+    if not 0 <= probability <= 1:
+        raise ValueError(f"a pass probability must lie in [0, 1], not {probability}")
     return sum(math.comb(runs, k) * probability**k * (1 - probability) ** (runs - k) for k in range(need, runs + 1))
 
 
@@ -29,6 +31,8 @@ def within(limit, mean, sigma):
 
 def sigma_for(probability, limit, mean):
     """The sigma at which a normal error with this mean stays within +-limit with the given probability."""
+    if not 0 < probability < 1 or not limit > 0:
+        raise ValueError(f"no sigma gives P(|err| <= {limit}) = {probability}")
     if not within(limit, mean, 1e-12) > probability:
         raise ValueError(f"a mean of {mean} leaves no sigma for P(|err| <= {limit}) = {probability}")
     low, high = 1e-12, 10 * limit

@@ -1,0 +1,129 @@
+"""Sizing report and command line. Only test_size_sky130_end_to_end runs ngspice (about 5 s)."""
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from parquad import cli
+from parquad.sizing import equations, loop, report
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+BAD_SPECS = [
+    ("t_spec_nokit.toml", "unknown kit 'nokit'"),
+    ("t_spec_missing_field.toml", "missing field(s) ripple_pp"),
+    ("t_spec_text_number.toml", "supply_v must be a number"),
+    ("t_spec_reversed_range.toml", "temp_range_c must rise"),
+    ("t_spec_negative_current.toml", "input_peak_a must be positive"),
+    ("t_spec_not_toml.toml", "not valid TOML"),
+    ("t_spec_absent.toml", "no such spec file"),
+]
+
+# 4 V_T at 0 C plus 50 mV, the headroom floor of the sizing
+FLOOR_V = 4 * 8.617333e-5 * 273.15 + 0.05
+
+
+# report rows against their limits
+
+def test_at_least_row_just_short_is_a_miss():
+    rows = report.Report()
+    value = FLOOR_V - 0.0005
+    rows.add("Vds M2C", "least |V_DS| >= 4 V_T + 50 mV", {}, value, "V", limit=(">=", FLOOR_V),
+             passed=value >= FLOOR_V)
+    line = list(rows.lines())[2]
+    assert rows.margin(rows.rows[0]) == "-0.5 mV"
+    assert line.endswith("| -0.5 mV | MISS |")
+    assert rows.misses == rows.rows
+
+
+def test_at_least_row_just_over_is_met():
+    rows = report.Report()
+    value = FLOOR_V + 0.0005
+    rows.add("Vds M2C", "least |V_DS| >= 4 V_T + 50 mV", {}, value, "V", limit=(">=", FLOOR_V),
+             passed=value >= FLOOR_V)
+    line = list(rows.lines())[2]
+    assert rows.margin(rows.rows[0]) == "0.5 mV"
+    assert line.endswith("| 0.5 mV | met |")
+    assert rows.misses == []
+
+
+@pytest.mark.parametrize("ratio, margin, verdict", [(2.0001, "-0.007071 nA", "MISS"), (1.9999, "0.007071 nA", "met")])
+def test_at_most_row_at_input_limit(ratio, margin, verdict):
+    # IB = 70.71 nA, so 0.0001 IB either side of 2 IB is a margin of 0.007071 nA
+    bias = 100e-9 / math.sqrt(2)
+    peak = ratio * bias
+    rows = report.Report()
+    rows.add("input limit", "-2 I_B <= I_in <= 2 I_B", {"I_B": (bias, "A")}, peak, "A", limit=("<=", 2 * bias),
+             passed=equations.within_input_limit(peak, bias))
+    line = list(rows.lines())[2]
+    assert rows.margin(rows.rows[0]) == margin
+    assert line.endswith(f"| {margin} | {verdict} |")
+    assert len(rows.misses) == (verdict == "MISS")
+
+
+def test_misses_lists_the_missed_rows():
+    rows = report.Report()
+    rows.add("IB", "I_pk / sqrt(2)", {}, 70.71e-9, "A")
+    rows.add("Vds M1C", "floor", {}, 0.30, "V", limit=(">=", FLOOR_V), passed=True)
+    rows.add("Vds M2C", "floor", {}, 0.10, "V", limit=(">=", FLOOR_V), passed=False)
+    rows.add("input limit", "2 I_B", {}, 150e-9, "A", limit=("<=", 141.4e-9), passed=False)
+    rows.add("Vds M1", "partner", {}, 0.0715, "V", limit=("~", 0.0674), passed=True)
+    assert [row["name"] for row in rows.misses] == ["Vds M2C", "input limit"]
+
+
+# bad specs through the command line
+
+@pytest.mark.parametrize("name, phrase", BAD_SPECS)
+def test_size_refuses_bad_spec(name, phrase, tmp_path, capsys):
+    out = tmp_path / "out"
+    code = cli.main(["size", str(CASES / name), "--out", str(out)])
+    printed = capsys.readouterr()
+    assert code != 0
+    assert printed.err.startswith("parquad: ")
+    assert phrase in printed.err
+    assert "Traceback" not in printed.err
+    assert not out.exists() or list(out.iterdir()) == []
+
+
+# a missed row through the command line, with a stand-in for the sizing
+
+def test_size_returns_one_on_a_miss(tmp_path, capsys, monkeypatch):
+    def stand_in(spec):
+        rows = report.Report()
+        rows.add("Vds M2C", "floor", {}, 0.10, "V", limit=(">=", FLOOR_V), passed=False)
+        rows.add("Vds M1C", "floor", {}, 0.30, "V", limit=(">=", FLOOR_V), passed=True)
+        return {"kit": spec.kit, "report": rows.as_list()}, rows
+
+    monkeypatch.setattr(loop, "size", stand_in)
+    code = cli.main(["size", str(ROOT / "specs" / "sky130.toml"), "--out", str(tmp_path)])
+    printed = capsys.readouterr()
+    assert code == 1
+    misses = [line for line in printed.out.splitlines() if line.startswith("MISS ")]
+    assert len(misses) == 1
+    assert misses[0].startswith("MISS Vds M2C: 0.1 against >= ")
+    assert (tmp_path / "sky130" / "sizing.json").is_file()
+
+
+# whole sizing run with ngspice
+
+def test_size_sky130_end_to_end(tmp_path, capsys):
+    code = cli.main(["size", str(ROOT / "specs" / "sky130.toml"), "--out", str(tmp_path)])
+    printed = capsys.readouterr()
+    assert code == 0, printed.err
+    assert "MISS" not in printed.out
+
+    folder = tmp_path / "sky130"
+    sizing = json.loads((folder / "sizing.json").read_text())
+    assert sizing["kit"] == "sky130"
+    # IB is the largest peak of 100 nA over sqrt 2
+    assert sizing["benches"]["squarer"]["ib_a"] == pytest.approx(70.7107e-9, rel=1e-5)
+    devices = sizing["cells"]["tl_loop"]["devices"]
+    assert set(devices) == {"M1", "M1C", "M2", "M2C", "M3", "M4"}
+    for first, second in (("M1", "M2"), ("M1C", "M2C"), ("M3", "M4")):
+        for key in ("model", "w", "l", "fingers"):
+            assert devices[first][key] == devices[second][key], (first, key)
+    assert [row["name"] for row in sizing["report"] if row["passed"] is False] == []
+    assert (folder / "sizing.md").read_text().startswith("# Sizing of sky130")

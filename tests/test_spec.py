@@ -1,0 +1,46 @@
+"""Reading the spec file, good and bad."""
+
+from pathlib import Path
+
+import pytest
+
+from parquad import spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# bad spec files with a phrase the message must carry
+BAD = [
+    ("t_spec_nokit.toml", "unknown kit 'nokit'"),
+    ("t_spec_missing_field.toml", "missing field(s) ripple_pp"),
+    ("t_spec_text_number.toml", "supply_v must be a number"),
+    ("t_spec_reversed_range.toml", "temp_range_c must rise"),
+    ("t_spec_negative_current.toml", "input_peak_a must be positive"),
+    ("t_spec_not_toml.toml", "not valid TOML"),
+    ("t_spec_absent.toml", "no such spec file"),
+]
+
+
+def test_sky130_spec_reads():
+    found = spec.read(ROOT / "specs" / "sky130.toml")
+    assert found.kit == "sky130"
+    assert found.supply_v == 1.8
+    assert found.temp_range_c == (0.0, 85.0)
+    assert found.input_peak_a == (20e-9, 100e-9)
+    assert found.mismatch_runs == 40
+    # 1.8 V +- 5 %
+    assert found.supply_low_v == pytest.approx(1.71)
+    assert found.supply_high_v == pytest.approx(1.89)
+
+
+def test_absent_case_file_is_absent():
+    assert not (CASES / "t_spec_absent.toml").exists()
+
+
+@pytest.mark.parametrize("name, phrase", BAD)
+def test_bad_spec_raises(name, phrase):
+    path = CASES / name
+    with pytest.raises(spec.SpecError) as caught:
+        spec.read(path)
+    assert phrase in str(caught.value)
+    assert str(path) in str(caught.value)
