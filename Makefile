@@ -9,6 +9,7 @@ KITS := $(basename $(notdir $(SPECS)))
 SIGNOFF := $(wildcard signoff/rms_sky130.toml)
 
 .PHONY: all check test signoff clean
+.SECONDARY:
 
 all: $(KITS:%=build/%/built)
 

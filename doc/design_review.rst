@@ -6,9 +6,8 @@ reading the plan. Each finding below names what the project does about it and th
 covers it. "Open" means that the part it concerns is not built yet; the matching row of
 ``signoff/pending`` says what will cover it.
 
-The figures quoted here come from the runs named in the last column. ``signoff sim`` runs were made on
-the schematic netlist of ``tl_loop`` with the sizing in ``build/sky130/sizing.json`` as ``parquad size
-specs/sky130.toml`` writes it.
+The figures quoted here come from the runs named in the last column, with the sizing that ``parquad size
+specs/sky130.toml`` writes to ``build/sky130/sizing.json``.
 
 First review
 ------------
@@ -30,8 +29,8 @@ First review
        with its gate on A, so the lower devices of both pairs sit at equal drain voltage. The pmos
        pair has gates and drains on VSS, so each drain sits at its own source-gate voltage. The
        mirrors and sense diodes are not built yet.
-     - ``squarer`` bench, ``i2_zero_pct``: 0.010 % (tt), -0.224 % (ss), 0.167 % (ff), within
-       0.3 %, from ``signoff sim signoff/rms_sky130.toml squarer --schematic --corner C``. The
+     - ``squarer`` bench, ``i2_zero_pct`` on the extracted netlist: -0.014 % (tt), -0.246 % (ss),
+       0.007 % (ff), within 0.3 %, from ``signoff sim signoff/rms_sky130.toml squarer --corner C``. The
        sizing row "Vds M1/M2" holds the two lower devices within V_T of each other at ss. Mirrors:
        open.
    * - 2

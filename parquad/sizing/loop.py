@@ -183,9 +183,18 @@ def headroom(spec, sizing, rows):
         }
         for name, value in stack.items():
             least[name] = min(least.get(name, math.inf), value)
-    thermal = thermal_voltage(celsius)
-    floor = 4 * thermal + design["headroom_extra_v"]
     where = {"corner": ("ss", ""), "T": (celsius, "C"), "VDD": (supply, "V"), "I_pk": (peak, "A")}
+    judge_headroom(least, celsius, design["headroom_extra_v"], where, rows)
+    sizing["headroom_v"] = {name: round(value, 4) for name, value in least.items()}
+
+
+def judge_headroom(least, celsius, extra, where, rows):
+    """Each device's least V_DS against 4 V_T plus the extra; the lower devices of the self-cascodes against each other."""
+    thermal = thermal_voltage(celsius)
+    floor = 4 * thermal + extra
+    for name in ("M1", "M2"):
+        if name not in least:
+            raise ValueError(f"the headroom run gave no drain voltage for {name}")
     for name, value in least.items():
         if name in ("M1", "M2"):
             partner = least["M2" if name == "M1" else "M1"]
@@ -194,4 +203,3 @@ def headroom(spec, sizing, rows):
         else:
             rows.add(f"Vds {name}", "least |V_DS| over -I_pk, 0, +I_pk >= 4 V_T + 50 mV", where, value, "V",
                      limit=(">=", floor), passed=value >= floor)
-    sizing["headroom_v"] = {name: round(value, 4) for name, value in least.items()}
