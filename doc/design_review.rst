@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-The architecture was reviewed before any cell was built, and a second set of cases was found later by
-reading the plan. Each finding below names what the project does about it and the test or run that
-covers it. "Open" means that the part it concerns is not built yet; the matching row of
+The design review of the architecture found nine faults before any cell was built, and a second set
+of cases came later from a reading of the plan. Each finding below names what the project does about it
+and the test or run that covers it. "Open" means that the part it concerns is not built yet; the matching row of
 ``signoff/pending`` says what will cover it.
 
 The figures quoted here come from the runs named in the last column, with the sizing that ``parquad size

@@ -12,15 +12,7 @@ from parquad.sizing import equations, loop, report
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-BAD_SPECS = [
-    ("t_spec_nokit.toml", "unknown kit 'nokit'"),
-    ("t_spec_missing_field.toml", "missing field(s) ripple_pp"),
-    ("t_spec_text_number.toml", "supply_v must be a number"),
-    ("t_spec_reversed_range.toml", "temp_range_c must rise"),
-    ("t_spec_negative_current.toml", "input_peak_a must be positive"),
-    ("t_spec_not_toml.toml", "not valid TOML"),
-    ("t_spec_absent.toml", "no such spec file"),
-]
+from conftest import BAD_SPECS
 
 # 4 V_T at 0 C plus 50 mV, the headroom floor of the sizing
 FLOOR_V = 4 * 8.617333e-5 * 273.15 + 0.05

@@ -1,4 +1,4 @@
-"""Loop equations against values worked out by hand."""
+"""Loop equations against hand-calculated values."""
 
 import math
 

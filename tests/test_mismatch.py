@@ -90,31 +90,28 @@ def test_wrong_header_is_refused(tmp_path, monkeypatch):
         mismatch.read("sky130")
 
 
-def test_row_with_four_fields_is_refused(tmp_path, monkeypatch):
-    def change(lines):
-        index = row_index(lines, 5)
-        lines[index] = lines[index].rsplit(",", 1)[0]
+def drop_last_field(lines):
+    index = row_index(lines, 5)
+    lines[index] = lines[index].rsplit(",", 1)[0]
+
+
+def garble_current(lines):
+    index = row_index(lines, 5)
+    lines[index] = lines[index].rsplit(",", 1)[0] + ",7.0e-08nA"
+
+
+def zero_current(lines):
+    index = row_index(lines, 5)
+    lines[index] = lines[index].rsplit(",", 1)[0] + ",0"
+
+
+@pytest.mark.parametrize("change, message", [(drop_last_field, "4 fields"), (garble_current, "not a number"),
+                                             (zero_current, "positive")])
+def test_garbled_row_is_refused(tmp_path, monkeypatch, change, message):
     copy_with(tmp_path, monkeypatch, change)
-    with pytest.raises(ValueError, match="4 fields"):
+    with pytest.raises(ValueError, match=message):
         mismatch.read("sky130")
 
-
-def test_non_number_is_refused(tmp_path, monkeypatch):
-    def change(lines):
-        index = row_index(lines, 5)
-        lines[index] = lines[index].rsplit(",", 1)[0] + ",7.0e-08nA"
-    copy_with(tmp_path, monkeypatch, change)
-    with pytest.raises(ValueError, match="not a number"):
-        mismatch.read("sky130")
-
-
-def test_zero_current_is_refused(tmp_path, monkeypatch):
-    def change(lines):
-        index = row_index(lines, 5)
-        lines[index] = lines[index].rsplit(",", 1)[0] + ",0"
-    copy_with(tmp_path, monkeypatch, change)
-    with pytest.raises(ValueError):
-        mismatch.read("sky130")
 
 
 def test_missing_result_names_the_probe(tmp_path, monkeypatch):

@@ -1,0 +1,12 @@
+"""Inputs shared by several test files."""
+
+# bad spec files with a phrase the message must carry
+BAD_SPECS = [
+    ("t_spec_nokit.toml", "unknown kit 'nokit'"),
+    ("t_spec_missing_field.toml", "missing field(s) ripple_pp"),
+    ("t_spec_text_number.toml", "supply_v must be a number"),
+    ("t_spec_reversed_range.toml", "temp_range_c must rise"),
+    ("t_spec_negative_current.toml", "input_peak_a must be positive"),
+    ("t_spec_not_toml.toml", "not valid TOML"),
+    ("t_spec_absent.toml", "no such spec file"),
+]
