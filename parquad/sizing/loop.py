@@ -45,21 +45,21 @@ def round_up(value, step):
     return math.ceil(value / step - 1e-9) * step
 
 
-def device(model, area, aspect, length_min, finger_max, nets):
-    length = max(round_up(math.sqrt(area / aspect), 0.01), length_min)
-    width = aspect * length
+def fingered(model, width, length, finger_max, nets):
+    """A device split into an even number of equal fingers of at most finger_max, each on the 0.01 um grid."""
     fingers = max(2, math.ceil(width / finger_max))
     fingers += fingers % 2
     finger = round_up(width / fingers, 0.01)
     return {"model": model, "w": round(finger * fingers, 3), "l": round(length, 3), "fingers": fingers, **nets}
+
+
+def device(model, area, aspect, length_min, finger_max, nets):
+    length = max(round_up(math.sqrt(area / aspect), 0.01), length_min)
+    return fingered(model, aspect * length, length, finger_max, nets)
 
 
 def cascode(model, lower, ratio, length, finger_max, nets):
-    width = ratio * lower["w"] / lower["l"] * length
-    fingers = max(2, math.ceil(width / finger_max))
-    fingers += fingers % 2
-    finger = round_up(width / fingers, 0.01)
-    return {"model": model, "w": round(finger * fingers, 3), "l": round(length, 3), "fingers": fingers, **nets}
+    return fingered(model, ratio * lower["w"] / lower["l"] * length, length, finger_max, nets)
 
 
 def size(spec):
