@@ -103,7 +103,8 @@ Second review
      - Not built yet; listed as ``parquad:review:startup``.
    * - 2
      - Holding M2 at M1's drain voltage does not fit under the SKY130 supply.
-     - Holds for the plan. An operating point at ss, 0 C, 1.71 V with M1 as a plain diode put M1's
+     - Holds for the plan. A one-off ngspice operating point outside the repository at ss, 0 C,
+       1.71 V with M1 as a plain diode put M1's
        drain at 1.43 V, while a pfet_01v8 sense diode at 171 nA needs 1.12 V of source-gate voltage
        from the supply.
      - Fixed: M1 and M2 are self-cascoded (M1C, M2C), so both lower drains sit about 70 mV above

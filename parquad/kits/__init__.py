@@ -9,11 +9,8 @@ KITS = {
         "spiceinit": ["set ngbehavior=hsa"],
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
-        "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
         "mismatch_section": "tt_mm",
-        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15,
-                          "sky130_fd_pr__pfet_01v8_lvt": 0.35},
-        "grid_um": 0.005,
+        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15},
     },
 }
 

@@ -14,9 +14,6 @@ EQ14 = sympy.Rational(1, 2) * iin + sympy.Rational(1, 2) * sympy.sqrt(iin**2 + 4
 # series form of the squarer output
 EQ16 = iin**2 / (4 * ib)
 
-# the loop's own squarer output, I2 + I4 - 2 IB with I4 = Iin + I2
-LOOP_SQUARE = EQ8 + (iin + EQ8) - 2 * ib
-
 
 def series_of_sum(order=3):
     """Taylor series of eq. 8 plus eq. 14 minus 2 IB about Iin = 0, with IB taken positive."""
@@ -40,17 +37,9 @@ def square_series(current_in, bias):
     return current_in**2 / (4 * bias)
 
 
-def square_exact(current_in, bias):
-    return i2(current_in, bias) + i4(current_in, bias) - 2 * bias
-
-
 def within_input_limit(current_in, bias):
     """Eq. 11 of the squarer section: -2 IB <= Iin <= 2 IB."""
     return -2 * bias <= current_in <= 2 * bias
-
-
-def latex(expression):
-    return sympy.latex(expression)
 
 
 def text(expression):

@@ -2,7 +2,7 @@
 
 `tl_loop` is one four-transistor translinear loop of the squarer. The nmos pair M1 and M2 shares the gate A, and the pmos pair M3 and M4 has its gates and drains on VSS, so that node S sits one source-gate voltage of M3 above VSS and X one of M4. IB enters A and flows through M1 and M3. The input enters X, where M2 supplies I2 and M4 returns I4 = Iin + I2 to VSS. With equal pairs the loop holds I2 I4 = IB squared, which gives eq. 8 for I2 and eq. 14's form for I4, and the cell's squarer output is I2 + I4 - 2 IB.
 
-The diode connection of M1 is closed round a cascode M1C, and M2 carries an equal cascode M2C, both with their gates on A. The lower devices then sit at the same drain voltage (about 70 mV at ss and 0 C), and M2's composite needs only about 300 mV above X. With M1 as a plain diode, M2's drain would have to sit at M1's drain, 1.43 V at ss, which leaves no room for a sense diode under 1.71 V. The pmos pair shares one nwell tied to S, the source of the diode device M3, so X carries no well capacitance.
+The diode connection of M1 is closed round a cascode M1C, and M2 carries an equal cascode M2C, both with their gates on A. The lower devices then sit at the same drain voltage (about 70 mV at ss and 0 C), and M2's composite needs only about 300 mV above X. With M1 as a plain diode, M2's drain would have to sit at M1's drain. A one-off ngspice operating point outside the repository put that drain at 1.43 V at ss, which leaves no room for a sense diode under 1.71 V. The pmos pair shares one nwell tied to S, the source of the diode device M3, so X carries no well capacitance.
 
 ## Ports
 
@@ -27,7 +27,7 @@ The sizes below are what `parquad size specs/sky130.toml` writes. IB is the rms 
 
 The gate areas follow from the Monte Carlo row. At least 36 of 40 runs must fall within 8 %, which with 98 % confidence and a mean of 1 % allows sigma(err) = 3.76 %. Eight current errors of equal size add up in the squarer and double at the output, so each device may have 0.66 %. The mismatch probe (`python -m parquad.probes.mismatch sky130`, 100 instances per model, seed 7, tt_mm at 27 C) measured 8.70 % um for nfet_01v8 and 16.2 % um for pfet_01v8, which gives 172 um2 and 596 um2.
 
-The pmos current density is low because the pfet's source slope falls with current in the kit's models well before the nfet's does. In a probe at tt and 27 C the slope of ln(Id) against the source voltage, in units of 1/V_T with the bulk held, was 0.93 at 14 nA and 0.78 at 170 nA for a pfet_01v8 of W/L = 256, against 0.91 and 0.88 for an nfet. A loop only follows I1 I3 = I2 I4 where the two slopes agree.
+The pmos current density is low because the pfet's source slope falls with current in the kit's models well before the nfet's does. In a one-off ngspice probe outside the repository (tt, 27 C) the slope of ln(Id) against the source voltage, in units of 1/V_T with the bulk held, was 0.93 at 14 nA and 0.78 at 170 nA for a pfet_01v8 of W/L = 256, against 0.91 and 0.88 for an nfet. A loop only follows I1 I3 = I2 I4 where the two slopes agree.
 
 ## Headroom at ss, 0 C and 1.71 V
 
