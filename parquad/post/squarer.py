@@ -1,14 +1,40 @@
 #!/usr/bin/env python3
-"""Squarer figures from the tl_loop DC sweep: the loop currents against eq. 8 and eq. 14's form.
+"""Squarer figures from the tl_loop DC sweeps at three loop currents: the loop against eq. 8 and eq. 14's form.
 
-The sweep runs from -2 IB to +2 IB with a point at Iin = 0, so IB is read from its span. Only the
-standard library is used, because signoff runs this with whatever python3 is first on PATH.
+The deck writes one sweep of Iin from -2 IB to +2 IB per loop current, ascending in IB, to squarer_1.dat,
+squarer_2.dat and squarer_3.dat (ngspice's wrdata with wr_singlescale and wr_vecnames). The header holds the
+sweep scale's name, then ib, i2 and i4; every further line holds Iin, IB (the sweep's nominal IB, constant),
+I2 and I4 in A.
+
+With Isq = I2 + I4 - 2 IB the simulated squarer output and Isq_exact = sqrt(Iin^2 + 4 IB^2) - 2 IB the exact
+loop solution, each sweep gives:
+
+- the deviation of I2 from eq. 8 and of I4 from Iin + eq. 8, largest |relative| over the sweep, and the
+  signed deviation of I2 and I4 from IB at Iin = 0;
+- the largest |Isq - Isq_exact| over the sweep, referred to Isq_exact at |Iin| = 2 IB, (2 sqrt 2 - 2) IB;
+- the signed deviation of the mean of Isq over one period of a sine of peak sqrt(2) IB and of a triangle of
+  peak sqrt(3) IB (both of rms IB) from the mean of Isq_exact over the same period. The period is sampled at
+  SAMPLES points, Isq is interpolated linearly between the sweep's points and Isq_exact is evaluated at the
+  samples themselves, so the figure carries the interpolation error of the sweep's step, the same at every
+  IB: +0.13 % with 41 points, +0.033 % with 81 and +0.0085 % with 161 for the sine (Isq is convex, so the
+  error is positive).
+
+Only the standard library is used, because signoff runs this with whatever python3 is first on PATH. The
+functions are imported by the study script that tabulates the figures over kits and corners.
 """
 
+import bisect
 import math
 import os
 import sys
 from pathlib import Path
+
+SWEEPS = 3  # squarer_1.dat ... squarer_3.dat, ascending IB
+SAMPLES = 4000  # points over one period of each waveform
+MIN_POINTS = 5
+IB_CONSTANT_REL = 1e-6  # the IB column's spread, relative to its value
+IB_SPAN_REL = 1e-3  # the IB column against the sweep span / 4
+WAVES = {"sine": math.sqrt(2), "tri": math.sqrt(3)}  # peak over IB for an rms of IB
 
 
 class BenchError(RuntimeError):
@@ -16,7 +42,7 @@ class BenchError(RuntimeError):
 
 
 def read(path):
-    """Rows of (iin, i2, i4) from ngspice's wrdata with a single scale and vector names."""
+    """Rows of (iin, ib, i2, i4) from ngspice's wrdata with a single scale and vector names."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no sweep data; the deck did not write it")
@@ -24,68 +50,201 @@ def read(path):
     if not lines:
         raise BenchError(f"{path}: empty")
     head = [word.lower() for word in lines[0]]
-    if len(head) != 3 or head[1:] != ["i2", "i4"]:
-        raise BenchError(f"{path}: the header is {' '.join(lines[0])!r}, not a sweep scale, i2 and i4")
+    if len(head) != 4 or head[1:] != ["ib", "i2", "i4"]:
+        raise BenchError(f"{path}: the header is {' '.join(lines[0])!r}, not a sweep scale, ib, i2 and i4")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise BenchError(f"{path}: line {number} is not three numbers: {' '.join(words)!r}") from None
-        if len(values) != 3 or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}: line {number} is not three finite numbers: {' '.join(words)!r}")
+            raise BenchError(f"{path}: line {number} is not four numbers: {' '.join(words)!r}") from None
+        if len(values) != 4 or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}: line {number} is not four finite numbers: {' '.join(words)!r}")
         rows.append(tuple(values))
     return rows
 
 
 def eq8(current_in, bias):
+    """I2 of the loop: -Iin/2 + sqrt(Iin^2/4 + IB^2)."""
     return -current_in / 2 + math.sqrt(current_in**2 + 4 * bias**2) / 2
 
 
-def worst(values):
-    """The entry with the largest magnitude, sign kept."""
+def exact_square(current_in, bias):
+    """Isq_exact = I2 + I4 - 2 IB with I2 from eq. 8 and I4 = Iin + I2."""
+    return math.sqrt(current_in**2 + 4 * bias**2) - 2 * bias
+
+
+def waveform(shape, peak, samples=SAMPLES):
+    """One period of a sine or a triangle of the given peak, sampled at the middles of equal time steps."""
+    times = [(k + 0.5) / samples for k in range(samples)]
+    if shape == "sine":
+        return [peak * math.sin(2 * math.pi * t) for t in times]
+    if shape == "tri":
+        return [peak * (1 - 4 * abs(t - 0.5)) for t in times]
+    raise ValueError(f"unknown waveform {shape!r}")
+
+
+def interpolate(xs, ys, x):
+    """ys at x, linear between the rising points xs; x must lie within them."""
+    if not xs[0] <= x <= xs[-1]:
+        raise BenchError(f"Iin = {x:g} A lies outside the sweep")
+    k = min(max(bisect.bisect_right(xs, x), 1), len(xs) - 1)
+    x0, x1 = xs[k - 1], xs[k]
+    return ys[k - 1] + (ys[k] - ys[k - 1]) * (x - x0) / (x1 - x0)
+
+
+def pick(values, how):
+    """One value out of several (sweeps, corners, kits).
+
+    how: "worst" the value of largest magnitude, sign kept; "magnitude" the largest magnitude;
+    "least" and "greatest"; "spread" greatest minus least.
+    """
+    values = list(values)
     if not values:
-        raise BenchError("nothing to pick a worst case from")
-    return max(values, key=abs)
+        raise BenchError("nothing to pick from")
+    if how == "worst":
+        return max(values, key=abs)
+    if how == "magnitude":
+        return max(map(abs, values))
+    if how == "least":
+        return min(values)
+    if how == "greatest":
+        return max(values)
+    if how == "spread":
+        return max(values) - min(values)
+    raise ValueError(f"unknown pick {how!r}")
 
 
-def figures(rows):
-    if len(rows) < 5:
-        raise BenchError(f"the sweep has {len(rows)} points; it needs 5 or more")
+def sweep_figures(rows):
+    """Figures of one sweep from its rows of (iin, ib, i2, i4).
+
+    Returns ib (A) and points, then i2_dev_pct, i4_dev_pct, isq_dev_pct (magnitudes), i2_zero_pct,
+    i4_zero_pct, sine_dev_pct and tri_dev_pct (signed).
+    """
+    if len(rows) < MIN_POINTS:
+        raise BenchError(f"the sweep has {len(rows)} points; it needs {MIN_POINTS} or more")
     currents = [row[0] for row in rows]
-    low, high = min(currents), max(currents)
-    bias = (high - low) / 4
-    if bias <= 0 or abs(low + high) > 1e-3 * bias:
+    biases = [row[1] for row in rows]
+    bias = biases[0]
+    if bias <= 0:
+        raise BenchError(f"the IB column holds {bias:g} A, not a positive current")
+    if max(biases) - min(biases) > IB_CONSTANT_REL * bias:
+        raise BenchError(f"the IB column is not constant: it runs from {min(biases):g} A to {max(biases):g} A")
+    for number, (before, after) in enumerate(zip(currents, currents[1:]), start=2):
+        if after <= before:
+            raise BenchError(f"Iin does not rise from point {number - 1} to point {number}")
+    low, high = currents[0], currents[-1]
+    span_bias = (high - low) / 4
+    if abs(low + high) > 1e-3 * span_bias:
         raise BenchError(f"the sweep from {low:g} A to {high:g} A is not symmetric about Iin = 0")
     step = (high - low) / (len(rows) - 1)
     zero = min(rows, key=lambda row: abs(row[0]))
     if abs(zero[0]) > 1e-3 * step:
         raise BenchError("the sweep has no point at Iin = 0")
+    if abs(bias - span_bias) > IB_SPAN_REL * span_bias:
+        raise BenchError(
+            f"the IB column, {bias:g} A, disagrees with the sweep span / 4, {span_bias:g} A, "
+            f"by {100 * (bias - span_bias) / span_bias:+.3g} %, more than {100 * IB_SPAN_REL:g} %"
+        )
 
-    square_edge = (2 * math.sqrt(2) - 2) * bias
-    i2_dev, i4_dev, isq_dev = [], [], []
-    for current_in, i2, i4 in rows:
+    square_edge = exact_square(2 * bias, bias)  # (2 sqrt 2 - 2) IB
+    i2_dev, i4_dev, isq_dev, squares = [], [], [], []
+    for current_in, _, i2, i4 in rows:
         expected2 = eq8(current_in, bias)
         expected4 = current_in + expected2
+        square = i2 + i4 - 2 * bias
+        squares.append(square)
         i2_dev.append(100 * (i2 - expected2) / expected2)
         i4_dev.append(100 * (i4 - expected4) / expected4)
-        isq_dev.append(100 * ((i2 + i4 - 2 * bias) - (expected2 + expected4 - 2 * bias)) / square_edge)
-    return {
-        "ib_na": bias * 1e9,
-        "i2_dev_pct": abs(worst(i2_dev)),
-        "i4_dev_pct": abs(worst(i4_dev)),
-        "i2_zero_pct": 100 * (zero[1] - bias) / bias,
-        "i4_zero_pct": 100 * (zero[2] - bias) / bias,
-        "isq_dev_pct": abs(worst(isq_dev)),
-        "isq_dev_signed_pct": worst(isq_dev),
+        isq_dev.append(100 * (square - exact_square(current_in, bias)) / square_edge)
+    found = {
+        "ib": bias,
+        "points": len(rows),
+        "i2_dev_pct": pick(i2_dev, "magnitude"),
+        "i4_dev_pct": pick(i4_dev, "magnitude"),
+        "isq_dev_pct": pick(isq_dev, "magnitude"),
+        "i2_zero_pct": 100 * (zero[2] - bias) / bias,
+        "i4_zero_pct": 100 * (zero[3] - bias) / bias,
     }
+    for shape, crest in WAVES.items():
+        wave = waveform(shape, crest * bias)
+        simulated = math.fsum(interpolate(currents, squares, x) for x in wave) / len(wave)
+        exact = math.fsum(exact_square(x, bias) for x in wave) / len(wave)
+        found[f"{shape}_dev_pct"] = 100 * (simulated - exact) / exact
+    return found
+
+
+def suffix(bias):
+    """_ibN with N the loop current in nA, rounded half up."""
+    return f"_ib{math.floor(bias * 1e9 + 0.5)}"
+
+
+PER_IB = ["sine_dev_pct", "tri_dev_pct", "i2_zero_pct", "i4_zero_pct"]
+# figure over all sweeps: (name, the per-sweep figure it is picked from, how)
+OVER_IB = [
+    ("isq_dev_pct", "isq_dev_pct", "greatest"),
+    ("i2_dev_pct", "i2_dev_pct", "greatest"),
+    ("i4_dev_pct", "i4_dev_pct", "greatest"),
+    ("i2_zero_pct", "i2_zero_pct", "worst"),
+    ("i4_zero_pct", "i4_zero_pct", "worst"),
+]
+
+
+def combine(sweeps):
+    """The printed figures from the figures of each sweep (sweep_figures), given in ascending IB.
+
+    Per IB, sine_dev_pct, tri_dev_pct, i2_zero_pct and i4_zero_pct with the suffix _ibN; over all sweeps,
+    isq_dev_pct, i2_dev_pct and i4_dev_pct (greatest), i2_zero_pct and i4_zero_pct (worst, signed), and
+    mean_dev_min_pct, mean_dev_max_pct and mean_dev_spread_pct over the sine and triangle deviations.
+    """
+    if not sweeps:
+        raise BenchError("no sweeps to combine")
+    for number, (before, after) in enumerate(zip(sweeps, sweeps[1:]), start=2):
+        if after["ib"] <= before["ib"]:
+            raise BenchError(
+                f"the sweeps are not in ascending IB: sweep {number} has IB = {after['ib'] * 1e9:.4g} nA, "
+                f"sweep {number - 1} {before['ib'] * 1e9:.4g} nA"
+            )
+        if suffix(after["ib"]) == suffix(before["ib"]):
+            raise BenchError(
+                f"sweeps {number - 1} and {number} both round to {suffix(after['ib'])} "
+                f"({before['ib'] * 1e9:.4g} and {after['ib'] * 1e9:.4g} nA)"
+            )
+    counts = [sweep["points"] for sweep in sweeps]
+    if len(set(counts)) > 1:
+        raise BenchError(f"the sweeps have unequal point counts: {', '.join(map(str, counts))}")
+
+    found = {}
+    for sweep in sweeps:
+        for name in PER_IB:
+            found[name + suffix(sweep["ib"])] = sweep[name]
+    for name, source, how in OVER_IB:
+        found[name] = pick((sweep[source] for sweep in sweeps), how)
+    means = [sweep[f"{shape}_dev_pct"] for sweep in sweeps for shape in WAVES]
+    found["mean_dev_min_pct"] = pick(means, "least")
+    found["mean_dev_max_pct"] = pick(means, "greatest")
+    found["mean_dev_spread_pct"] = pick(means, "spread")
+    return found
+
+
+def bench_figures(folder, count=SWEEPS):
+    """The printed figures from squarer_1.dat ... squarer_<count>.dat in folder."""
+    sweeps = []
+    for number in range(1, count + 1):
+        path = Path(folder) / f"squarer_{number}.dat"
+        rows = read(path)
+        try:
+            sweeps.append(sweep_figures(rows))
+        except BenchError as error:
+            raise BenchError(f"{path}: {error}") from None
+    return combine(sweeps)
 
 
 def main(argv=None):
     arguments = argv if argv is not None else sys.argv[1:]
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        found = figures(read(folder / "squarer.dat"))
+        found = bench_figures(folder)
     except BenchError as error:
         print(f"squarer: {error}", file=sys.stderr)
         return 1
