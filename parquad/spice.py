@@ -25,7 +25,7 @@ def run(kit, deck, folder=None, minutes=10):
     with tempfile.TemporaryDirectory(prefix="parquad-") as scratch:
         place = Path(folder or scratch)
         place.mkdir(parents=True, exist_ok=True)
-        (place / ".spiceinit").write_text("\n".join(["set num_threads=1", *kits.kit(kit)["spiceinit"]]) + "\n")
+        (place / ".spiceinit").write_text("\n".join(["set num_threads=1", *kits.startup_lines(kit)]) + "\n")
         (place / "deck.sp").write_text(deck)
         environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(place))
         try:

@@ -1,16 +1,72 @@
-"""Kit tables: model files, device names and the few process facts the sizing needs."""
+"""Kit tables: model files, device names, ngspice start-up and the few process facts the sizing and probes need."""
 
+import math
 import os
 from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff")
 
 KITS = {
     "sky130": {
         "models": "sky130A/libs.tech/combined/sky130.lib.spice",
+        "sections": {"tt": "tt", "ss": "ss", "ff": "ff"},
+        "mismatch_sections": {"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"},
         "spiceinit": ["set ngbehavior=hsa"],
+        "osdi": [],
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
-        "mismatch_section": "tt_mm",
+        "supply_v": 1.8,
         "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15},
+        "width_min_um": {"sky130_fd_pr__nfet_01v8": 0.42, "sky130_fd_pr__pfet_01v8": 0.42},
+        # The library sets a 1 um scale, and w and l are written in um without a suffix.
+        "size_suffix": "",
+        "fingers_parameter": None,
+        "length_max_um": None,
+        "finger_max_um": None,
+        "probe": {
+            "current_a": 70e-9,
+            "area_um2": 256.0,
+            # The loop's largest current at this bias over the sizing's density per square. These values
+            # give the committed sky130_mismatch.csv geometry (nfet 29.415 by 8.703 um, pfet 256.026 by 1 um).
+            "aspect": {"nmos": 70e-9 * (1 + math.sqrt(2)) / 50e-9, "pmos": 70e-9 * (1 + math.sqrt(2)) / 0.66e-9},
+            "fingers": {"nmos": 1, "pmos": 1},
+        },
+    },
+    "sg13g2": {
+        "models": "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        "sections": {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
+        # The mismatch sections draw delvto, factuo, w and l with agauss inside the subcircuit, one sample
+        # per instance.
+        "mismatch_sections": {"tt": "mos_tt_mismatch", "ss": "mos_ss_mismatch", "ff": "mos_ff_mismatch"},
+        "spiceinit": [],
+        "osdi": [
+            "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+            "ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi",
+            "ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi",
+            "ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi",
+        ],
+        "nmos": "sg13_lv_nmos",
+        "pmos": "sg13_lv_pmos",
+        "supply_v": 1.2,
+        "length_min_um": {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
+        "width_min_um": {"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15},
+        "size_suffix": "u",
+        "fingers_parameter": "ng",
+        # valid range of the PSP model card, per finger
+        "length_max_um": 10.0,
+        "finger_max_um": 10.0,
+        "probe": {
+            "current_a": 70e-9,
+            "area_um2": 256.0,
+            # We keep the sky130 reference area and pick aspect ratios that hold 70 nA deep in weak inversion
+            # on mos_tt (gm Vt / Id within 2 % of its value at 1 nA). Both devices use 8 um fingers to stay
+            # inside the 10 um limit: nmos 32 by 8 um in 4 fingers, pmos 64 by 4 um in 8 fingers. The gate is
+            # found with the device as a diode (nmos drain at 81 mV), and the nmos current still rises with
+            # drain voltage at 8 um. At the probe's 0.5 V drain it carries about 93 nA, and its figure moves
+            # by 0.5 % between 93 nA and 72 nA.
+            "aspect": {"nmos": 4.0, "pmos": 16.0},
+            "fingers": {"nmos": 4, "pmos": 8},
+        },
     },
 }
 
@@ -32,13 +88,40 @@ def pdk_root():
     return Path(root)
 
 
-def model_lines(name, section):
-    """The lines that load a kit's models at one process section (tt, ss, ff, tt_mm)."""
+def model_lines(name, corner, mismatch=False):
+    """The lines that load a kit's MOS models at corner tt, ss or ff, with per-device mismatch if asked."""
     table = kit(name)
+    if corner not in CORNERS:
+        raise KitError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    section = table["mismatch_sections" if mismatch else "sections"][corner]
     path = pdk_root() / table["models"]
     if not path.is_file():
         raise KitError(f"model library {path} is missing")
     return [f".lib {path} {section}"]
+
+
+def startup_lines(name):
+    """The kit's lines for the run folder's .spiceinit, with the compiled models at absolute paths."""
+    table = kit(name)
+    lines = list(table["spiceinit"])
+    for relative in table["osdi"]:
+        path = pdk_root() / relative
+        if not path.is_file():
+            raise KitError(f"compiled model {path} is missing")
+        lines.append(f"osdi '{path}'")
+    return lines
+
+
+def device_line(name, instance, nets, model, width_um, length_um, fingers=1):
+    """One MOS subcircuit instance with the kit's size units and finger parameter."""
+    table = kit(name)
+    suffix = table["size_suffix"]
+    line = f"X{instance} {nets} {model} w={width_um:.3f}{suffix} l={length_um:.3f}{suffix}"
+    if fingers != 1:
+        if table["fingers_parameter"] is None:
+            raise KitError(f"kit {name} has no finger parameter here; draw {model} as one finger")
+        line += f" {table['fingers_parameter']}={fingers}"
+    return line
 
 
 def data_file(name):

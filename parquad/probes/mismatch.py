@@ -1,49 +1,61 @@
 """Current mismatch of each device type in weak inversion, from the kit's mismatch models.
 
-Each device type is drawn at the aspect ratio the sizing uses and a reference gate area, biased at a fixed
-gate voltage that gives the loop's largest current on the typical models, and instanced many times in one
-mismatch run; every instance draws its own sample. The figure is the spread of ln(Id) times sqrt(W L), in
+Each device type is drawn at the probe geometry of the kit table (an aspect ratio per device and a reference gate
+area), biased at a fixed gate voltage that gives the probe current on the typical models, and instanced many times
+in one mismatch run; every instance draws its own sample. The figure is the spread of ln(Id) times sqrt(W L), in
 percent um, which the sizing divides by sqrt(W L) of a device to predict its current error.
 
-Run `python -m parquad.probes.mismatch sky130` to renew parquad/kits/<kit>_mismatch.csv.
+Run `python -m parquad.probes.mismatch <kit>` to renew parquad/kits/<kit>_mismatch.csv (`--output` writes elsewhere).
 """
 
+import argparse
 import math
 import statistics
-import sys
 from pathlib import Path
 
 from .. import kits, spice
 
 SAMPLES = 100
 SEED = 7
-REFERENCE_AREA_UM2 = 256.0
 DRAIN_V = 0.5
 
 
-def geometry(aspect):
-    return math.sqrt(REFERENCE_AREA_UM2 * aspect), math.sqrt(REFERENCE_AREA_UM2 / aspect)
+def geometry(kit, role):
+    """Total width, length and finger count of the probe device, refused outside the kit's drawable range."""
+    table = kits.kit(kit)
+    probe, model = table["probe"], table[role]
+    aspect, fingers = probe["aspect"][role], probe["fingers"][role]
+    width, length = math.sqrt(probe["area_um2"] * aspect), math.sqrt(probe["area_um2"] / aspect)
+    finger = width / fingers
+    longest, widest = table["length_max_um"] or math.inf, table["finger_max_um"] or math.inf
+    if not table["length_min_um"][model] <= length <= longest:
+        raise kits.KitError(f"probe length {length:.3f} um of {model} lies outside the kit's range")
+    if not table["width_min_um"][model] <= finger <= widest:
+        raise kits.KitError(f"probe finger width {finger:.3f} um of {model} lies outside the kit's range")
+    return width, length, fingers
 
 
-def gate_voltage(kit, model, polarity, width, length, current):
+def gate_voltage(kit, model, polarity, width, length, fingers, current):
     deck = "\n".join([
         "* gate voltage at the probe current",
         *kits.model_lines(kit, "tt"),
         ".temp 27",
         f"Ib 0 g {current}" if polarity > 0 else f"Ib g 0 {current}",
-        f"X1 g g 0 0 {model} w={width:.3f} l={length:.3f}",
+        kits.device_line(kit, 1, "g g 0 0", model, width, length, fingers),
         ".control", "op", "print v(g)", ".endc", ".end", ""])
     return spice.last(spice.run(kit, deck), "v(g)")
 
 
-def sample(kit, model, polarity, aspect, current):
-    width, length = geometry(aspect)
-    gate = gate_voltage(kit, model, polarity, width, length, current)
-    lines = ["* current mismatch probe", *kits.model_lines(kit, kits.kit(kit)["mismatch_section"]),
+def sample(kit, role, polarity):
+    table = kits.kit(kit)
+    model = table[role]
+    width, length, fingers = geometry(kit, role)
+    gate = gate_voltage(kit, model, polarity, width, length, fingers, table["probe"]["current_a"])
+    lines = ["* current mismatch probe", *kits.model_lines(kit, "tt", mismatch=True),
              f".option seed={SEED}", ".temp 27", f"Vg g 0 {gate}", f"Vd d 0 {polarity * DRAIN_V}"]
     for index in range(SAMPLES):
         lines.append(f"V{index} d d{index} 0")
-        lines.append(f"X{index} d{index} g 0 0 {model} w={width:.3f} l={length:.3f}")
+        lines.append(kits.device_line(kit, index, f"d{index} g 0 0", model, width, length, fingers))
     lines += [".control", "op"]
     lines += [f"print i(v{index})" for index in range(SAMPLES)]
     lines += [".endc", ".end", ""]
@@ -60,21 +72,21 @@ def figure(currents, width, length):
 
 
 def main(argv=None):
-    from ..sizing import loop
-    kit = (argv or sys.argv[1:] or ["sky130"])[0]
+    parser = argparse.ArgumentParser(prog="python -m parquad.probes.mismatch")
+    parser.add_argument("kit")
+    parser.add_argument("--output", type=Path, help="write here instead of parquad/kits/<kit>_mismatch.csv")
+    arguments = parser.parse_args(argv)
+    kit = arguments.kit
     table = kits.kit(kit)
-    design = loop.DESIGN[kit]
-    current = design["probe_current_a"]
     rows = []
     for role, polarity in (("nmos", 1), ("pmos", -1)):
         model = table[role]
-        aspect = current * design["largest_over_bias"] / design[f"{role}_density_a"]
-        width, length, gate, currents = sample(kit, model, polarity, aspect, current)
+        width, length, gate, currents = sample(kit, role, polarity)
         rows += [(model, f"{width:.3f}", f"{length:.3f}", f"{gate:.5f}", f"{value:.6e}") for value in currents]
         print(f"{model}: W {width:.2f} um, L {length:.2f} um, {figure(currents, width, length):.2f} % um")
-    path = kits.data_file(f"{kit}_mismatch.csv")
+    path = arguments.output or kits.data_file(f"{kit}_mismatch.csv")
     header = [f"# generated by python -m parquad.probes.mismatch {kit}; {SAMPLES} instances per model, seed {SEED}, "
-              f"{table['mismatch_section']} at 27 C", "model,w_um,l_um,vgs_v,id_a"]
+              f"{table['mismatch_sections']['tt']} at 27 C", "model,w_um,l_um,vgs_v,id_a"]
     path.write_text("\n".join(header + [",".join(row) for row in rows]) + "\n")
     print(f"wrote {path}")
 
