@@ -20,6 +20,7 @@ FIELDS = {
     "f_min_hz": float,
     "input_peak_a": list,
     "ripple_pp": float,
+    "mismatch_peak_a": float,
     "mismatch_error": float,
     "mismatch_yield": float,
     "mismatch_runs": int,
@@ -36,6 +37,7 @@ class Spec:
     f_min_hz: float
     input_peak_a: tuple
     ripple_pp: float
+    mismatch_peak_a: float
     mismatch_error: float
     mismatch_yield: float
     mismatch_runs: int
@@ -104,4 +106,7 @@ def read(path):
             raise SpecError(f"{path}: {name} = {values[name]} lies outside ({low}, {high})")
     if values["input_peak_a"][0] <= 0:
         raise SpecError(f"{path}: input_peak_a must be positive currents")
+    low, high = values["input_peak_a"]
+    if not low <= values["mismatch_peak_a"] <= high:
+        raise SpecError(f"{path}: mismatch_peak_a = {values['mismatch_peak_a']} lies outside input_peak_a")
     return Spec(path=path, **values)

@@ -8,5 +8,6 @@ BAD_SPECS = [
     ("t_spec_reversed_range.toml", "temp_range_c must rise"),
     ("t_spec_negative_current.toml", "input_peak_a must be positive"),
     ("t_spec_not_toml.toml", "not valid TOML"),
+    ("t_spec_mismatch_peak_outside.toml", "mismatch_peak_a = 1.2e-07 lies outside input_peak_a"),
     ("t_spec_absent.toml", "no such spec file"),
 ]

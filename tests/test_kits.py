@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 # figures printed by python -m parquad.probes.mismatch sg13g2, in percent um
-SG13G2_FIGURES = {"sg13_lv_nmos": 13.27, "sg13_lv_pmos": 7.53}
+SG13G2_FIGURES = {"sg13_lv_nmos": 13.27, "sg13_lv_pmos": 7.53, "sg13_hv_nmos": 20.19}
 
 
 # kit names
@@ -38,7 +38,13 @@ def test_unknown_kit_names_both_kits():
     ("sg13g2", "tt", True, "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", "mos_tt_mismatch"),
 ])
 def test_model_lines(kit, corner, mismatch_draw, path, section):
-    assert kits.model_lines(kit, corner, mismatch=mismatch_draw) == [f".lib {kits.pdk_root() / path} {section}"]
+    lines = kits.model_lines(kit, corner, mismatch=mismatch_draw)
+    assert lines[0] == f".lib {kits.pdk_root() / path} {section}"
+    if kit == "sg13g2":
+        # the thick-oxide nmos of the loop comes from the same section of the hv library, mismatch included
+        assert lines[1:] == [f".lib {kits.pdk_root() / path.replace('MOSlv', 'MOShv')} {section}"]
+    else:
+        assert len(lines) == 1
 
 
 @pytest.mark.parametrize("corner", ["sf", "TT", "tt_mm"])
@@ -69,8 +75,9 @@ def test_sg13g2_deck_runs_with_psp(tmp_path):
 # device lines and probe geometry
 
 def test_device_lines():
+    # one finger's junctions on sky130: 29.4148 x 0.29 = 8.5303 um2 and 2 (29.4148 + 0.29) = 59.410 um
     assert kits.device_line("sky130", 3, "d g 0 0", "sky130_fd_pr__nfet_01v8", 29.4148, 8.7034) == \
-        "X3 d g 0 0 sky130_fd_pr__nfet_01v8 w=29.415 l=8.703"
+        "X3 d g 0 0 sky130_fd_pr__nfet_01v8 w=29.415 l=8.703 ad=8.5303 as=8.5303 pd=59.410 ps=59.410"
     assert kits.device_line("sg13g2", 3, "d g 0 0", "sg13_lv_pmos", 64, 4, fingers=8) == \
         "X3 d g 0 0 sg13_lv_pmos w=64.000u l=4.000u ng=8"
     with pytest.raises(kits.KitError, match="one finger"):

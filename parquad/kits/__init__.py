@@ -8,18 +8,24 @@ CORNERS = ("tt", "ss", "ff")
 
 KITS = {
     "sky130": {
-        "models": "sky130A/libs.tech/combined/sky130.lib.spice",
+        "models": ["sky130A/libs.tech/combined/sky130.lib.spice"],
         "sections": {"tt": "tt", "ss": "ss", "ff": "ff"},
         "mismatch_sections": {"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"},
         "spiceinit": ["set ngbehavior=hsa"],
         "osdi": [],
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
+        "nmos_low": "sky130_fd_pr__nfet_01v8_lvt",
         "supply_v": 1.8,
-        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15},
-        "width_min_um": {"sky130_fd_pr__nfet_01v8": 0.42, "sky130_fd_pr__pfet_01v8": 0.42},
+        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15,
+                          "sky130_fd_pr__nfet_01v8_lvt": 0.15},
+        "width_min_um": {"sky130_fd_pr__nfet_01v8": 0.42, "sky130_fd_pr__pfet_01v8": 0.42,
+                         "sky130_fd_pr__nfet_01v8_lvt": 0.42},
         # The library sets a 1 um scale, and w and l are written in um without a suffix.
         "size_suffix": "",
+        # Source and drain of one finger reach this far from the gate, as Magic extracts them (licon and its
+        # spacing, shared with the next finger). The models take no junction area by themselves.
+        "junction_um": 0.29,
         "fingers_parameter": None,
         "length_max_um": None,
         "finger_max_um": None,
@@ -33,7 +39,9 @@ KITS = {
         },
     },
     "sg13g2": {
-        "models": "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        # thin-oxide and thick-oxide MOS share their section names
+        "models": ["ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+                   "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"],
         "sections": {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
         # The mismatch sections draw delvto, factuo, w and l with agauss inside the subcircuit, one sample
         # per instance.
@@ -47,10 +55,13 @@ KITS = {
         ],
         "nmos": "sg13_lv_nmos",
         "pmos": "sg13_lv_pmos",
+        "nmos_thick": "sg13_hv_nmos",
         "supply_v": 1.2,
-        "length_min_um": {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
-        "width_min_um": {"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15},
+        "length_min_um": {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45},
+        "width_min_um": {"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15, "sg13_hv_nmos": 0.3},
         "size_suffix": "u",
+        # PSP computes the junction areas from w and ng when as and ad are left at 0
+        "junction_um": None,
         "fingers_parameter": "ng",
         # valid range of the PSP model card, per finger
         "length_max_um": 10.0,
@@ -64,8 +75,8 @@ KITS = {
             # found with the device as a diode (nmos drain at 81 mV), and the nmos current still rises with
             # drain voltage at 8 um. At the probe's 0.5 V drain it carries about 93 nA, and its figure moves
             # by 0.5 % between 93 nA and 72 nA.
-            "aspect": {"nmos": 4.0, "pmos": 16.0},
-            "fingers": {"nmos": 4, "pmos": 8},
+            "aspect": {"nmos": 4.0, "pmos": 16.0, "nmos_thick": 4.0},
+            "fingers": {"nmos": 4, "pmos": 8, "nmos_thick": 4},
         },
     },
 }
@@ -94,22 +105,22 @@ def model_lines(name, corner, mismatch=False):
     if corner not in CORNERS:
         raise KitError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
     section = table["mismatch_sections" if mismatch else "sections"][corner]
-    path = pdk_root() / table["models"]
-    if not path.is_file():
-        raise KitError(f"model library {path} is missing")
-    return [f".lib {path} {section}"]
+    return [f".lib {path} {section}" for path in kit_files(table["models"], "model library")]
 
 
 def startup_lines(name):
     """The kit's lines for the run folder's .spiceinit, with the compiled models at absolute paths."""
     table = kit(name)
-    lines = list(table["spiceinit"])
-    for relative in table["osdi"]:
-        path = pdk_root() / relative
+    return list(table["spiceinit"]) + [f"osdi '{path}'" for path in kit_files(table["osdi"], "compiled model")]
+
+
+def kit_files(relatives, what):
+    """Files under PDK_ROOT, each refused if it is missing."""
+    paths = [pdk_root() / relative for relative in relatives]
+    for path in paths:
         if not path.is_file():
-            raise KitError(f"compiled model {path} is missing")
-        lines.append(f"osdi '{path}'")
-    return lines
+            raise KitError(f"{what} {path} is missing")
+    return paths
 
 
 def device_line(name, instance, nets, model, width_um, length_um, fingers=1):
@@ -117,6 +128,9 @@ def device_line(name, instance, nets, model, width_um, length_um, fingers=1):
     table = kit(name)
     suffix = table["size_suffix"]
     line = f"X{instance} {nets} {model} w={width_um:.3f}{suffix} l={length_um:.3f}{suffix}"
+    if table["junction_um"]:
+        area, perimeter = width_um * table["junction_um"], 2 * (width_um + table["junction_um"])
+        line += f" ad={area:.4f} as={area:.4f} pd={perimeter:.3f} ps={perimeter:.3f}"
     if fingers != 1:
         if table["fingers_parameter"] is None:
             raise KitError(f"kit {name} has no finger parameter here; draw {model} as one finger")

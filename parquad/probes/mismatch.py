@@ -79,8 +79,8 @@ def main(argv=None):
     kit = arguments.kit
     table = kits.kit(kit)
     rows = []
-    for role, polarity in (("nmos", 1), ("pmos", -1)):
-        model = table[role]
+    for role in table["probe"]["aspect"]:
+        model, polarity = table[role], -1 if role.startswith("p") else 1
         width, length, gate, currents = sample(kit, role, polarity)
         rows += [(model, f"{width:.3f}", f"{length:.3f}", f"{gate:.5f}", f"{value:.6e}") for value in currents]
         print(f"{model}: W {width:.2f} um, L {length:.2f} um, {figure(currents, width, length):.2f} % um")

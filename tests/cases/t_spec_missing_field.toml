@@ -5,6 +5,7 @@ supply_tolerance = 0.05
 temp_range_c = [0, 85]
 f_min_hz = 20e3
 input_peak_a = [20e-9, 100e-9]
+mismatch_peak_a = 50e-9
 mismatch_error = 0.08
 mismatch_yield = 0.9
 mismatch_runs = 40

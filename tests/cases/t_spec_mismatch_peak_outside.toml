@@ -1,0 +1,14 @@
+# RMS-to-DC converter on SKY130
+kit = "sky130"
+supply_v = 1.8
+supply_tolerance = 0.05
+temp_range_c = [0, 85]
+f_min_hz = 20e3
+input_peak_a = [20e-9, 100e-9]
+ripple_pp = 0.01
+
+# Monte Carlo row: |error| at 50 nA peak within 8 % in 90 % of 40 runs
+mismatch_peak_a = 120e-9
+mismatch_error = 0.08
+mismatch_yield = 0.9
+mismatch_runs = 40
