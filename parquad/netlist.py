@@ -4,15 +4,33 @@ from pathlib import Path
 
 import jinja2
 
+from . import kits
+
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("parquad", "templates"), undefined=jinja2.StrictUndefined,
                                keep_trailing_newline=True)
 
 CELLS = ["tl_loop"]
 
 
+def device(kit, name, nets, item):
+    """One transistor, with its fingers as the model's finger parameter or as one instance each.
+
+    SKY130's models pick their bin from the width of one instance, so a device drawn in fingers is netlisted
+    finger by finger: as one wide instance it reads a different leakage and slope than its layout.
+    """
+    fingers = item.get("fingers", 1)
+    if kits.kit(kit)["fingers_parameter"] or fingers == 1:
+        return kits.device_line(kit, name, nets, item["model"], item["w"], item["l"], fingers)
+    width = item["w"] / fingers
+    return "\n".join(kits.device_line(kit, f"{name}_{index}", nets, item["model"], width, item["l"])
+                     for index in range(fingers))
+
+
 def render(cell, sizing, source):
     table = sizing["cells"][cell]
-    return TEMPLATES.get_template(f"{cell}.spice.j2").render(source=source, **table)
+    lines = [device(sizing["kit"], name, " ".join(item[key] for key in "dgsb"), item)
+             for name, item in table["devices"].items()]
+    return TEMPLATES.get_template(f"{cell}.spice.j2").render(source=source, ports=table["ports"], lines=lines)
 
 
 def build(sizing, folder):

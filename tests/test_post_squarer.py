@@ -116,19 +116,38 @@ def test_mean_deviation_of_an_offset_i2(d):
 
 
 def test_doubled_i2_is_caught():
-    # I2 twice eq. 8 with I4 left at Iin + eq. 8 puts Isq eq. 8 above Isq_exact; eq. 8's mean over a symmetric
-    # waveform is (mean_exact + 2 IB) / 2, so the sine's mean is off by 100 (mean_exact + 2 IB) / (2 mean_exact),
-    # 484.0 % (489.6 % for the triangle); 401 points keep the interpolation error under 0.01 %
+    # The mean deviation sums I2 at +Iin and -Iin, as the converter sums I2 and I5. With I2 twice eq. 8 that sum
+    # is 2 (Isq_exact + 2 IB) - 2 IB, so the sine's mean is off by 100 (mean_exact + 2 IB) / mean_exact,
+    # 968.0 % (979.2 % for the triangle); 401 points keep the interpolation error under 0.01 %
     rows = ideal_rows(points=401)
     for row in rows:
         row[I2] *= 2
     found = of(rows)
     for name, mean in (("sine_dev_pct", sine_mean_exact(IB)), ("tri_dev_pct", tri_mean_exact(IB))):
-        assert found[name] == pytest.approx(100 * (mean + 2 * IB) / (2 * mean), rel=1e-4), name
-    assert found["sine_dev_pct"] == pytest.approx(484.0, abs=0.1)
-    assert found["tri_dev_pct"] == pytest.approx(489.6, abs=0.1)
+        assert found[name] == pytest.approx(100 * (mean + 2 * IB) / mean, rel=1e-4), name
+    assert found["sine_dev_pct"] == pytest.approx(968.0, abs=0.1)
+    assert found["tri_dev_pct"] == pytest.approx(979.2, abs=0.1)
     assert found["i2_zero_pct"] == pytest.approx(100, rel=1e-9)
     assert found["i2_dev_pct"] == pytest.approx(100, rel=1e-9)
+
+
+def test_mean_deviation_reads_i2_only():
+    # An offset on I4 alone (a leak at M4's drain) leaves the mean deviation where the ideal loop puts it, and an
+    # odd error k Iin on I2 cancels between +Iin and -Iin, as it does between the inward and outward loops.
+    ideal = of(ideal_rows())
+    leaky = ideal_rows()
+    for row in leaky:
+        row[I4] -= 0.01 * IB
+    odd = ideal_rows()
+    for row in odd:
+        row[I2] += 0.05 * row[IIN]
+        row[I4] += 0.05 * row[IIN]
+    for rows in (leaky, odd):
+        found = of(rows)
+        assert found["sine_dev_pct"] == pytest.approx(ideal["sine_dev_pct"], abs=1e-9)
+        assert found["tri_dev_pct"] == pytest.approx(ideal["tri_dev_pct"], abs=1e-9)
+    assert of(leaky)["i4_zero_pct"] == pytest.approx(-1.0, rel=1e-9)
+    assert of(odd)["isq_dev_pct"] > 1
 
 
 def test_three_offsets_read_from_files(tmp_path, capsys):

@@ -1,26 +1,10 @@
 #!/usr/bin/env python3
-"""Squarer figures from the tl_loop DC sweeps at three loop currents: the loop against eq. 8 and eq. 14's form.
+"""Squarer figures of tl_loop from its DC sweeps at three loop currents, against eq. 8 and eq. 14.
 
-The deck writes one sweep of Iin from -2 IB to +2 IB per loop current, ascending in IB, to squarer_1.dat,
-squarer_2.dat and squarer_3.dat (ngspice's wrdata with wr_singlescale and wr_vecnames). The header holds the
-sweep scale's name, then ib, i2 and i4; every further line holds Iin, IB (the sweep's nominal IB, constant),
-I2 and I4 in A.
-
-With Isq = I2 + I4 - 2 IB the simulated squarer output and Isq_exact = sqrt(Iin^2 + 4 IB^2) - 2 IB the exact
-loop solution, each sweep gives:
-
-- the deviation of I2 from eq. 8 and of I4 from Iin + eq. 8, largest |relative| over the sweep, and the
-  signed deviation of I2 and I4 from IB at Iin = 0;
-- the largest |Isq - Isq_exact| over the sweep, referred to Isq_exact at |Iin| = 2 IB, (2 sqrt 2 - 2) IB;
-- the signed deviation of the mean of Isq over one period of a sine of peak sqrt(2) IB and of a triangle of
-  peak sqrt(3) IB (both of rms IB) from the mean of Isq_exact over the same period. The period is sampled at
-  SAMPLES points, Isq is interpolated linearly between the sweep's points and Isq_exact is evaluated at the
-  samples themselves, so the figure carries the interpolation error of the sweep's step, the same at every
-  IB: +0.13 % with 41 points, +0.033 % with 81 and +0.0085 % with 161 for the sine (Isq is convex, so the
-  error is positive).
-
-Only the standard library is used, because signoff runs this with whatever python3 is first on PATH. The
-functions are imported by the study script that tabulates the figures over kits and corners.
+The deck writes each sweep of Iin from -2 IB to +2 IB to squarer_1.dat ... squarer_3.dat in rising IB, as
+columns Iin, IB, I2 and I4. Each sweep gives the loop's deviations from the exact solutions, its zero-input
+errors and the mean of the converter's squarer output over a sine and a triangle of rms IB. Only the standard
+library is used, because signoff runs this with whatever python3 is first on PATH.
 """
 
 import bisect
@@ -148,12 +132,11 @@ def sweep_figures(rows):
         )
 
     square_edge = exact_square(2 * bias, bias)  # (2 sqrt 2 - 2) IB
-    i2_dev, i4_dev, isq_dev, squares = [], [], [], []
+    i2_dev, i4_dev, isq_dev = [], [], []
     for current_in, _, i2, i4 in rows:
         expected2 = eq8(current_in, bias)
         expected4 = current_in + expected2
         square = i2 + i4 - 2 * bias
-        squares.append(square)
         i2_dev.append(100 * (i2 - expected2) / expected2)
         i4_dev.append(100 * (i4 - expected4) / expected4)
         isq_dev.append(100 * (square - exact_square(current_in, bias)) / square_edge)
@@ -166,9 +149,14 @@ def sweep_figures(rows):
         "i2_zero_pct": 100 * (zero[2] - bias) / bias,
         "i4_zero_pct": 100 * (zero[3] - bias) / bias,
     }
+
+    # The converter sums I2 of the inward loop and I5 of the outward loop, which is this cell's I2 at -Iin.
+    # The sweep is symmetric with a point at 0, so row k and the k-th row from the end carry +Iin and -Iin.
+    outward = [row[2] for row in reversed(rows)]
+    sums = [row[2] + mirror - 2 * bias for row, mirror in zip(rows, outward)]
     for shape, crest in WAVES.items():
         wave = waveform(shape, crest * bias)
-        simulated = math.fsum(interpolate(currents, squares, x) for x in wave) / len(wave)
+        simulated = math.fsum(interpolate(currents, sums, x) for x in wave) / len(wave)
         exact = math.fsum(exact_square(x, bias) for x in wave) / len(wave)
         found[f"{shape}_dev_pct"] = 100 * (simulated - exact) / exact
     return found
