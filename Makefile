@@ -6,9 +6,11 @@ STAMP := $(VENV)/installed
 PARQUAD := $(PYTHON) -m parquad.cli
 SPECS := $(wildcard specs/*.toml)
 KITS := $(basename $(notdir $(SPECS)))
-SIGNOFF := $(wildcard signoff/rms_sky130.toml)
+SIGNOFF := signoff/rms_sky130.toml signoff/rms_sg13g2.toml
+SIGNOFF_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+CORNERS := tt ss ff
 
-.PHONY: all check test signoff clean
+.PHONY: all check test signoff clean study loop-table
 .SECONDARY:
 
 all: $(KITS:%=build/%/built)
@@ -30,11 +32,29 @@ test: $(STAMP) all
 
 # Each configuration runs whole. A verdict of SIGNOFF OPEN exits 0, FAIL and ERROR do not.
 signoff: all
-	for config in $(SIGNOFF); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
+	for config in $(SIGNOFF); do $(SIGNOFF_PATH) signoff run $$config || exit 1; done
 
 check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Design work outside CI: the loop topology study and the loop-accuracy table of doc/tl_loop.md.
+study: $(STAMP)
+	$(PYTHON) -m parquad.study.loop --jobs 2
+
+# signoff sim exits non-zero where squarer_agreement, a tt row, misses at another corner. The table reads
+# what each run printed and stops on a run that printed no figures.
+loop-table: all
+	rm -rf build/loop_table && mkdir -p build/loop_table
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml squarer --corner $$corner --schematic \
+	    > build/loop_table/sky130_schematic_$$corner.txt; \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml squarer --corner $$corner \
+	    > build/loop_table/sky130_extracted_$$corner.txt; \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_sg13g2.toml squarer --corner $$corner --schematic \
+	    > build/loop_table/sg13g2_schematic_$$corner.txt; \
+	done
+	$(PYTHON) -m parquad.study.table build/loop_table
 
 clean:
 	rm -rf build

@@ -1,13 +1,15 @@
 Design review table
 ===================
 
-The design review of the architecture found nine faults before any cell was built, and a second set
-of cases came later from a reading of the plan. Each finding below names what the project does about it
-and the test or run that covers it. "Open" means that the part it concerns is not built yet; the matching row of
-``signoff/pending`` says what will cover it.
+The design review of the architecture found nine faults before any cell was built, a second set of
+cases came later from a reading of the plan, and a third round added findings 10 to 14. When the loop
+study changed the loop cell, a fresh reviewer with only the requirements, the plan and the change hunted
+faults in it, which gave findings 15 to 22. Each finding below names what the project does about it and
+the test or run that covers it. "Open" means that the part it concerns is not built yet; the matching row
+of ``signoff/pending`` says what will cover it.
 
 The figures quoted here come from the runs named in the last column, with the sizing that ``parquad size
-specs/sky130.toml`` writes to ``build/sky130/sizing.json``.
+specs/<kit>.toml`` writes to ``build/<kit>/sizing.json``.
 
 First review
 ------------
@@ -29,16 +31,18 @@ First review
        with its gate on A, so the lower devices of both pairs sit at equal drain voltage. The pmos
        pair has gates and drains on VSS, so each drain sits at its own source-gate voltage. The
        mirrors and sense diodes are not built yet.
-     - ``squarer`` bench, ``i2_zero_pct`` on the extracted netlist: -0.014 % (tt), -0.246 % (ss),
-       0.007 % (ff), within 0.3 %, from ``signoff sim signoff/rms_sky130.toml squarer --corner C``. The
-       sizing row "Vds M1/M2" holds the two lower devices within V_T of each other at ss. Mirrors:
-       open.
+     - ``squarer`` bench, I2 at Iin = 0 on the extracted SKY130 cell within 0.19 % of IB at every
+       corner and loop current, and within 0.07 % on the SG13G2 schematic (doc/tl_loop_table.md,
+       ``make loop-table``). The sizing row "Vds M1/M2" holds the two lower devices within V_T of each
+       other at ss. Mirrors: open.
    * - 2
      - SG13G2 nmos diodes leak out of saturation at ff and 85 C.
      - blocks relative_error on SG13G2
-     - Open. The loop's M1 is an nmos diode by the loop's nature. On SKY130 it runs well above
-       4 V_T; the diode check at ff and 85 C comes with the converter sizing.
-     - Open: ``parquad:sizing:converter`` and ``rms_sg13g2:*``.
+     - The loop's M1 is an nmos diode by the loop's nature. On SG13G2 the loop's nmos pair is the
+       thick-oxide sg13_hv_nmos, which sits well above Vgs = 0 at ff and 85 C (finding 14). The
+       diode check of every other diode comes with the converter sizing.
+     - Loop: the SG13G2 squarer bench at ff (doc/tl_loop_table.md). Other diodes: open,
+       ``parquad:sizing:converter``.
    * - 3
      - The SKY130 loop stack is out of headroom at ss, 0 C and 1.71 V.
      - blocks every SKY130 row at ss
@@ -130,3 +134,137 @@ Second review
        the diode device M3, not to X. The pole-limit part waits for the converter sizing.
      - Well tie fixed in ``tl_loop``. Pole limits not built yet; listed as
        ``parquad:review:pole_limits``.
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The Monte Carlo budget counted every error with gain 2.
+     - risks mismatch_yield
+     - The loop devices take 1 % of current mismatch each, because the loop product reaches the
+       output with gain 1. The sense and subtracted copies, with gains 2 and 4, are sized with the
+       converter.
+     - Loop devices: the sizing row "sigma(I)/I". The rest: open, ``parquad:sizing:converter``.
+   * - 11
+     - The capacitance at x and y from the matched loop devices breaks the 1 % pole hold.
+     - risks relative_error at 20 nA peak, ff
+     - The pmos nwell is tied to S. With the smaller loop devices of the new matching share, the
+       study's AC probe of M2 and M4 at ff and 85 C gives 0.35 pF at X on SKY130, junctions included,
+       and 0.07 pF on SG13G2. The pole's prediction with the conveyor and the mux waits for the
+       converter sizing.
+     - ``make study`` (doc/tl_loop_study.md, column "C at X, ff"). Pole hold: open,
+       ``parquad:review:pole_limits``.
+   * - 12
+     - The loop deviation grows with IB, so a trim centred at one IB misses the amplitude spread.
+     - risks relative_error at ss and ff
+     - The squarer bench sweeps at 14.14, 35.36 and 70.71 nA at every corner, and the study picks the
+       cell with the least spread over corners and loop currents that holds the zero-input error.
+       SKY130 spreads over 4.04 % of mean Isq (centre -5.25 %), SG13G2 over 2.29 % (centre -1.54 %).
+       The trim itself is set by the converter sizing.
+     - ``make loop-table`` (doc/tl_loop_table.md). Trim: open, ``parquad:sizing:converter``.
+   * - 13
+     - A pfet_01v8_lvt sense diode at 8/8 does not fit and does not match.
+     - risks every SKY130 row at ss, and mismatch_yield
+     - The squarer bench holds D2 with a 75/8 diode, which leaves M2C 306 mV at ss, 0 C and 1.71 V.
+       Its mismatch probe comes with the converter sizing.
+     - Sizing row "Vds M2C". Mismatch: open, ``parquad:sizing:converter``.
+   * - 14
+     - The SG13G2 loop drawn like SKY130's fails at ff, 85 C and low current: a thin-oxide nmos
+       diode sits a few mV above Vgs = 0 and the zero-input error reaches hundreds of percent.
+     - blocks relative_error and squarer_agreement on SG13G2
+     - The loop's nmos pair is thick-oxide sg13_hv_nmos, with narrow thin-oxide self-cascodes
+       (4.84/4 um) whose lower threshold holds the lower devices 0.32 V above their sources at ss.
+       The plan's level-shifted diode was tried and dropped on both kits (doc/tl_loop.md, the
+       topology study). The cell holds I2 at Iin = 0 within 0.07 % of IB at tt, ss and ff and within
+       0.17 % at ss and tt at 85 C, with a spread of 2.29 %.
+     - ``make loop-table`` and ``make study``; ``signoff sim signoff/rms_sg13g2.toml squarer
+       --corner C --schematic``.
+
+Review of the loop-cell change
+------------------------------
+
+The change put to the reviewer kept the self-cascoded diode on both kits, made the SG13G2 pair
+thick-oxide with thin-oxide cascodes, wrote SKY130 devices finger by finger and judged the zero-input
+error on the sensed current I2. The reviewer ran ngspice probes of the netlists and benches handed over,
+and the sizes it probed were an intermediate step of the study; the last column says what the final cell
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 15
+     - ngspice's gmin across every junction of every finger leaks 174 pA out of a 90-finger cascode
+       (1.2 % of IB at 14 nA) and moves the squarer's figures. With gmin lowered, fingered and
+       single-instance netlists agree, so fingering is not a binning matter.
+     - The bench lowers gmin to 1e-15 S. SKY130 devices stay one instance per finger, because a
+       single instance wider than the model's bins does not simulate and the layout has the fingers;
+       the review measured fingered SKY130 sweeps 4.4 times slower. I4's zero-input error is printed too.
+     - ``tests/test_netlist.py`` (fingers and their total width); the bench template.
+   * - 16
+     - The SKY130 schematic carried no junction geometry: x saw 0.88 pF with junctions against 0.73
+       pF without, and the wide cascodes' junctions leak at 85 C.
+     - The SKY130 netlist writes each finger's junction area and perimeter as Magic extracts them.
+       The schematic and extracted squarer figures now agree (doc/tl_loop_table.md), and the study
+       chose narrower cascodes and pmos. X carries 0.35 pF at ff.
+     - ``tests/test_kits.py`` (junction geometry); ``make loop-table``. Pole hold: open,
+       ``parquad:review:pole_limits``.
+   * - 17
+     - On SG13G2 at 85 C and every process but ff, the pmos drain-to-well junctions draw from S, and
+       I2 at Iin = 0 reached -0.70 % with a W/L 10 pair of 100 um.
+     - The study runs ss and tt at 85 C and ff at 0 C, and the chosen pair of 25.12/2.5 um gives
+       -0.17 % there.
+     - ``make study`` (column "I2 zero error at crossings"). Other benches at the crossings: open,
+       ``parquad:crossings:*``.
+   * - 18
+     - On SG13G2 a 0.1 nA trickle did not start a stand-in converter at ss and 85 C.
+     - Converter-level. The start from an empty capacitor at every corner and crossing belongs to the
+       dynamics bench, with the trickle as a sized value.
+     - Open: ``parquad:review:startup``.
+   * - 19
+     - On SG13G2 at ff and 85 C node X sits 59 to 113 mV above VSS at 14 nA, too little for a sink copy
+       of the input conveyor; a stand-in sink took the mean Isq from -1.9 to -31 %.
+     - The chosen cell puts X at 88 mV there; a pmos of W/L 2.5 gives 137 mV but fails
+       squarer_agreement. The conveyor must feed y without a sink at that level, or the pmos gates
+       need a bias that follows the corner.
+     - Open: ``parquad:review:sg13g2_x_floor``.
+   * - 20
+     - On SG13G2 at ff and 85 C the thin-oxide cascode M1C sits at 14.5 mV and the lower devices 49 mV
+       apart.
+     - With the final cell (cascodes 4.84/4 um) a one-off ngspice operating point outside the
+       repository at ff, 85 C and 14 nA put M1C at 50 mV and the lower devices 26 mV apart, within
+       V_T (31 mV). I2 at Iin = 0 holds +0.005 % there.
+     - The squarer bench at ff (doc/tl_loop_table.md).
+   * - 21
+     - SG13G2's thick-oxide pair has no mismatch unless its own library loads its mismatch section.
+     - The kit table loads the thin-oxide and thick-oxide libraries with the same section, so the
+       mismatch probe draws both (20.2 % um for sg13_hv_nmos, 100 distinct samples).
+     - ``tests/test_kits.py`` (model lines and the committed figures).
+   * - 22
+     - An SG13G2 sense diode that takes its matching area from length leaves M2C 127 mV at ss.
+     - Converter-level: the sense copies are sized with the converter. The bench's 40/1 diode leaves
+       M2C 192 mV.
+     - Open: ``parquad:sizing:converter``.
+
+Departure from the plan
+-----------------------
+
+The plan holds the lower devices of a self-cascode at 5 V_T or more at ss and 0 C. On SKY130 the study
+found that cascodes wide enough for that leak through their drain junctions at ff and 85 C: cascodes
+sized for 6.25 V_T put the lower devices at 5.7 V_T but widen the spread from 4.04 to 6.81 %, and with
+the first cell's larger devices the zero-input error reached -0.66 %. The SKY130 cell therefore keeps its
+lower devices at 3.8 and 4.0 V_T, matched within 4 mV, and the sizing reports the figure without a limit.
+The SG13G2 cell sits at 13.7 V_T. The departure is listed as ``parquad:review:lower_vds``.

@@ -35,8 +35,12 @@ def build(arguments):
     if sizing.get("kit") != spec.kit:
         raise SystemExit(f"parquad: {path} was sized for {sizing.get('kit')!r}, not {spec.kit!r}")
     written = netlist.build(sizing, folder) + benches.build(sizing, folder)
-    if not arguments.no_layout:
+    if arguments.no_layout:
+        pass
+    elif spec.kit in layout.KITS:
         written += layout.build(spec.kit, sizing, folder)
+    else:
+        print(f"no layout is drawn for {spec.kit} yet; only the netlists and benches are written")
     for item in written:
         print(f"wrote {item}")
     return 0
@@ -55,7 +59,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.action(arguments)
-    except (specs.SpecError, ValueError, FileNotFoundError, RuntimeError) as error:
+    except (specs.SpecError, ValueError, KeyError, FileNotFoundError, RuntimeError) as error:
         print(f"parquad: {error}", file=sys.stderr)
         return 2
 

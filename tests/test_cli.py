@@ -1,4 +1,4 @@
-"""Sizing report and command line. Only test_size_sky130_end_to_end runs ngspice (about 5 s)."""
+"""Sizing report and command line. Only test_size_end_to_end runs ngspice (a few seconds a kit)."""
 
 import json
 import math
@@ -101,21 +101,22 @@ def test_size_returns_one_on_a_miss(tmp_path, capsys, monkeypatch):
 
 # whole sizing run with ngspice
 
-def test_size_sky130_end_to_end(tmp_path, capsys):
-    code = cli.main(["size", str(ROOT / "specs" / "sky130.toml"), "--out", str(tmp_path)])
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_size_end_to_end(kit, tmp_path, capsys):
+    code = cli.main(["size", str(ROOT / "specs" / f"{kit}.toml"), "--out", str(tmp_path)])
     printed = capsys.readouterr()
     assert code == 0, printed.err
     assert "MISS" not in printed.out
 
-    folder = tmp_path / "sky130"
+    folder = tmp_path / kit
     sizing = json.loads((folder / "sizing.json").read_text())
-    assert sizing["kit"] == "sky130"
-    # IB is the largest peak of 100 nA over sqrt 2
-    assert sizing["benches"]["squarer"]["ib_a"] == pytest.approx(70.7107e-9, rel=1e-5)
+    assert sizing["kit"] == kit
+    # the loop currents are the rms of 20, 50 and 100 nA peak sines
+    assert sizing["benches"]["squarer"]["ib_a"] == pytest.approx([14.1421e-9, 35.3553e-9, 70.7107e-9], rel=1e-5)
     devices = sizing["cells"]["tl_loop"]["devices"]
     assert set(devices) == {"M1", "M1C", "M2", "M2C", "M3", "M4"}
     for first, second in (("M1", "M2"), ("M1C", "M2C"), ("M3", "M4")):
         for key in ("model", "w", "l", "fingers"):
             assert devices[first][key] == devices[second][key], (first, key)
     assert [row["name"] for row in sizing["report"] if row["passed"] is False] == []
-    assert (folder / "sizing.md").read_text().startswith("# Sizing of sky130")
+    assert (folder / "sizing.md").read_text().startswith(f"# Sizing of {kit}")

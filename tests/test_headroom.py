@@ -40,6 +40,16 @@ def test_lower_devices_apart_by_more_than_vt_miss_in_both_orders():
     assert verdict["Vds M1"] is True and verdict["Vds M2"] is True
 
 
+def test_lower_devices_are_reported_in_thermal_voltages():
+    thermal = loop.thermal_voltage(COLD)
+    rows = report.Report()
+    loop.judge_headroom({"M1": 5 * thermal, "M2": 4 * thermal}, COLD, 0.05, {}, rows)
+    found = {row["name"]: row for row in rows.rows}
+    assert found["Vds M1 in V_T"]["result"] == pytest.approx(5.0)
+    assert found["Vds M2 in V_T"]["result"] == pytest.approx(4.0)
+    assert found["Vds M1 in V_T"]["passed"] is None and found["Vds M1 in V_T"]["limit"] is None
+
+
 def test_missing_lower_device_fails():
     with pytest.raises(ValueError, match="M2"):
         judged({"M1": 0.07, "M3": 0.5})
@@ -47,15 +57,18 @@ def test_missing_lower_device_fails():
 
 def test_m3_headroom_against_a_lone_diode():
     # M3 is a diode carrying IB, so its least V_SD must equal the source-gate voltage of one pfet diode
-    # at IB at the same corner, simulated on its own. This catches a wrong node or a swapped sign.
+    # at IB at the same corner, simulated on its own and written here finger by finger. This catches a wrong
+    # node or a swapped sign.
     if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
         raise AssertionError("ngspice and PDK_ROOT are needed for this comparison")
     spec = specs.read("specs/sky130.toml")
     sizing, _ = loop.size(spec)
     device = sizing["cells"]["tl_loop"]["devices"]["M3"]
-    bias = sizing["benches"]["squarer"]["ib_a"]
+    bias = max(sizing["benches"]["squarer"]["ib_a"])
     deck = "\n".join(["* lone pfet diode at IB", *kits.model_lines("sky130", "ss"), f".temp {spec.temp_range_c[0]}",
-                      f"Ib 0 s {bias}", f"X1 0 0 s s {device['model']} w={device['w']} l={device['l']}",
+                      ".option gmin=1e-15", f"Ib 0 s {bias}",
+                      *[f"X1_{k} 0 0 s s {device['model']} w={device['w'] / device['fingers']} l={device['l']}"
+                        for k in range(device["fingers"])],
                       ".control", "op", "print v(s)", ".endc", ".end", ""])
     lone = spice.last(spice.run("sky130", deck), "v(s)")
     assert sizing["headroom_v"]["M3"] == pytest.approx(lone, abs=0.002)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-klayout_db = pytest.importorskip("klayout.db")
+import klayout.db as klayout_db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -109,5 +109,5 @@ def test_bad_sizing_is_refused_and_nothing_written(tmp_path, edit, message):
 
 def test_other_kits_are_refused(tmp_path):
     with pytest.raises(ValueError, match="sky130"):
-        build("ihp-sg13g2", CASE, tmp_path)
+        build("sg13g2", CASE, tmp_path)
     assert list(tmp_path.iterdir()) == []

@@ -2,4 +2,6 @@
 
 from .tl_loop import SizingError, build
 
-__all__ = ["SizingError", "build"]
+KITS = ("sky130",)
+
+__all__ = ["KITS", "SizingError", "build"]

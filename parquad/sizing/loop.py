@@ -9,30 +9,48 @@ operating point at the slow corner, cold, at low supply and the largest input.
 
 import math
 
-from .. import kits, spice
+from .. import kits, netlist, spice
 from ..probes import mismatch
 from . import equations, report, statistics
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
-# Design choices per kit. Densities are per square at the largest loop current; the pmos figure is low
-# because the pfet's source slope in ngspice falls with current well before the nfet's does.
+# Design choices per kit, from the loop study in doc/tl_loop.md. Densities are per square at the largest loop
+# current. The nmos pair of SG13G2 is thick-oxide: a thin-oxide diode sits within a few mV of Vgs = 0 at ff
+# and 85 C, and a thin-oxide cascode leaks gate current from the sense node into A.
 DESIGN = {
     "sky130": {
-        "probe_current_a": 70e-9,
-        "largest_over_bias": 1 + math.sqrt(2),
+        "nmos_role": "nmos",
         "nmos_density_a": 50e-9,
-        "pmos_density_a": 0.66e-9,
-        "cascode_vds_vt": 4.0,
+        "pmos_density_a": 1.32e-9,
+        "pmos_length_min_um": 1.0,
+        "cascode_vds_vt": 4.5,
         "cascode_length_um": 0.5,
         "finger_max_um": {"nmos": 8.0, "pmos": 16.0, "cascode": 10.0},
-        "sense": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 8.0, "l": 8.0},
-        "mc_confidence": 0.98,
-        "mc_mean_allowance": 0.01,
-        "mc_error_terms": 8,
-        "headroom_extra_v": 0.05,
+        "sense": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 75.0, "l": 8.0, "fingers": 1},
+    },
+    "sg13g2": {
+        "nmos_role": "nmos_thick",
+        "nmos_density_a": 8.5e-9,
+        "pmos_density_a": 17e-9,
+        "pmos_length_min_um": 2.5,
+        "cascode_role": "nmos",
+        "cascode_ratio": 0.06,
+        "cascode_length_um": 4.0,
+        "finger_max_um": {"nmos": 10.0, "pmos": 10.0, "cascode": 10.0},
+        "sense": {"model": "sg13_lv_pmos", "w": 40.0, "l": 1.0, "fingers": 4},
     },
 }
+
+# shared by both kits
+LARGEST_OVER_BIAS = 1 + math.sqrt(2)
+MC_CONFIDENCE = 0.98
+MC_MEAN_ALLOWANCE = 0.01
+# Share of the output sigma given to each loop device: the loop product reaches the output with gain 1 at m = 1,
+# while the sense and subtracted copies (gains 2 and 4) take the larger devices.
+LOOP_DEVICE_SIGMA = 0.01
+HEADROOM_EXTRA_V = 0.05
+SWEEP_POINTS = 161
 
 PORTS = ["A", "X", "D2", "D3", "D4", "VSS"]
 
@@ -62,8 +80,19 @@ def cascode(model, lower, ratio, length, finger_max, nets):
     return fingered(model, ratio * lower["w"] / lower["l"] * length, length, finger_max, nets)
 
 
-def size(spec):
-    table, design = kits.kit(spec.kit), DESIGN[spec.kit]
+def bench_currents(spec):
+    """The loop currents of the squarer bench: the rms of the smallest, the Monte Carlo and the largest sine."""
+    peaks = sorted({spec.input_peak_a[0], spec.mismatch_peak_a, spec.input_peak_a[1]})
+    return [peak / math.sqrt(2) for peak in peaks]
+
+
+def size(spec, design=None):
+    """The loop cell and its bench from the spec; design overrides the kit's entry of DESIGN (the study uses it)."""
+    table = kits.kit(spec.kit)
+    if design is None:
+        if spec.kit not in DESIGN:
+            raise ValueError(f"no loop design for kit {spec.kit!r}; the loop is designed for {', '.join(DESIGN)}")
+        design = DESIGN[spec.kit]
     rows = report.Report()
 
     # bias and largest device current
@@ -78,44 +107,50 @@ def size(spec):
 
     # matching budget
     runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
-    per_run = statistics.pass_probability(runs, need, design["mc_confidence"])
-    rows.add("p(run)", f"P(at least {need} of {runs} runs pass) >= confidence", {"confidence": (design["mc_confidence"], "")},
+    per_run = statistics.pass_probability(runs, need, MC_CONFIDENCE)
+    rows.add("p(run)", f"P(at least {need} of {runs} runs pass) >= confidence", {"confidence": (MC_CONFIDENCE, "")},
              per_run, "")
-    sigma_out = statistics.sigma_for(per_run, spec.mismatch_error, design["mc_mean_allowance"])
+    sigma_out = statistics.sigma_for(per_run, spec.mismatch_error, MC_MEAN_ALLOWANCE)
     rows.add("sigma(err)", "P(|N(mean, sigma)| <= limit) = p(run)",
-             {"limit": (spec.mismatch_error, ""), "mean": (design["mc_mean_allowance"], "")}, sigma_out, "")
-    terms = design["mc_error_terms"]
-    sigma_device = sigma_out / (2 * math.sqrt(terms))
-    rows.add("sigma(I)/I", "sigma(err) / (2 m^2 sqrt(n))", {"n": (terms, "terms"), "m": (1, "")}, sigma_device, "")
+             {"limit": (spec.mismatch_error, ""), "mean": (MC_MEAN_ALLOWANCE, "")}, sigma_out, "")
+    sigma_device = design.get("device_sigma", LOOP_DEVICE_SIGMA)
+    contribution = 2 * sigma_device
+    rows.add("sigma(I)/I", "loop device's share; four devices at gain 1 give 2 sigma(I)/I", {}, sigma_device, "",
+             limit=("<=", sigma_out), passed=contribution <= sigma_out)
 
     figures = mismatch.read(spec.kit)
     devices = {}
-    for role in ("nmos", "pmos"):
+    for role, kind in ((design["nmos_role"], "nmos"), ("pmos", "pmos")):
         model = table[role]
         if model not in figures:
             raise ValueError(f"the mismatch probe result has no figure for {model}")
         figure = figures[model][0]
         area = (figure / (100 * sigma_device)) ** 2
-        aspect = largest / design[f"{role}_density_a"]
-        rows.add(f"WL {role}", "(A_I / sigma(I)/I)^2", {"A_I": (figure, "% um")}, area, "um2")
-        rows.add(f"W/L {role}", "I_2,max / J", {"J": (design[f"{role}_density_a"], "A/sq")}, aspect, "")
-        devices[role] = (model, area, aspect)
+        aspect = largest / design[f"{kind}_density_a"]
+        rows.add(f"WL {kind}", "(A_I / sigma(I)/I)^2", {"A_I": (figure, "% um")}, area, "um2")
+        rows.add(f"W/L {kind}", "I_2,max / J", {"J": (design[f"{kind}_density_a"], "A/sq")}, aspect, "")
+        devices[kind] = (model, area, aspect)
 
+    finger = design["finger_max_um"]
     model, area, aspect = devices["nmos"]
     minimum = table["length_min_um"][model]
-    finger = design["finger_max_um"]
     cell = {
         "M1": device(model, area, aspect, minimum, finger["nmos"], {"d": "mid1", "g": "A", "s": "S", "b": "VSS"}),
         "M2": device(model, area, aspect, minimum, finger["nmos"], {"d": "mid2", "g": "A", "s": "X", "b": "VSS"}),
     }
-    ratio = math.exp(design["cascode_vds_vt"]) - 1
-    rows.add("S(M1C)/S(M1)", "exp(V_DS1 / V_T) - 1", {"V_DS1": (design["cascode_vds_vt"], "V_T")}, ratio, "")
+    if "cascode_ratio" not in design:
+        ratio = math.exp(design["cascode_vds_vt"]) - 1
+        rows.add("S(M1C)/S(M1)", "exp(V_DS1 / V_T) - 1", {"V_DS1": (design["cascode_vds_vt"], "V_T")}, ratio, "")
+    else:
+        ratio = design["cascode_ratio"]
+        rows.add("S(M1C)/S(M1)", "chosen in the loop study", {}, ratio, "")
+    model = table[design.get("cascode_role", design["nmos_role"])]
     cell["M1C"] = cascode(model, cell["M1"], ratio, design["cascode_length_um"], finger["cascode"],
                           {"d": "A", "g": "A", "s": "mid1", "b": "VSS"})
     cell["M2C"] = cascode(model, cell["M2"], ratio, design["cascode_length_um"], finger["cascode"],
                           {"d": "D2", "g": "A", "s": "mid2", "b": "VSS"})
     model, area, aspect = devices["pmos"]
-    minimum = table["length_min_um"][model]
+    minimum = max(table["length_min_um"][model], design["pmos_length_min_um"])
     cell["M3"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D3", "g": "VSS", "s": "S", "b": "S"})
     cell["M4"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D4", "g": "VSS", "s": "X", "b": "S"})
     for name in ("M1", "M1C", "M3"):
@@ -132,7 +167,7 @@ def size(spec):
             "pairs": [["M1", "M2"], ["M1C", "M2C"], ["M3", "M4"]],
             "wells": {"S": ["M3", "M4"]},
         }},
-        "benches": {"squarer": {"ib_a": bias, "points": 41, "sense": dict(design["sense"])}},
+        "benches": {"squarer": {"ib_a": bench_currents(spec), "points": SWEEP_POINTS, "sense": dict(design["sense"])}},
     }
     headroom(spec, sizing, rows)
     sizing["report"] = rows.as_list()
@@ -142,17 +177,16 @@ def size(spec):
 NODES = ("vdd", "a", "s", "mid1", "mid2", "x", "d2")
 
 
-def loop_deck(spec, sizing, section, celsius, supply, inputs):
+def loop_deck(spec, sizing, corner, celsius, supply, inputs):
     """An operating-point deck of the loop with the squarer's stand-ins: IB from the supply and the sense diode."""
     cell = sizing["cells"]["tl_loop"]["devices"]
     bench = sizing["benches"]["squarer"]
-    sense = bench["sense"]
-    lines = ["* loop operating point", *kits.model_lines(spec.kit, section), f".temp {celsius}",
-             f"Vdd vdd 0 {supply}", f"Ib vdd A {bench['ib_a']}", "Iin 0 X 0", "V3 D3 0 0", "V4 D4 0 0",
-             "Vsense top D2 0", f"Xsense top top vdd vdd {sense['model']} w={sense['w']} l={sense['l']}"]
+    lines = ["* loop operating point", *kits.model_lines(spec.kit, corner), f".temp {celsius}", ".option gmin=1e-15",
+             f"Vdd vdd 0 {supply}", f"Ib vdd A {max(bench['ib_a'])}", "Iin 0 X 0", "V3 D3 0 0", "V4 D4 0 0",
+             "Vsense top D2 0", netlist.device(spec.kit, "sense", "top top vdd vdd", bench["sense"])]
     for name, item in cell.items():
         nets = " ".join("0" if item[key] == "VSS" else item[key] for key in ("d", "g", "s", "b"))
-        lines.append(f"X{name} {nets} {item['model']} w={item['w']} l={item['l']}")
+        lines.append(netlist.device(spec.kit, name, nets, item))
     lines.append(".control")
     for index, value in enumerate(inputs):
         lines += [f"alter iin = {value}", "op"]
@@ -163,7 +197,6 @@ def loop_deck(spec, sizing, section, celsius, supply, inputs):
 
 
 def headroom(spec, sizing, rows):
-    design = DESIGN[spec.kit]
     celsius, supply, peak = spec.temp_range_c[0], spec.supply_low_v, spec.input_peak_a[1]
     inputs = [-peak, 0.0, peak]
     found = spice.run(spec.kit, loop_deck(spec, sizing, "ss", celsius, supply, inputs))
@@ -184,12 +217,14 @@ def headroom(spec, sizing, rows):
         for name, value in stack.items():
             least[name] = min(least.get(name, math.inf), value)
     where = {"corner": ("ss", ""), "T": (celsius, "C"), "VDD": (supply, "V"), "I_pk": (peak, "A")}
-    judge_headroom(least, celsius, design["headroom_extra_v"], where, rows)
+    judge_headroom(least, celsius, HEADROOM_EXTRA_V, where, rows)
     sizing["headroom_v"] = {name: round(value, 4) for name, value in least.items()}
 
 
 def judge_headroom(least, celsius, extra, where, rows):
-    """Each device's least V_DS against 4 V_T plus the extra; the lower devices of the self-cascodes against each other."""
+    """Each device's least V_DS against 4 V_T plus the extra. The lower devices of the self-cascodes are held to
+    each other within V_T, and their drain voltage in V_T is reported. The loop study weighs it against the
+    cascodes' junction leakage at ff and 85 C, so it carries no limit of its own."""
     thermal = thermal_voltage(celsius)
     floor = 4 * thermal + extra
     for name in ("M1", "M2"):
@@ -200,6 +235,8 @@ def judge_headroom(least, celsius, extra, where, rows):
             partner = least["M2" if name == "M1" else "M1"]
             rows.add(f"Vds {name}", "lower device of a self-cascode: |V_DS - V_DS(partner)| <= V_T", where, value, "V",
                      limit=("~", partner), passed=abs(value - partner) <= thermal)
+            rows.add(f"Vds {name} in V_T", "lower device of a self-cascode: least V_DS / V_T", where, value / thermal,
+                     "V_T")
         else:
             rows.add(f"Vds {name}", "least |V_DS| over -I_pk, 0, +I_pk >= 4 V_T + 50 mV", where, value, "V",
                      limit=(">=", floor), passed=value >= floor)

@@ -2,7 +2,7 @@
 
 Parquad sizes, draws and signs off weak-inversion translinear blocks on open PDKs. Its first product is a current-mode true RMS-to-DC converter and the 4:1 current-input mux in front of it, on SKY130 and SG13G2, re-targeted from a short spec file (`specs/<kit>.toml`). Every device size comes from the design equations in `parquad/sizing`, and the netlists, benches and layouts are generated from `build/<kit>/sizing.json`, never from a hand-typed number.
 
-This tree holds the first cell, the translinear loop `tl_loop` on SKY130, from sizing through layout and sign-off. The rest of the converter, the SG13G2 kit and the mux are listed as open in `signoff/pending`.
+This tree holds the first cell, the translinear loop `tl_loop`, on both kits: on SKY130 from sizing through layout and sign-off, on SG13G2 sized and simulated at schematic level. `doc/tl_loop.md` describes the cell and the study that chose it. The rest of the converter, the SG13G2 layout and the mux are listed as open in `signoff/pending`.
 
 ## Use
 
@@ -13,19 +13,23 @@ make          # sizes every spec file and builds its netlists, benches and layou
 make check    # the same, then the unit tests and a whole signoff run; this is what CI runs
 ```
 
-`parquad size specs/sky130.toml` prints every derived value with its equation, inputs, result, limit and margin, and writes `build/sky130/sizing.json` and `sizing.md`. It exits non-zero when a value misses its limit. `parquad build specs/sky130.toml` renders the netlists and benches and draws the layouts from that file.
+`parquad size specs/sky130.toml` (or `specs/sg13g2.toml`) prints every derived value with its equation, inputs, result, limit and margin, and writes `build/sky130/sizing.json` and `sizing.md`. It exits non-zero when a value misses its limit. `parquad build specs/sky130.toml` renders the netlists and benches and draws the layouts from that file.
 
 ## Tools the project needs
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows at tt, ss and ff |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows at tt, ss and ff, one configuration per block and kit (`signoff/rms_sky130.toml`, `signoff/rms_sg13g2.toml`) |
 | ngspice 45 | sizing operating points, the mismatch probe and every bench |
 | Magic 8.3, netgen, KLayout 0.30 | run by `signoff` for DRC, LVS and extraction |
-| the SKY130 PDK under `$PDK_ROOT` | models and rules |
+| the SKY130 and SG13G2 PDKs under `$PDK_ROOT` | models and rules; SG13G2's PSP models load as OSDI files from the kit |
 | Python 3.10 or newer | numpy, scipy, sympy, jinja2, pytest and klayout from PyPI, installed by `make` |
 
+Two targets outside CI renew the loop's design documents: `make study` runs the loop topology study into `doc/tl_loop_study.md`, and `make loop-table` runs the squarer bench with `signoff sim` at every corner (schematic on both kits, extracted on SKY130) and writes `doc/tl_loop_table.md`.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing it lists is signed off.
+
+Two device choices differ from the plan's device lists. The squarer bench's sense diode on SKY130 is a pfet_01v8_lvt, the one device outside the specification's SKY130 list, because a pfet_01v8 diode needs about 1.1 V at ss and does not fit under the loop (the design review table, second review, case 2). On SG13G2 the loop's nmos pair is the thick-oxide sg13_hv_nmos instead of sg13_lv_nmos, because a thin-oxide diode sits within a few millivolts of Vgs = 0 at ff and 85 C and its cascode leaks gate current (the loop study, `doc/tl_loop_study.md`).
 
 The specification asked for KLayout LVS on SG13G2. We do not run it, because the project writes no runner for a check that `signoff` makes; `signoff` runs LVS with Magic and netgen on both kits.
 
@@ -33,9 +37,9 @@ The specification asked for KLayout LVS on SG13G2. We do not run it, because the
 
 | Path | Content |
 |---|---|
-| `parquad/` | the package: `spec`, `kits`, `sizing`, `probes`, `netlist`, `benches`, `layout`, `post`, `cli` |
+| `parquad/` | the package: `spec`, `kits`, `sizing`, `probes`, `netlist`, `benches`, `layout`, `post`, `study`, `cli` |
 | `parquad/templates/` | Jinja2 netlist and bench templates |
 | `specs/` | the short spec files, one per kit |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/fixtures/` for files from elsewhere |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the loop study and loop-accuracy tables (generated) and the design review table |
