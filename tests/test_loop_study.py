@@ -70,3 +70,13 @@ def test_deck_sets_the_corner_and_refuses_an_edit_it_cannot_make():
     assert text.index(".subckt tl_loop") < text.index("Xdut A X D2 D3 D4 0 tl_loop")
     with pytest.raises(ValueError, match="no line"):
         study.deck(spec, case("sg13g2"), "tt", {"Ib vdd Q": "Ib vdd D1"})
+
+
+def test_capacitance_probe_reads_a_known_capacitor(monkeypatch):
+    # M2 becomes 1 pF and M4 a 1 MOhm resistor from X to ground: the probe must read 1 pF and ignore the
+    # conductance, which catches a lost 2 pi, a swapped sign or the real part taken for the imaginary one.
+    stand_ins = {"M2": "C{name} x 0 1p", "M4": "R{name} x 0 1meg"}
+    monkeypatch.setattr(study.netlist, "device", lambda kit, name, nets, item: stand_ins[name].format(name=name))
+    spec = specs.read(ROOT / "specs" / "sky130.toml")
+    volts = {"a": 1.0, "mid2": 0.8, "s": 0.5, "x": 0.5}
+    assert study.capacitance(spec, case("sky130"), volts) == pytest.approx(1e-12, rel=1e-3)

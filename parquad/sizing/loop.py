@@ -1,10 +1,10 @@
 """Sizing of the translinear loop cell tl_loop.
 
 The loop's bias IB is the rms of the largest sine (m = 1), and its devices carry up to (1 + sqrt 2) IB at
-the edge of eq. 11. Gate areas come from the Monte Carlo row through the kit's measured current mismatch,
-aspect ratios from a current density per square that keeps each device in weak inversion, and the nmos
-cascodes from the drain voltage they must give the lower devices. The headroom is read from an ngspice
-operating point at the slow corner, cold, at low supply and the largest input.
+the edge of eq. 11. Gate areas come from each loop device's share of the Monte Carlo budget through the
+kit's measured current mismatch, aspect ratios from a current density per square that keeps each device in
+weak inversion, and the nmos cascodes from a width ratio to the lower devices. The headroom is read from an
+ngspice operating point at the slow corner, cold, at low supply and the largest input.
 """
 
 import math
@@ -15,9 +15,10 @@ from . import equations, report, statistics
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
-# Design choices per kit, from the loop study in doc/tl_loop.md. Densities are per square at the largest loop
-# current. The nmos pair of SG13G2 is thick-oxide: a thin-oxide diode sits within a few mV of Vgs = 0 at ff
-# and 85 C, and a thin-oxide cascode leaks gate current from the sense node into A.
+# Design choices per kit, from the loop study. Densities are per square at the largest loop current. The nmos
+# pair of SG13G2 is thick-oxide: a thin-oxide diode sits within a few mV of Vgs = 0 at ff and 85 C. Its
+# cascodes are thin-oxide and narrow, so that their lower threshold gives the lower devices drain voltage
+# and little gate current tunnels from the sense node into A.
 DESIGN = {
     "sky130": {
         "nmos_role": "nmos",
@@ -43,7 +44,6 @@ DESIGN = {
 }
 
 # shared by both kits
-LARGEST_OVER_BIAS = 1 + math.sqrt(2)
 MC_CONFIDENCE = 0.98
 MC_MEAN_ALLOWANCE = 0.01
 # Share of the output sigma given to each loop device: the loop product reaches the output with gain 1 at m = 1,

@@ -9,9 +9,7 @@ writes doc/tl_loop_study.md; `--kit` and `--only` narrow the run while designing
 import argparse
 import copy
 import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
@@ -128,26 +126,16 @@ def deck(spec, sizing, corner, edits=None, ib_node="A"):
 
 
 def run(spec, sizing, corner, edits=None, ib_node="A"):
+    """The bench's figures, the least headroom over the IB source and the lower devices, and the voltages at
+    the smallest IB with no input."""
     with tempfile.TemporaryDirectory(prefix="parquad-study-") as scratch:
-        folder = Path(scratch)
-        (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *kits.startup_lines(spec.kit)]) + "\n")
-        (folder / "deck.sp").write_text(deck(spec, sizing, corner, edits, ib_node))
-        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=600)
-        if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
-            raise RuntimeError(f"ngspice failed on {corner}: {(done.stdout + done.stderr)[-400:]}")
-        printed = re.findall(r"^(source|lower|upper)\d = (\S+)$", done.stdout, re.M)
-        if len(printed) != 9:
-            raise RuntimeError(f"the headroom operating point on {corner} printed {len(printed)} of 9 values")
-        least = {"source": min(float(value) for name, value in printed if name == "source"),
-                 "lower": min(float(value) for name, value in printed if name != "source")}
-        names = {"va": "a", "vm": "mid2", "vs": "s", "vx": "x"}
-        volts = {names[name]: value for name, value in re.findall(r"^(v[amsx]) = (\S+)$", done.stdout, re.M)}
-        if len(volts) != 4:
-            raise RuntimeError(f"the low-current operating point on {corner} printed {len(volts)} of 4 voltages")
-        least["volts"] = {name: float(value) for name, value in volts.items()}
-        return squarer.bench_figures(folder), least
+        found = spice.run(spec.kit, deck(spec, sizing, corner, edits, ib_node), folder=scratch)
+        figures = squarer.bench_figures(scratch)
+    least = {"source": min(spice.last(found, f"source{index}") for index in range(3)),
+             "lower": min(spice.last(found, f"{name}{index}") for name in ("lower", "upper") for index in range(3))}
+    least["volts"] = {node: spice.last(found, name) for node, name in
+                      (("a", "va"), ("mid2", "vm"), ("s", "vs"), ("x", "vx"))}
+    return figures, least
 
 
 def capacitance(spec, sizing, volts):
