@@ -246,7 +246,7 @@ gives.
        apart.
      - With the final cell (cascodes 4.84/4 um) a one-off ngspice operating point outside the
        repository at ff, 85 C and 14 nA put M1C at 50 mV and the lower devices 26 mV apart, within
-       V_T (31 mV). I2 at Iin = 0 holds +0.005 % there.
+       V_T (31 mV). I2 at Iin = 0 holds +0.063 % there.
      - The squarer bench at ff (doc/tl_loop_table.md).
    * - 21
      - SG13G2's thick-oxide pair has no mismatch unless its own library loads its mismatch section.
