@@ -44,7 +44,7 @@ Two things in the deck matter for what it reads. The deck lowers gmin to 1e-15 S
 | SKY130 | extracted | -7.27 to -3.23 % | 4.04 % | -5.25 % | -0.187 % (ff, 14 nA) |
 | SG13G2 | schematic | -2.68 to -0.40 % | 2.29 % | -1.54 % | +0.063 % |
 
-The output reads about half the mean-Isq deviation, so the trim centred at -5.25 % leaves about plus or minus 1.0 % of output on SKY130 and plus or minus 0.6 % on SG13G2 for the loop's share of the 5 % error budget. The deviation grows with IB on both kits (SKY130 at ss: -5.0 % at 14 nA, -7.3 % at 70.7 nA), which is why the bench sweeps three loop currents. `squarer_agreement` reads 7.12 % at tt on the extracted SKY130 cell (`signoff run signoff/rms_sky130.toml`) and 3.33 % at tt on the SG13G2 schematic. On the extracted SKY130 cell at ff and 14 nA the zero-input error of I4 reaches -0.85 %: the junction leakage of M4's drain into the well is counted in I4, while I2, which the converter senses, holds -0.19 %.
+The output reads about half the mean-Isq deviation, so a trim centred on each kit's spread (-5.25 % on SKY130, -1.54 % on SG13G2) leaves about plus or minus 1.0 % of output on SKY130 and plus or minus 0.6 % on SG13G2 as the loop's share of the 5 % error budget. The deviation grows with IB on both kits (SKY130 at ss: -5.0 % at 14 nA, -7.3 % at 70.7 nA), which is why the bench sweeps three loop currents. `squarer_agreement` reads 7.12 % at tt on the extracted SKY130 cell (`signoff run signoff/rms_sky130.toml`) and 3.33 % at tt on the SG13G2 schematic (`signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` in the same `make loop-table` run). On the extracted SKY130 cell at ff and 14 nA the zero-input error of I4 reaches -0.85 %: the junction leakage of M4's drain into the well is counted in I4, while I2, which the converter senses, holds -0.19 %.
 
 ## The topology study
 
