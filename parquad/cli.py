@@ -35,11 +35,9 @@ def build(arguments):
     if sizing.get("kit") != spec.kit:
         raise SystemExit(f"parquad: {path} was sized for {sizing.get('kit')!r}, not {spec.kit!r}")
     written = netlist.build(sizing, folder) + benches.build(sizing, folder)
-    if arguments.no_layout:
-        pass
-    elif spec.kit in layout.KITS:
+    if not arguments.no_layout and spec.kit in layout.KITS:
         written += layout.build(spec.kit, sizing, folder)
-    else:
+    elif not arguments.no_layout:
         print(f"no layout is drawn for {spec.kit} yet; only the netlists and benches are written")
     for item in written:
         print(f"wrote {item}")
