@@ -15,8 +15,8 @@ CELLS = ["tl_loop"]
 def device(kit, name, nets, item):
     """One transistor, with its fingers as the model's finger parameter or as one instance each.
 
-    SKY130's models pick their bin from the width of one instance, so a device drawn in fingers is netlisted
-    finger by finger: as one wide instance it reads a different leakage and slope than its layout.
+    SKY130's models take no finger count and have no bin for one instance over 1,000 um wide, so a device
+    is netlisted finger by finger, each with the junctions that Magic extracts from its layout.
     """
     fingers = item.get("fingers", 1)
     if kits.kit(kit)["fingers_parameter"] or fingers == 1:

@@ -120,3 +120,25 @@ def test_size_end_to_end(kit, tmp_path, capsys):
             assert devices[first][key] == devices[second][key], (first, key)
     assert [row["name"] for row in sizing["report"] if row["passed"] is False] == []
     assert (folder / "sizing.md").read_text().startswith(f"# Sizing of {kit}")
+
+
+# sized devices against the kits' model ranges
+
+@pytest.mark.parametrize("length, finger, refusal", [
+    (10.0, 10.0, None), (10.01, 5.0, "L = 10.01"), (5.0, 10.01, "finger of 10.01"),
+    (0.45, 0.3, None), (0.44, 1.0, "L = 0.44"), (1.0, 0.29, "finger of 0.29"),
+])
+def test_sg13g2_devices_outside_the_model_range_are_refused(length, finger, refusal):
+    from parquad import kits
+    item = {"model": "sg13_hv_nmos", "l": length, "w": 2 * finger, "fingers": 2}
+    if refusal is None:
+        loop.refuse_outside_models(kits.kit("sg13g2"), "M1", item)
+    else:
+        with pytest.raises(ValueError, match=refusal):
+            loop.refuse_outside_models(kits.kit("sg13g2"), "M1", item)
+
+
+def test_sky130_has_no_upper_length_or_finger_bound():
+    from parquad import kits
+    loop.refuse_outside_models(kits.kit("sky130"), "M3", {"model": "sky130_fd_pr__pfet_01v8", "l": 30.0,
+                                                          "w": 200.0, "fingers": 1})

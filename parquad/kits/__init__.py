@@ -15,12 +15,8 @@ KITS = {
         "osdi": [],
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
-        "nmos_low": "sky130_fd_pr__nfet_01v8_lvt",
-        "supply_v": 1.8,
-        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15,
-                          "sky130_fd_pr__nfet_01v8_lvt": 0.15},
-        "width_min_um": {"sky130_fd_pr__nfet_01v8": 0.42, "sky130_fd_pr__pfet_01v8": 0.42,
-                         "sky130_fd_pr__nfet_01v8_lvt": 0.42},
+        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15},
+        "width_min_um": {"sky130_fd_pr__nfet_01v8": 0.42, "sky130_fd_pr__pfet_01v8": 0.42},
         # The library sets a 1 um scale, and w and l are written in um without a suffix.
         "size_suffix": "",
         # Source and drain of one finger reach this far from the gate, as Magic extracts them (licon and its
@@ -56,7 +52,6 @@ KITS = {
         "nmos": "sg13_lv_nmos",
         "pmos": "sg13_lv_pmos",
         "nmos_thick": "sg13_hv_nmos",
-        "supply_v": 1.2,
         "length_min_um": {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45},
         "width_min_um": {"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15, "sg13_hv_nmos": 0.3},
         "size_suffix": "u",
@@ -74,7 +69,8 @@ KITS = {
             # inside the 10 um limit: nmos 32 by 8 um in 4 fingers, pmos 64 by 4 um in 8 fingers. The gate is
             # found with the device as a diode (nmos drain at 81 mV), and the nmos current still rises with
             # drain voltage at 8 um. At the probe's 0.5 V drain it carries about 93 nA, and its figure moves
-            # by 0.5 % between 93 nA and 72 nA.
+            # by 0.5 % between 93 nA and 72 nA. The thick-oxide nmos of the loop is probed at the thin-oxide
+            # nmos's geometry.
             "aspect": {"nmos": 4.0, "pmos": 16.0, "nmos_thick": 4.0},
             "fingers": {"nmos": 4, "pmos": 8, "nmos_thick": 4},
         },

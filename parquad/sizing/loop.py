@@ -80,6 +80,15 @@ def cascode(model, lower, ratio, length, finger_max, nets):
     return fingered(model, ratio * lower["w"] / lower["l"] * length, length, finger_max, nets)
 
 
+def refuse_outside_models(table, name, item):
+    """A sized device whose length or finger width lies outside the kit's model range does not simulate."""
+    length, finger = item["l"], item["w"] / item["fingers"]
+    if not table["length_min_um"][item["model"]] <= length <= (table["length_max_um"] or math.inf):
+        raise ValueError(f"{name}: L = {length:g} um lies outside the range of {item['model']}")
+    if not table["width_min_um"][item["model"]] <= finger <= (table["finger_max_um"] or math.inf):
+        raise ValueError(f"{name}: a finger of {finger:g} um lies outside the range of {item['model']}")
+
+
 def bench_currents(spec):
     """The loop currents of the squarer bench: the rms of the smallest, the Monte Carlo and the largest sine."""
     peaks = sorted({spec.input_peak_a[0], spec.mismatch_peak_a, spec.input_peak_a[1]})
@@ -114,9 +123,10 @@ def size(spec, design=None):
     rows.add("sigma(err)", "P(|N(mean, sigma)| <= limit) = p(run)",
              {"limit": (spec.mismatch_error, ""), "mean": (MC_MEAN_ALLOWANCE, "")}, sigma_out, "")
     sigma_device = design.get("device_sigma", LOOP_DEVICE_SIGMA)
+    rows.add("sigma(I)/I", "loop device's share of the budget", {}, sigma_device, "")
     contribution = 2 * sigma_device
-    rows.add("sigma(I)/I", "loop device's share; four devices at gain 1 give 2 sigma(I)/I", {}, sigma_device, "",
-             limit=("<=", sigma_out), passed=contribution <= sigma_out)
+    rows.add("sigma(err), loop", "four loop devices at gain 1: 2 sigma(I)/I", {"sigma(I)/I": (sigma_device, "")},
+             contribution, "", limit=("<=", sigma_out), passed=contribution <= sigma_out)
 
     figures = mismatch.read(spec.kit)
     devices = {}
@@ -153,6 +163,8 @@ def size(spec, design=None):
     minimum = max(table["length_min_um"][model], design["pmos_length_min_um"])
     cell["M3"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D3", "g": "VSS", "s": "S", "b": "S"})
     cell["M4"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D4", "g": "VSS", "s": "X", "b": "S"})
+    for name, item in cell.items():
+        refuse_outside_models(table, name, item)
     for name in ("M1", "M1C", "M3"):
         item = cell[name]
         rows.add(f"{name} W/L", "drawn", {"fingers": (item["fingers"], "")}, f"{item['w']:g}/{item['l']:g}", "um")

@@ -18,6 +18,7 @@ from pathlib import Path
 from .. import benches, kits, netlist, spec as specs, spice
 from ..post import squarer
 from ..sizing import loop
+from . import table
 
 ROOT = Path(__file__).resolve().parents[2]
 # corner: (process, supply, temperature); the crossings are run for the zero-input error only
@@ -87,8 +88,8 @@ def headroom_lines(spec, sizing, ib_node, gate_node):
     lines = [f"alter ib dc = {bias:.6e}"]
     for index, current in enumerate((-peak, 0.0, peak)):
         lines += [f"alter iin dc = {current:.6e}", "op", f"let source{index} = v(vdd) - v({ib_node})",
-                  f"let lower{index} = v(xdut.mid1) - v(xdut.s)", f"let upper{index} = v(xdut.mid2) - v(x)",
-                  f"print source{index} lower{index} upper{index}"]
+                  f"let first{index} = v(xdut.mid1) - v(xdut.s)", f"let second{index} = v(xdut.mid2) - v(x)",
+                  f"print source{index} first{index} second{index}"]
     lines += [f"alter ib dc = {min(sizing['benches']['squarer']['ib_a']):.6e}", "alter iin dc = 0", "op",
               f"let va = v({gate_node})", "let vm = v(xdut.mid2)", "let vs = v(xdut.s)", "let vx = v(x)",
               "print va vm vs vx"]
@@ -118,7 +119,9 @@ def deck(spec, sizing, corner, edits=None, ib_node="A"):
         if old not in text:
             raise ValueError(f"the bench has no line {old!r} to change")
         text = text.replace(old, new)
-    text = text.replace("\n.endc", "\n" + "\n".join(headroom_lines(spec, sizing, ib_node, "xdut.a" if ib_node != "A" else "a")) + "\n.endc")
+    gate_node = "a" if ib_node == "A" else "xdut.a"
+    probes = headroom_lines(spec, sizing, ib_node, gate_node)
+    text = text.replace("\n.endc", "\n" + "\n".join(probes) + "\n.endc")
     title, body = text.split("\n", 1)
     cell = netlist.render("tl_loop", sizing, "the study")
     header = [*kits.model_lines(spec.kit, process), f".temp {celsius}", f".param vdd={volts}"]
@@ -132,7 +135,7 @@ def run(spec, sizing, corner, edits=None, ib_node="A"):
         found = spice.run(spec.kit, deck(spec, sizing, corner, edits, ib_node), folder=scratch)
         figures = squarer.bench_figures(scratch)
     least = {"source": min(spice.last(found, f"source{index}") for index in range(3)),
-             "lower": min(spice.last(found, f"{name}{index}") for name in ("lower", "upper") for index in range(3))}
+             "lower": min(spice.last(found, f"{name}{index}") for name in ("first", "second") for index in range(3))}
     least["volts"] = {node: spice.last(found, name) for node, name in
                       (("a", "va"), ("mid2", "vm"), ("s", "vs"), ("x", "vx"))}
     return figures, least
@@ -158,7 +161,7 @@ def evaluate(candidate):
     misses = [row["name"] for row in rows.misses]
     return {"name": name, "kit": kit, "variant": variant or "self-cascoded diode", "sizing": sizing,
             "figures": {corner: figures for corner, (figures, _) in runs.items()}, "headroom": runs["ss"][1],
-            "misses": misses if not variant else ["not sized"], "x_farad": x_farad,
+            "misses": misses if not variant else ["variant not sized"], "x_farad": x_farad,
             "x_volts": runs["ff"][1]["volts"]["x"],
             "crossing_zero": squarer.pick([figures[f"i2_zero_pct{squarer.suffix(ib)}"] for figures in crossings.values()
                                            for ib in sizing["benches"]["squarer"]["ib_a"]], "worst")}
@@ -174,8 +177,8 @@ def summary(result):
     if len(means) != 2 * count or any(len(values) != count for values in zeros.values()):
         raise ValueError(f"{result['name']}: the sweeps gave {len(means)} mean deviations and "
                          f"{[len(values) for values in zeros.values()]} zero errors, not {2 * count} and {count} each")
-    return {"least": squarer.pick(means, "least"), "greatest": squarer.pick(means, "greatest"),
-            "spread": squarer.pick(means, "spread"), "zero": squarer.pick(zeros["i2"], "worst"),
+    least, greatest, width, _ = table.spread(result["figures"])
+    return {"least": least, "greatest": greatest, "spread": width, "zero": squarer.pick(zeros["i2"], "worst"),
             "zero4": squarer.pick(zeros["i4"], "worst"), "agreement": result["figures"]["tt"]["isq_dev_pct"]}
 
 
@@ -185,21 +188,27 @@ def sizes(result):
                      if name in ("M1", "M1C", "M3", "MF", "MB"))
 
 
+COLUMNS = ["Candidate", "Topology", "Sizes (um)", "Mean-Isq deviation", "Spread", "isq_dev_pct at tt",
+           "Zero-input error, I2 (I4)", "IB source at ss", "Lower nmos at ss", "C at X, ff", "X at ff",
+           "I2 zero error at crossings", "Sizing misses"]
+
+
+def row(result):
+    """One candidate's line of the study table."""
+    figures, head = summary(result), result["headroom"]
+    cells = [result["name"], result["variant"], sizes(result),
+             f"{figures['least']:+.2f} to {figures['greatest']:+.2f} %", f"{figures['spread']:.2f} %",
+             f"{figures['agreement']:.2f} %", f"{figures['zero']:+.2f} % ({figures['zero4']:+.2f} %)",
+             f"{head['source'] * 1e3:.0f} mV", f"{head['lower'] * 1e3:.0f} mV", f"{result['x_farad'] * 1e12:.2f} pF",
+             f"{result['x_volts'] * 1e3:.0f} mV", f"{result['crossing_zero']:+.2f} %",
+             ", ".join(result["misses"]) or "none"]
+    return "| " + " | ".join(cells) + " |"
+
+
 def write(results, path):
     lines = ["<!-- generated by python -m parquad.study.loop; do not edit -->", "",
-             "| Candidate | Topology | Sizes (um) | Mean-Isq deviation | Spread | isq_dev_pct at tt | Zero-input error, I2 (I4) | "
-             "IB source at ss | Lower nmos at ss | C at X, ff | X at ff | I2 zero error at crossings | Sizing misses |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for result in results:
-        figures = summary(result)
-        head = result["headroom"]
-        lines.append(
-            f"| {result['name']} | {result['variant']} | {sizes(result)} | {figures['least']:+.2f} to "
-            f"{figures['greatest']:+.2f} % | {figures['spread']:.2f} % | {figures['agreement']:.2f} % | {figures['zero']:+.2f} % ({figures['zero4']:+.2f} %) | "
-            f"{head['source'] * 1e3:.0f} mV | {head['lower'] * 1e3:.0f} mV | {result['x_farad'] * 1e12:.2f} pF | "
-            f"{result['x_volts'] * 1e3:.0f} mV | {result['crossing_zero']:+.2f} % | "
-            f"{', '.join(result['misses']) or 'none'} |")
-    path.write_text("\n".join(lines) + "\n")
+             "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+    path.write_text("\n".join(lines + [row(result) for result in results]) + "\n")
 
 
 def main(argv=None):
@@ -215,14 +224,9 @@ def main(argv=None):
         raise SystemExit("no candidate matches")
     with ProcessPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(evaluate, chosen))
+    print("| " + " | ".join(COLUMNS) + " |")
     for result in results:
-        figures = summary(result)
-        head = result["headroom"]
-        print(f"{result['name']}: {sizes(result)}; deviation {figures['least']:+.2f} to {figures['greatest']:+.2f} %, "
-              f"spread {figures['spread']:.2f} %, isq_dev_pct at tt {figures['agreement']:.2f} %, zero I2 {figures['zero']:+.2f} % (I4 {figures['zero4']:+.2f} %), IB source {head['source'] * 1e3:.0f} mV, "
-              f"lower {head['lower'] * 1e3:.0f} mV at ss, C(x) {result['x_farad'] * 1e12:.2f} pF, "
-              f"V(x) {result['x_volts'] * 1e3:.0f} mV at ff, zero I2 at crossings {result['crossing_zero']:+.2f} %, "
-              f"misses {result['misses'] or 'none'}")
+        print(row(result))
     if not (arguments.kit or arguments.only):
         write(results, arguments.output)
         print(f"wrote {arguments.output}")

@@ -78,7 +78,7 @@ Two limits of the study stay open. The capacitance at X is from the schematic, a
 
 ## Headroom at ss, 0 C and low supply
 
-The sizing reads these from an ngspice operating point of the loop with IB from the supply and the bench's sense diode on D2, at Iin = -100, 0 and +100 nA and IB = 70.7 nA. The limit is 4 V_T + 50 mV = 144 mV. The lower devices of the self-cascodes are held to each other within V_T instead.
+`parquad size specs/<kit>.toml` reads these from an ngspice operating point of the loop with IB from the supply and the bench's sense diode on D2, at Iin = -100, 0 and +100 nA and IB = 70.7 nA. The limit is 4 V_T + 50 mV = 144 mV. The lower devices of the self-cascodes are held to each other within V_T instead.
 
 | Device | SKY130 (1.71 V) | SG13G2 (1.14 V) |
 |---|---|---|

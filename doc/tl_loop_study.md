@@ -9,9 +9,9 @@
 | sky130 nmos density 200 nA | self-cascoded diode | M1 8.06/9.42, M1C 208.56/1, M3 185.04/1.43 | -7.69 to -4.16 % | 3.53 % | 10.90 % | -0.29 % (-1.26 %) | 195 mV | 128 mV | 0.37 pF | 540 mV | -0.31 % | none |
 | sky130 chosen, pmos density 0.66 nA | self-cascoded diode | M1 16.12/4.71, M1C 152.48/0.5, M3 261.36/1.01 | -6.56 to -2.36 % | 4.20 % | 9.50 % | -0.32 % (-0.84 %) | 282 mV | 90 mV | 0.38 pF | 501 mV | -0.38 % | none |
 | sky130 chosen | self-cascoded diode | M1 16.12/4.71, M1C 152.48/0.5, M3 185.04/1.43 | -7.27 to -3.23 % | 4.04 % | 7.12 % | -0.19 % (-0.86 %) | 238 mV | 90 mV | 0.35 pF | 540 mV | -0.25 % | none |
-| sky130 chosen, level-shifted diode | level_shifted | M1 16.12/4.71, M1C 152.48/0.5, M3 185.04/1.43, MF 10/1, MB 2/4 | -8.43 to -4.17 % | 4.26 % | 7.33 % | -0.29 % (-0.97 %) | -471 mV | 90 mV | 0.35 pF | 540 mV | -0.36 % | not sized |
+| sky130 chosen, level-shifted diode | level_shifted | M1 16.12/4.71, M1C 152.48/0.5, M3 185.04/1.43, MF 10/1, MB 2/4 | -8.43 to -4.17 % | 4.26 % | 7.33 % | -0.29 % (-0.97 %) | -471 mV | 90 mV | 0.35 pF | 540 mV | -0.36 % | variant not sized |
 | sg13g2 thin-oxide nmos | self-cascoded diode | M1 59.7/2.97, M1C 5200/0.5, M3 50.22/5 | +8.43 to +6671.60 % | 6663.17 % | 88.89 % | +768.51 % (+632.37 %) | 659 mV | 88 mV | 0.18 pF | 154 mV | +248.37 % | Vds M1C |
-| sg13g2 thin-oxide nmos, level-shifted diode | level_shifted | M1 59.7/2.97, M1C 5200/0.5, M3 50.22/5, MF 0.3/0.13, MB 1/5 | -3.82 to +5612.69 % | 5616.52 % | 14.97 % | +647.80 % (+497.87 %) | 178 mV | 104 mV | 0.16 pF | 142 mV | +39.55 % | not sized |
+| sg13g2 thin-oxide nmos, level-shifted diode | level_shifted | M1 59.7/2.97, M1C 5200/0.5, M3 50.22/5, MF 0.3/0.13, MB 1/5 | -3.82 to +5612.69 % | 5616.52 % | 14.97 % | +647.80 % (+497.87 %) | 178 mV | 104 mV | 0.16 pF | 142 mV | +39.55 % | variant not sized |
 | sg13g2 thick-oxide nmos and cascodes | self-cascoded diode | M1 90.6/4.51, M1C 2442.78/0.45, M3 25.12/2.5 | -3.15 to -0.03 % | 3.13 % | 3.24 % | +0.05 % (+0.04 %) | 196 mV | 107 mV | 0.07 pF | 88 mV | +0.04 % | none |
 | sg13g2 wider thin-oxide cascodes, nmos density 4.25 nA | self-cascoded diode | M1 128.24/3.19, M1C 16.1/4, M3 25.12/2.5 | -2.02 to +1.02 % | 3.05 % | 3.79 % | +0.49 % (+0.30 %) | 213 mV | 364 mV | 0.09 pF | 88 mV | -0.16 % | none |
 | sg13g2 chosen | self-cascoded diode | M1 90.6/4.51, M1C 4.84/4, M3 25.12/2.5 | -2.68 to -0.40 % | 2.29 % | 3.33 % | +0.06 % (+0.06 %) | 197 mV | 322 mV | 0.07 pF | 88 mV | -0.17 % | none |
