@@ -20,6 +20,9 @@ FIELDS = {
     "f_min_hz": float,
     "input_peak_a": list,
     "ripple_pp": float,
+    "error_max": float,
+    "supply_current_max_a": float,
+    "area_max_um2": float,
     "mismatch_peak_a": float,
     "mismatch_error": float,
     "mismatch_yield": float,
@@ -37,6 +40,9 @@ class Spec:
     f_min_hz: float
     input_peak_a: tuple
     ripple_pp: float
+    error_max: float
+    supply_current_max_a: float
+    area_max_um2: float
     mismatch_peak_a: float
     mismatch_error: float
     mismatch_yield: float
@@ -99,7 +105,8 @@ def read(path):
     except (SpecError, kits.KitError) as error:
         raise SpecError(f"{path}: {error}") from None
 
-    bounds = {"supply_v": (0, 10), "supply_tolerance": (0, 0.5), "f_min_hz": (0, math.inf), "ripple_pp": (0, 1),
+    bounds = {"supply_v": (0, 10), "supply_tolerance": (0, 0.5), "f_min_hz": (0, math.inf), "ripple_pp": (0, 1), "error_max": (0, 1),
+              "supply_current_max_a": (0, 1), "area_max_um2": (0, math.inf),
               "mismatch_error": (0, 1), "mismatch_yield": (0, 1), "mismatch_runs": (0, 100000)}
     for name, (low, high) in bounds.items():
         if not low < values[name] < high:

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 # figures printed by python -m parquad.probes.mismatch sg13g2, in percent um
-SG13G2_FIGURES = {"sg13_lv_nmos": 13.27, "sg13_lv_pmos": 7.53, "sg13_hv_nmos": 20.19}
+SG13G2_FIGURES = {"sg13_lv_nmos": 13.27, "sg13_lv_pmos": 7.53, "sg13_hv_nmos": 20.19, "sg13_hv_pmos": 10.98}
 
 
 # kit names

@@ -34,7 +34,7 @@ def spread_figure(currents, width, length):
 def test_read_gives_a_figure_per_model():
     found = mismatch.read("sky130")
     table = kits.kit("sky130")
-    assert set(found) == {table["nmos"], table["pmos"]}
+    assert set(found) == {table["nmos"], table["pmos"], table["pmos_lvt"]}
     for model, (figure, currents) in found.items():
         assert len(currents) == mismatch.SAMPLES, model
         assert figure > 0, model

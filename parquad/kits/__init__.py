@@ -15,23 +15,29 @@ KITS = {
         "osdi": [],
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
-        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15},
-        "width_min_um": {"sky130_fd_pr__nfet_01v8": 0.42, "sky130_fd_pr__pfet_01v8": 0.42},
+        "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+        "length_min_um": {"sky130_fd_pr__nfet_01v8": 0.15, "sky130_fd_pr__pfet_01v8": 0.15,
+                          "sky130_fd_pr__pfet_01v8_lvt": 0.35},
+        "width_min_um": {"sky130_fd_pr__nfet_01v8": 0.42, "sky130_fd_pr__pfet_01v8": 0.42,
+                         "sky130_fd_pr__pfet_01v8_lvt": 0.42},
         # The library sets a 1 um scale, and w and l are written in um without a suffix.
         "size_suffix": "",
         # Source and drain of one finger reach this far from the gate, as Magic extracts them (licon and its
         # spacing, shared with the next finger). The models take no junction area by themselves.
         "junction_um": 0.29,
         "fingers_parameter": None,
-        "length_max_um": None,
+        # the longest bin of the 1.8 V MOS models ends at L = 100 um
+        "length_max_um": 100.0,
         "finger_max_um": None,
         "probe": {
             "current_a": 70e-9,
             "area_um2": 256.0,
             # The loop's largest current at this bias over the sizing's density per square. These values
             # give the committed sky130_mismatch.csv geometry (nfet 29.415 by 8.703 um, pfet 256.026 by 1 um).
-            "aspect": {"nmos": 70e-9 * (1 + math.sqrt(2)) / 50e-9, "pmos": 70e-9 * (1 + math.sqrt(2)) / 0.66e-9},
-            "fingers": {"nmos": 1, "pmos": 1},
+            # The low-threshold pfet of the sense diodes is probed at their aspect ratio.
+            "aspect": {"nmos": 70e-9 * (1 + math.sqrt(2)) / 50e-9, "pmos": 70e-9 * (1 + math.sqrt(2)) / 0.66e-9,
+                       "pmos_lvt": 75 / 8},
+            "fingers": {"nmos": 1, "pmos": 1, "pmos_lvt": 1},
         },
     },
     "sg13g2": {
@@ -52,8 +58,9 @@ KITS = {
         "nmos": "sg13_lv_nmos",
         "pmos": "sg13_lv_pmos",
         "nmos_thick": "sg13_hv_nmos",
-        "length_min_um": {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45},
-        "width_min_um": {"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15, "sg13_hv_nmos": 0.3},
+        "pmos_thick": "sg13_hv_pmos",
+        "length_min_um": {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4},
+        "width_min_um": {"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15, "sg13_hv_nmos": 0.3, "sg13_hv_pmos": 0.3},
         "size_suffix": "u",
         # PSP computes the junction areas from w and ng when as and ad are left at 0
         "junction_um": None,
@@ -70,9 +77,9 @@ KITS = {
             # found with the device as a diode (nmos drain at 81 mV), and the nmos current still rises with
             # drain voltage at 8 um. At the probe's 0.5 V drain it carries about 93 nA, and its figure moves
             # by 0.5 % between 93 nA and 72 nA. The thick-oxide nmos of the loop is probed at the thin-oxide
-            # nmos's geometry.
-            "aspect": {"nmos": 4.0, "pmos": 16.0, "nmos_thick": 4.0},
-            "fingers": {"nmos": 4, "pmos": 8, "nmos_thick": 4},
+            # nmos's geometry, and the thick-oxide pmos of the filter at the thin-oxide nmos's.
+            "aspect": {"nmos": 4.0, "pmos": 16.0, "nmos_thick": 4.0, "pmos_thick": 4.0},
+            "fingers": {"nmos": 4, "pmos": 8, "nmos_thick": 4, "pmos_thick": 4},
         },
     },
 }

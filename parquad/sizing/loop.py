@@ -189,12 +189,13 @@ def size(spec, design=None):
 NODES = ("vdd", "a", "s", "mid1", "mid2", "x", "d2")
 
 
-def loop_deck(spec, sizing, corner, celsius, supply, inputs):
+def loop_deck(spec, sizing, corner, celsius, supply, inputs, bias=None):
     """An operating-point deck of the loop with the squarer's stand-ins: IB from the supply and the sense diode."""
     cell = sizing["cells"]["tl_loop"]["devices"]
     bench = sizing["benches"]["squarer"]
+    bias = max(bench["ib_a"]) if bias is None else bias
     lines = ["* loop operating point", *kits.model_lines(spec.kit, corner), f".temp {celsius}", ".option gmin=1e-15",
-             f"Vdd vdd 0 {supply}", f"Ib vdd A {max(bench['ib_a'])}", "Iin 0 X 0", "V3 D3 0 0", "V4 D4 0 0",
+             f"Vdd vdd 0 {supply}", f"Ib vdd A {bias}", "Iin 0 X 0", "V3 D3 0 0", "V4 D4 0 0",
              "Vsense top D2 0", netlist.device(spec.kit, "sense", "top top vdd vdd", bench["sense"])]
     for name, item in cell.items():
         nets = " ".join("0" if item[key] == "VSS" else item[key] for key in ("d", "g", "s", "b"))

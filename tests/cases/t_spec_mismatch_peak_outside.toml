@@ -7,6 +7,11 @@ f_min_hz = 20e3
 input_peak_a = [20e-9, 100e-9]
 ripple_pp = 0.01
 
+# relative error (eq. 28), supply current at the largest input and block area
+error_max = 0.05
+supply_current_max_a = 1.5e-6
+area_max_um2 = 80000
+
 # Monte Carlo row: |error| at 50 nA peak within 8 % in 90 % of 40 runs
 mismatch_peak_a = 120e-9
 mismatch_error = 0.08

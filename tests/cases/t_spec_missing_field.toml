@@ -9,3 +9,7 @@ mismatch_peak_a = 50e-9
 mismatch_error = 0.08
 mismatch_yield = 0.9
 mismatch_runs = 40
+
+error_max = 0.05
+supply_current_max_a = 1.5e-6
+area_max_um2 = 80000
