@@ -138,11 +138,11 @@ def test_sg13g2_devices_outside_the_model_range_are_refused(length, finger, refu
             loop.refuse_outside_models(kits.kit("sg13g2"), "M1", item)
 
 
-def test_sky130_lengths_reach_the_longest_model_bin():
-    # The 1.8 V MOS models bin lengths up to 100 um; a finger has no upper bound in the kit table.
+def test_sky130_lengths_end_at_the_longest_model_bin():
+    # The combined library bins lengths up to 20.2 um; a finger has no upper bound in the kit table.
     from parquad import kits
-    loop.refuse_outside_models(kits.kit("sky130"), "M3", {"model": "sky130_fd_pr__pfet_01v8", "l": 100.0,
+    loop.refuse_outside_models(kits.kit("sky130"), "M3", {"model": "sky130_fd_pr__pfet_01v8", "l": 20.0,
                                                           "w": 200.0, "fingers": 1})
     with pytest.raises(ValueError, match="outside the range"):
-        loop.refuse_outside_models(kits.kit("sky130"), "M3", {"model": "sky130_fd_pr__pfet_01v8", "l": 100.01,
+        loop.refuse_outside_models(kits.kit("sky130"), "M3", {"model": "sky130_fd_pr__pfet_01v8", "l": 20.01,
                                                               "w": 200.0, "fingers": 1})

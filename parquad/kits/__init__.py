@@ -26,8 +26,9 @@ KITS = {
         # spacing, shared with the next finger). The models take no junction area by themselves.
         "junction_um": 0.29,
         "fingers_parameter": None,
-        # the longest bin of the 1.8 V MOS models ends at L = 100 um
-        "length_max_um": 100.0,
+        # The combined model library bins the 1.8 V MOS lengths up to 20.2 um (the per-device libraries
+        # reach 100 um, but ngspice reads the combined one).
+        "length_max_um": 20.0,
         "finger_max_um": None,
         "probe": {
             "current_a": 70e-9,
