@@ -160,8 +160,6 @@ def test_interpolate_ascending():
     check_interpolation(POINTS)
 
 
-@pytest.mark.xfail(strict=True, reason="interpolate takes points[0] and points[-1] as the ends and does not sort, "
-                                       "so descending points give the 71 nA figure at any IB up to 71 nA")
 def test_interpolate_descending():
     check_interpolation(POINTS[::-1])
 
@@ -194,7 +192,8 @@ def test_loop_deviation_schematic_case():
     assert chosen == "schematic"
     assert table["tt"]["sine"][0] == pytest.approx((14e-9, -0.033384))
     assert table["ff"]["triangle"][2] == pytest.approx((71e-9, -0.038368))
-    assert table["ss"]["zero"][1] == pytest.approx((35e-9, -0.0479))
+    # the zero-input figure is the larger of I2(0) and I4(0)
+    assert table["ss"]["zero"][1] == pytest.approx((35e-9, -0.0480))
 
 
 def test_loop_deviation_missing_file():
@@ -212,8 +211,6 @@ def test_loop_deviation_refuses_bad_table(name, message):
         converter.loop_deviation("sky130", CASES / name)
 
 
-@pytest.mark.xfail(strict=True, reason="a row short of its figures gives None to float(), which raises TypeError "
-                                       "instead of the table's ValueError")
 def test_loop_deviation_refuses_short_row():
     with pytest.raises(ValueError, match="a figure of sky130 is not a number"):
         converter.loop_deviation("sky130", CASES / "t_loopdev_short_row.csv")

@@ -120,19 +120,36 @@ POLE_CASE = dict(shape="triangle", peak=20e-9, frequency=20e3, ib=11e-9, iq=20e-
 
 
 def test_isq_loss_without_poles_is_zero():
-    assert poles.isq_loss(**POLE_CASE, c_in=0.0, c_x=0.0) == pytest.approx(0.0, abs=1e-9)
+    assert poles.isq_loss(**POLE_CASE, nodes=poles.Nodes()) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_isq_loss_grows_with_input_capacitance():
-    losses = [poles.isq_loss(**POLE_CASE, c_in=farad, c_x=0.0) for farad in (0.5e-12, 1.0e-12, 1.5e-12)]
+    losses = [poles.isq_loss(**POLE_CASE, nodes=poles.Nodes(conveyor_in=farad)) for farad in (0.5e-12, 1.0e-12, 1.5e-12)]
     assert 0 > losses[0] > losses[1] > losses[2]
+
+
+@pytest.mark.parametrize("node", ["x", "top", "bottom", "flip_n", "flip_p"])
+def test_isq_loss_grows_with_each_node(node):
+    losses = [poles.isq_loss(**POLE_CASE, nodes=poles.Nodes(**{node: farad})) for farad in (0.2e-12, 0.6e-12)]
+    assert 0 > losses[0] > losses[1]
+
+
+def test_nodes_refuse_negative_capacitance():
+    with pytest.raises(ValueError, match="at top must be 0 or more"):
+        poles.Nodes(top=-1e-15)
+
+
+def test_node_pole_hand_value():
+    # 14 nA at xi VT = 40 mV is 0.35 uS, and 0.28 pF puts its pole at 199 kHz
+    assert poles.node_pole(14e-9, 0.040, 0.28e-12) == pytest.approx(14e-9 / 0.040 / (2 * math.pi * 0.28e-12))
+    assert 195e3 < poles.node_pole(14e-9, 0.040, 0.28e-12) < 200e3
 
 
 @pytest.mark.parametrize("name, value", [("ib", 0.0), ("iq", -1e-9), ("frequency", 0.0), ("xi_vt", 0.0)])
 def test_isq_loss_refuses_non_positive_values(name, value):
     case = dict(POLE_CASE, **{name: value})
     with pytest.raises(ValueError, match="positive currents"):
-        poles.isq_loss(**case, c_in=1e-12, c_x=0.0)
+        poles.isq_loss(**case, nodes=poles.Nodes(conveyor_in=1e-12))
 
 
 # refused inputs

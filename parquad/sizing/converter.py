@@ -97,9 +97,10 @@ def loop_deviation(kit, path=None):
             continue
         try:
             ib = float(row["ib_na"]) * 1e-9
+            zero = max((float(row["i2_zero_pct"]), float(row["i4_zero_pct"])), key=abs)
             figures = {"sine": float(row["sine_dev_pct"]) / 100, "triangle": float(row["tri_dev_pct"]) / 100,
-                       "zero": float(row["i2_zero_pct"])}
-        except ValueError:
+                       "zero": zero}
+        except (TypeError, ValueError):
             raise ValueError(f"{path}: a figure of {kit} is not a number") from None
         for name, value in figures.items():
             table.setdefault(row["corner"], {}).setdefault(name, []).append((ib, value))
@@ -111,6 +112,7 @@ def loop_deviation(kit, path=None):
 
 def interpolate(points, ib):
     """Linear in ln IB between the measured loop currents, held flat outside them."""
+    points = sorted(points)
     if ib <= points[0][0]:
         return points[0][1]
     if ib >= points[-1][0]:
@@ -174,13 +176,14 @@ def allocate(groups, budget, caps=None):
     while True:
         left = budget - sum(groups[group][0] / area for group, area in fixed.items())
         free = {group: value for group, value in groups.items() if group not in fixed and value[0] > 0}
+        idle = {group: 0.0 for group, value in groups.items() if group not in fixed and value[0] <= 0}
         if left <= 0:
             raise ValueError("no variance is left for the mirrors once the loops and the capped groups take theirs")
         total = sum(math.sqrt(k * m) for k, m in free.values())
         areas = {group: math.sqrt(k / m) * total / left for group, (k, m) in free.items()}
         over = [group for group, area in areas.items() if area > caps.get(group, math.inf)]
         if not over:
-            return {**areas, **fixed}
+            return {**areas, **idle, **fixed}
         for group in over:
             fixed[group] = caps[group]
 
