@@ -12,6 +12,8 @@ import csv
 import math
 from dataclasses import replace
 
+import numpy as np
+
 from .. import kits, netlist, spice
 from ..probes import mismatch
 from . import loop, model, poles, report, slope, statistics
@@ -56,12 +58,13 @@ DESIGN = {
 }
 
 M = 1.0
-RIPPLE_FREQUENCY_SHAPES = model.SHAPES
 POLE_HOLD = 0.01
 ZERO_HOLD_PCT = 0.3
 SETTLE_BAND = 0.01
 AREA_ROUTING = 1.15
-START_ERROR = 0.015
+# shares of the area limit and of the pole hold kept for rounding the units up to the drawing grid
+AREA_SPARE = 0.005
+POLE_SPARE = 0.02
 RUN_SETTLE = 0.001
 
 
@@ -259,14 +262,106 @@ def centre_gain(errors):
     return 2 / (min(readings) + max(readings))
 
 
-def converter_at(design, corner_data, capacitance, gain, iq, deviation, shape, n):
+def converter_at(design, xi_vt, capacitance, gain, iq, deviation, shape, n, errors=None):
     points = deviation[shape]
     return model.Converter(m=M, n=n, gain=gain, trickle=design["trickle_a"], capacitance=capacitance,
-                           xi_vt=corner_data["xi_vt"], conveyor_iq=iq,
-                           deviation=lambda ib, points=points: interpolate(points, ib))
+                           xi_vt=xi_vt, conveyor_iq=iq, deviation=lambda ib, points=points: interpolate(points, ib),
+                           errors=errors or {})
 
 
-def size(spec, sizing, rows, design=None, sigma_scale=1.0):
+def allocate_area(groups, area, caps=None):
+    """Unit area of each group that gives the least variance for a given total gate area.
+
+    groups: {group: (K, M)} as for allocate. A group whose best unit area passes its cap is held at the cap.
+    """
+    caps = caps or {}
+    fixed = {}
+    while True:
+        left = area - sum(groups[group][1] * unit for group, unit in fixed.items())
+        free = {group: value for group, value in groups.items() if group not in fixed}
+        if left <= 0:
+            raise ValueError(f"the capped groups take all of the {area:.0f} um2 of gate area")
+        total = sum(math.sqrt(k * m) for k, m in free.values())
+        if total <= 0:
+            raise ValueError("no group carries any variance")
+        areas = {group: math.sqrt(k / m) * left / total for group, (k, m) in free.items()}
+        over = [group for group, unit in areas.items() if unit > caps.get(group, math.inf)]
+        if not over:
+            return {**areas, **fixed}
+        for group in over:
+            fixed[group] = caps[group]
+
+
+CONVEYOR_GROUPS = ("conveyor_top", "conveyor_bottom", "conveyor_flip_n", "conveyor_flip_p")
+# devices on each mirror node: the diode and its copies
+NODE_DEVICES = {"conveyor_top": 3, "conveyor_bottom": 3, "conveyor_flip_n": 2, "conveyor_flip_p": 2, "sense": 2,
+                "delivery": 2}
+PROBE_UM2 = 100.0
+IQ_STUDY = (20e-9, 30e-9, 45e-9, 60e-9, 90e-9)
+AREA_STUDY = (0.25, 0.5, 1.0, 2.0, 4.0)
+
+
+def polarity(role_model, table):
+    return 1 if role_model in (table["nmos"], table.get("nmos_thick")) else -1
+
+
+def x_capacitance(spec, sizing, corner, celsius, supply, ib):
+    """Capacitance at x from the loop's follower M2 and bottom device M4 (its well held at s), by an AC probe."""
+    devices = sizing["cells"]["tl_loop"]["devices"]
+    bottom = slope.slope_factors(spec.kit, corner, celsius, supply, [
+        dict(name="M4", polarity=-1, current=ib, vds=0.3, bulk="source", **pick(devices["M4"]))])["M4"]
+    x = bottom["vgs"]
+    follower = slope.slope_factors(spec.kit, corner, celsius, supply, [
+        dict(name="M2", polarity=1, current=ib, vds=0.1, bulk="rail", vsb=x, **pick(devices["M2"]))])["M2"]
+    parts = [("M2", pick(devices["M2"]), "d2 ga node 0", {"d2": x + 0.3, "ga": x + follower["vgs"]}),
+             ("M4", pick(devices["M4"]), "0 0 node s", {"s": x + 0.03})]
+    return node_capacitance(spec, corner, celsius, supply, x, parts), x
+
+
+def node_capacitance_per_area(spec, table, corner, celsius, supply, groups):
+    """Capacitance of each mirror node per um2 of its unit, from an AC probe of a 100 um2 unit at its current.
+
+    groups: {group: (model, aspect, current)}. The node carries the diode and its copies, and the copies'
+    drains are held at mid-supply.
+    """
+    units = {group: unit_geometry(role_model, table, PROBE_UM2, aspect)
+             for group, (role_model, aspect, _) in groups.items()}
+    probes = [dict(name=group, polarity=polarity(units[group]["model"], table), current=current, vds=0.3,
+                   bulk="source", **units[group]) for group, (_, _, current) in groups.items()]
+    found = slope.slope_factors(spec.kit, corner, celsius, supply, probes)
+    per_area = {}
+    for group, unit in units.items():
+        sign = polarity(unit["model"], table)
+        rail, bulk = ("0", "0") if sign > 0 else ("vdd", "vdd")
+        node = found[group]["vgs"] if sign > 0 else supply - found[group]["vgs"]
+        parts = [("D", unit, f"node node {rail} {bulk}", {"vdd": supply})]
+        parts += [(f"C{index}", unit, f"dc node {rail} {bulk}", {"vdd": supply, "dc": supply / 2})
+                  for index in range(NODE_DEVICES[group] - 1)]
+        per_area[group] = node_capacitance(spec, corner, celsius, supply, node, parts) / area_of(unit)
+    return per_area
+
+
+def pole_nodes(c_in, c_x, per_area, unit_area):
+    return poles.Nodes(conveyor_in=c_in, x=c_x, top=per_area["conveyor_top"] * unit_area["conveyor_top"],
+                       bottom=per_area["conveyor_bottom"] * unit_area["conveyor_bottom"],
+                       flip_n=per_area["conveyor_flip_n"] * unit_area["conveyor_flip_n"],
+                       flip_p=per_area["conveyor_flip_p"] * unit_area["conveyor_flip_p"])
+
+
+def conveyor_cap(loss_of, hold):
+    """The largest conveyor unit area whose pole loss stays within the hold, or None if none does."""
+    low, high = 0.5, 5000.0
+    if loss_of(low) > hold:
+        return None
+    if loss_of(high) <= hold:
+        return high
+    for _ in range(14):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if loss_of(middle) <= hold else (low, middle)
+    return low
+
+
+def size(spec, sizing, rows, design=None):
     """Extend the loop's sizing with the converter: sizes, capacitor, trim, predictions and bench start points."""
     if design is None:
         if spec.kit not in DESIGN:
@@ -280,8 +375,8 @@ def size(spec, sizing, rows, design=None, sigma_scale=1.0):
     amplitudes = peaks(spec)
     low_peak, high_peak = spec.input_peak_a
     largest_rms = high_peak / model.crest("sine")
-    smallest_rms = low_peak / model.crest("triangle")
     deviation, source = loop_deviation(spec.kit)
+    devices_loop = sizing["cells"]["tl_loop"]["devices"]
 
     # divider, filter scaling and units
     mf1_units = math.ceil(design["trim_units"] / n)
@@ -299,135 +394,406 @@ def size(spec, sizing, rows, design=None, sigma_scale=1.0):
     for shape in model.SHAPES:
         error = model.relative_error(plain, shape, high_peak)
         rows.add(f"error, exact loops, {shape}", "eq. 28 at the fixed point of I_u = 4 m <I_sq(m I_u)>, eq. 8 and eq. 14",
-                 {"m": (m, "")}, 100 * error, "%")
+                 {"I_pk": (high_peak, "A"), "m": (m, "")}, 100 * error, "%")
 
-    # slope factors of the loop devices for the first pole estimate
-    devices_loop = sizing["cells"]["tl_loop"]["devices"]
+    # loop slope factors and the capacitance at x, at the lowest input
     ib_low = model.fixed_point(plain, "triangle", low_peak) * m
+    loop_xi = {}
+    for corner, (celsius, supply) in conditions.items():
+        found = loop_slopes(spec, devices_loop, corner, celsius, supply, ib_low)
+        loop_xi[corner] = (found["M2"]["xi"] + found["M4"]["xi"]) / 2
+        rows.add(f"xi loop, {corner}", "1 / (V_T d ln I_D / dV_GS), mean of M2 and M4 as used",
+                 {"I_B": (ib_low, "A"), "T": (celsius, "C")}, loop_xi[corner], "")
     ff_celsius, ff_supply = conditions["ff"]
-    probes = [dict(name="M2", polarity=1, current=ib_low, vds=0.1, bulk="rail", vsb=0.3, **pick(devices_loop["M2"])),
-              dict(name="M4", polarity=-1, current=ib_low, vds=0.3, bulk="source", **pick(devices_loop["M4"]))]
-    loop_slopes = slope.slope_factors(spec.kit, "ff", ff_celsius, ff_supply, probes)
-    xi_loop = (loop_slopes["M2"]["xi"] + loop_slopes["M4"]["xi"]) / 2
-    xi_vt_ff = xi_loop * thermal_voltage(ff_celsius)
-    rows.add("xi loop, ff", "1 / (V_T d ln I_D / dV_GS), M2 and M4 as used", {"I_B": (ib_low, "A"),
-             "T": (ff_celsius, "C")}, xi_loop, "")
+    xi_vt_ff = loop_xi["ff"] * thermal_voltage(ff_celsius)
+    c_x, x_volts = x_capacitance(spec, sizing, "ff", ff_celsius, ff_supply, ib_low)
+    rows.add("C_x", "AC probe of M2 and M4 at x, ff", {"I_B": (ib_low, "A"), "V_x": (x_volts, "V")}, c_x * 1e12, "pF")
+    rows.add("x pole", "I_B / (xi V_T 2 pi C_x)", {}, poles.node_pole(ib_low, xi_vt_ff, c_x) / 1e3, "kHz")
 
-    # conveyor bias from its share of the pole hold
-    def conveyor_loss(iq):
-        return poles.output_loss("triangle", low_peak, spec.f_min_hz, ib_low, iq, xi_vt_ff, design["mux_farad"], 0.0)
-    low, high = 1e-9, 1e-6
-    if conveyor_loss(high) > design["conveyor_loss"]:
-        raise ValueError("no conveyor bias up to 1 uA meets its share of the pole hold")
-    for _ in range(40):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if conveyor_loss(middle) > design["conveyor_loss"] else (low, middle)
-    iq = loop.round_up(high * 1e9, 1) * 1e-9
-    rows.add("Iq", "conveyor pole loss, 20 nA peak triangle at ff, <= its share", {
-        "C_in": (design["mux_farad"] * 1e12, "pF"), "share": (100 * design["conveyor_loss"], "%")}, iq, "A")
-
-    # trim at the centre of the spread over corners, shapes and amplitudes
+    # trim at the centre of the spread over corners, shapes and amplitudes, before the poles
     untrimmed = []
     for corner in kits.CORNERS:
         for shape in model.SHAPES:
-            converter = converter_at(design, {"xi_vt": 0.04}, 1e-10, 1.0, iq, deviation[corner], shape, n)
+            converter = converter_at(design, 0.04, 1e-10, 1.0, 45e-9, deviation[corner], shape, n)
             untrimmed += [model.relative_error(converter, shape, peak) for peak in amplitudes]
+    first_gain = units_gain(centre_gain(untrimmed), n, mf1_units)
+    units["output"] = round(first_gain * n * mf1_units)
+
+    # capacitance per area of the mirror nodes, at ff
+    models = role_models(table, loop_design, design)
+    currents = largest_currents(high_peak, largest_rms, 45e-9, n, mf1_units, units, m)
+    aspects = group_aspects(design, loop_design, currents)
+    probe_groups = {group: (models[group], aspects[group], 45e-9) for group in CONVEYOR_GROUPS}
+    probe_groups["sense"] = (models["sense"], aspects["sense"], 45e-9)
+    probe_groups["delivery"] = (models["delivery"], aspects["delivery"], 2 * ib_low / units["sum"])
+    per_area = node_capacitance_per_area(spec, table, "ff", ff_celsius, ff_supply, probe_groups)
+    for group, value in per_area.items():
+        rows.add(f"C node / um2, {group}", f"AC probe, {NODE_DEVICES[group]} gates of 100 um2 units, ff", {},
+                 value * 1e15, "fF/um2")
+
+    # study over the conveyor bias: the pole hold caps the conveyor's units, the rest share the gate area
+    figures = mismatch.read(spec.kit)
+    devices = device_list(n, units)
+    # a little of the area is kept for the output units that the final trim adds
+    gate_limit = spec.area_max_um2 / AREA_ROUTING / design["layout_factor"] * (1 - AREA_SPARE)
+    mc_shape, mc_peak = "sine", spec.mismatch_peak_a
+
+    def loss_at(iq, unit_area, corner="ff", shape="triangle", peak=low_peak, ib=ib_low, xi_vt=xi_vt_ff):
+        nodes = pole_nodes(design["mux_farad"], c_x, per_area, unit_area)
+        return poles.output_loss(shape, peak, spec.f_min_hz, ib, iq, xi_vt, nodes)
+
+    def point_at(iq, cap):
+        typical = converter_at(design, 0.04, 1e-10, first_gain, iq, deviation["tt"], mc_shape, n)
+        per_device = device_gains(devices, term_gains(typical, mc_shape, mc_peak))
+        mean = model.relative_error(typical, mc_shape, mc_peak)
+        caps = {group: cap for group in CONVEYOR_GROUPS}
+        chosen = budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=caps,
+                        gate_area=gate_limit)
+        return {**chosen, "per_device": per_device, "mean": mean}
+
+    study = []
+    for iq in IQ_STUDY:
+        cap = conveyor_cap(lambda area: loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
+                           POLE_HOLD * (1 - POLE_SPARE))
+        entry = {"iq": iq, "cap": cap, "input_loss": loss_at(iq, {group: 0.0 for group in CONVEYOR_GROUPS})}
+        if cap is not None:
+            entry.update(point_at(iq, cap))
+        study.append(entry)
+    feasible = [entry for entry in study if entry["cap"] is not None]
+    if not feasible:
+        raise ValueError(f"no conveyor bias of {', '.join(f'{iq * 1e9:g}' for iq in IQ_STUDY)} nA meets the pole hold")
+    best = max(feasible, key=lambda entry: entry["p_pass"])
+    iq, cap = best["iq"], best["cap"]
+    rows.add("Iq", "the study's bias with the highest P(36 of 40) inside the pole hold",
+             {"C_in": (design["mux_farad"] * 1e12, "pF"), "hold": (100 * POLE_HOLD, "%")}, iq, "A")
+    rows.add("conveyor unit cap", "largest unit area with pole loss <= hold, 20 nA peak triangle, ff", {},
+             cap, "um2")
+
+    # area trade at the chosen bias: larger conveyor units cost pole loss and buy yield
+    trade = []
+    for scale in AREA_STUDY:
+        area = cap * scale
+        point = best if scale == 1.0 else point_at(iq, area)
+        trade.append({"scale": scale, "unit_area": area, "loss": loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
+                      "sigma": point["sigma"], "p_run": point["p_run"], "p_pass": point["p_pass"]})
+
+    # final trim with the poles at every corner
+    per_device, point = best["per_device"], best
+    geometry = {group: unit_geometry(models[group], table, point["unit_area"][group], aspects[group])
+                for group in point["unit_area"]}
+    drawn_unit = {group: area_of(unit) for group, unit in geometry.items()}
+    filter_unit = geometry["filter"]
+    xi_filter, vgs_filter, leak_filter = {}, {}, {}
+    for corner, (celsius, supply) in conditions.items():
+        iu = model.fixed_point(converter_at(design, 0.04, 1e-10, first_gain, iq, deviation[corner], "sine", n),
+                               "sine", high_peak)
+        found = slope.slope_factors(spec.kit, corner, celsius, supply, [dict(
+            name="Mf1", polarity=-1, current=iu / (n * mf1_units), vds=0.3, bulk="source", **filter_unit)])["Mf1"]
+        xi_filter[corner], leak_filter[corner] = found["xi"], found["i_zero"]
+
+    def loss_of(corner, shape, peak):
+        celsius = conditions[corner][0]
+        ib = m * model.fixed_point(converter_at(design, 0.04, 1e-10, first_gain, iq, deviation[corner], shape, n),
+                                   shape, peak)
+        return loss_at(iq, drawn_unit, shape=shape, peak=peak, ib=ib, xi_vt=loop_xi[corner] * thermal_voltage(celsius))
+
+    losses = {(corner, shape, peak): loss_of(corner, shape, peak) for corner in kits.CORNERS
+              for shape in model.SHAPES for peak in amplitudes}
+    untrimmed = []
+    for (corner, shape, peak), loss in losses.items():
+        converter = converter_at(design, 0.04, 1e-10, 1.0, iq, deviation[corner], shape, n)
+        untrimmed.append(1 - (1 - model.relative_error(converter, shape, peak)) * (1 - loss))
     wanted = centre_gain(untrimmed)
     units["output"] = round(n * mf1_units * wanted)
     gain = units["output"] / (n * mf1_units)
-    rows.add("1 + g", "centre of the untrimmed errors over corners, shapes and amplitudes",
-             {"least": (100 * min(untrimmed), "%"), "greatest": (100 * max(untrimmed), "%"), "loop figures": (source, "")},
-             wanted, "")
+    point["areas"]["Mout"] = units["output"] * point["unit_area"]["filter"]
+    rows.add("1 + g", "centre of the untrimmed errors with pole loss over corners, shapes and amplitudes",
+             {"least": (100 * min(untrimmed), "%"), "greatest": (100 * max(untrimmed), "%"),
+              "loop figures": (source, "")}, wanted, "")
     rows.add("output units", "round(N a (1 + g))", {"N a": (n * mf1_units, "units")}, units["output"], "",
              limit=("~", n * mf1_units * wanted), passed=abs(gain / wanted - 1) <= 0.5 / (n * mf1_units))
 
-    # mismatch gains at the Monte Carlo amplitude
-    shape_mc, peak_mc = "sine", spec.mismatch_peak_a
-    typical = converter_at(design, {"xi_vt": 0.04}, 1e-10, gain, iq, deviation["tt"], shape_mc, n)
-    gains = term_gains(typical, shape_mc, peak_mc)
-    devices = device_list(n, units)
-    per_device = device_gains(devices, gains)
-    mean = model.relative_error(typical, shape_mc, peak_mc)
-
-    # area allocation for the Monte Carlo budget, first at the target sigma
-    figures = mismatch.read(spec.kit)
-    models = role_models(table, loop_design, design)
-    currents = largest_currents(high_peak, largest_rms, iq, n, mf1_units, units, m)
-    aspects = group_aspects(design, loop_design, currents)
-    # A unit longer than the models allow grows in width. The diode check at ff and 85 C tells whether its W/L
-    # still keeps it 4 V_T above the leakage.
-    caps = None
-    first = budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=caps)
-
-    # slope of the filter unit and the capacitor
-    unit_area = first["unit_area"]["filter"]
-    filter_unit = unit_geometry(models["filter"], table, unit_area, aspects["filter"])
-    iu_typical = model.fixed_point(typical, "sine", high_peak)
+    # capacitor
     tt_celsius, tt_supply = conditions["tt"]
-    probe = [dict(name="Mf1", polarity=-1, current=iu_typical / (n * mf1_units), vds=0.3, bulk="source",
-                  **filter_unit)]
-    xi_filter = slope.slope_factors(spec.kit, "tt", tt_celsius, tt_supply, probe)["Mf1"]["xi"]
-    xi_vt = xi_filter * thermal_voltage(tt_celsius)
-    c_eq17 = 5 * largest_rms / (xi_vt * 2 * math.pi * spec.f_min_hz)
-    capacitance = c_eq17 / (5 * spec.ripple_pp) / n * design["margin"]
-    rows.add("xi Mf1, tt", "1 / (V_T d ln I_D / dV_GS), one unit of the F array as used",
-             {"I_D": (iu_typical / (n * mf1_units), "A"), "T": (tt_celsius, "C")}, xi_filter, "")
-    rows.add("w_c", "eq. 16: I_out / (xi V_T C), here at I_u / N", {"I_u": (iu_typical, "A"), "C": (capacitance * 1e12, "pF")},
-             iu_typical / (n * xi_vt * capacitance), "rad/s")
+    xi_vt = xi_filter["tt"] * thermal_voltage(tt_celsius)
+    c_eq17, capacitance = capacitor(largest_rms, xi_vt, spec.f_min_hz, spec.ripple_pp, n, design["margin"])
+    rows.add("xi Mf1, tt", "1 / (V_T d ln I_D / dV_GS), one unit of the F array as used", {"T": (tt_celsius, "C")},
+             xi_filter["tt"], "")
     rows.add("C_eq17", "eq. 17: 5 I_rms,max / (xi V_T 2 pi f_min)",
              {"I_rms,max": (largest_rms, "A"), "xi V_T": (xi_vt * 1e3, "mV"), "f_min": (spec.f_min_hz, "Hz")},
              c_eq17 * 1e12, "pF")
     rows.add("C", "C_eq17 / (5 r_pp) / N x margin", {"r_pp": (spec.ripple_pp, ""), "N": (n, ""),
              "margin": (design["margin"], "")}, capacitance * 1e12, "pF")
-
-    # area: the MIM array lies over the devices, so the larger of the two sets the block
-    def drawn(point, gates):
-        mim = (capacitance - gates) / design["mim"]["farad_um2"]
-        return mim, max(mim, design["layout_factor"] * point["gate_area"]) * AREA_ROUTING
-
-    f_gates = gate_capacitance(spec, table, models, first, aspects, units, conditions, n, mf1_units, iu_typical)
-    scale = 1.0
-    if drawn(first, f_gates)[1] > spec.area_max_um2:
-        low, high = 1.0, 4.0
-        for _ in range(30):
-            middle = (low + high) / 2
-            point = budget(spec, devices, per_device, devices_loop, figures, models, mean, middle, caps=caps)
-            low, high = (middle, high) if drawn(point, f_gates)[1] > spec.area_max_um2 else (low, middle)
-        scale = high
-    point = budget(spec, devices, per_device, devices_loop, figures, models, mean, scale, caps=caps)
-    geometry = {group: unit_geometry(models[group], table, point["unit_area"][group], aspects[group])
-                for group in point["unit_area"]}
-    f_gates = gate_capacitance(spec, table, models, point, aspects, units, conditions, n, mf1_units, iu_typical)
-    mim_area, area = drawn(point, f_gates)
-    rows.add("sigma(err) aimed", "least gate area for P(36 of 40) >= confidence, or the area limit",
-             {"scale": (scale, "")}, 100 * point["target"], "%")
-    for name, role, count, _ in devices:
-        share = math.sqrt(point["shares"][name])
-        rows.add(f"share {name}", "gain A_I / sqrt(W L)", {"gain": (per_device[name], ""),
-                 "W L": (point["areas"][name], "um2")}, 100 * share, "%")
-    rows.add("sigma(err)", "sqrt(sum of shares^2), 50 nA peak sine, tt", {}, 100 * point["sigma"], "%")
-    rows.add("mean(err)", "eq. 28 at 50 nA peak sine, tt, after the trim", {}, 100 * mean, "%")
-    rows.add("p(run)", "P(|err| <= 8 %)", {}, point["p_run"], "", limit=(">=", spec.mismatch_yield),
-             passed=point["p_run"] >= spec.mismatch_yield)
-    rows.add("P(36 of 40)", "binomial tail of p(run)", {}, point["p_pass"], "", limit=(">=", loop.MC_CONFIDENCE),
-             passed=point["p_pass"] >= loop.MC_CONFIDENCE)
+    f_gates = gate_capacitance(spec, table, geometry, units, conditions, n, mf1_units, largest_rms)
+    mim_area = (capacitance - f_gates) / design["mim"]["farad_um2"]
+    if mim_area <= 0:
+        raise ValueError("the gates on F alone give more than C")
     rows.add("C gates on F", "AC probe of the F array and Nf at tt", {}, f_gates * 1e12, "pF")
     rows.add("MIM area", "(C - C gates) / C_area", {"C_area": (design["mim"]["farad_um2"] * 1e15, "fF/um2")},
              mim_area, "um2")
-    rows.add("gate area", "sum of W L", {}, point["gate_area"], "um2")
+
+    def capacitance_at(corner):
+        return mim_area * design["mim"]["farad_um2"] * design["mim"]["corner"][corner] + f_gates
+
+    def converter_for(corner, shape, errors=None):
+        celsius = conditions[corner][0]
+        return converter_at(design, xi_filter[corner] * thermal_voltage(celsius), capacitance_at(corner), gain, iq,
+                            deviation[corner], shape, n, errors)
+
+    # accuracy at every corner, shape and amplitude
+    errors = {}
+    for (corner, shape, peak), loss in losses.items():
+        reading = (1 - model.relative_error(converter_for(corner, shape), shape, peak)) * (1 - loss)
+        errors[(corner, shape, peak)] = 1 - reading
+    for corner in kits.CORNERS:
+        mine = {key: value for key, value in errors.items() if key[0] == corner}
+        worst = max(mine, key=lambda key: abs(mine[key]))
+        rows.add(f"relative error, {corner}", "eq. 28 at the fixed point, with loop deviation, trickle and pole loss",
+                 {"worst": (f"{worst[1]} {worst[2] * 1e9:g} nA", "")}, 100 * mine[worst], "%",
+                 limit=("<=", 100 * spec.error_max), passed=abs(mine[worst]) <= spec.error_max)
+        low_loss = losses[(corner, "triangle", low_peak)]
+        rows.add(f"pole loss, {corner}", "20 nA peak triangle, mux capacitance at the input", {}, 100 * low_loss, "%",
+                 limit=("<=", 100 * POLE_HOLD), passed=low_loss <= POLE_HOLD * (1 + 1e-9))
+
+    # zero-input loop errors
+    for corner in kits.CORNERS:
+        worst = max(deviation[corner]["zero"], key=lambda point: abs(point[1]))
+        rows.add(f"loop zero-input error, {corner}", "I2(0) / IB - 1, squarer bench", {"I_B": (worst[0], "A")},
+                 worst[1], "%", limit=("<=", ZERO_HOLD_PCT), passed=abs(worst[1]) <= ZERO_HOLD_PCT)
+
+    # Monte Carlo at 50 nA peak
+    mean = errors[("tt", mc_shape, mc_peak)]
+    within = statistics.within(spec.mismatch_error, mean, point["sigma"])
+    runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
+    p_pass = statistics.binomial_tail(within, runs, need)
+    shares = dict(sorted(point["shares"].items(), key=lambda item: -item[1]))
+    for name, share in shares.items():
+        rows.add(f"share {name}", "gain A_I / sqrt(W L)", {"gain": (per_device[name], ""),
+                 "W L": (point["areas"][name], "um2")}, 100 * math.sqrt(share), "%")
+    rows.add("sigma(err)", "sqrt(sum of shares^2), 50 nA peak sine, tt", {"aimed": (100 * point["target"], "%")},
+             100 * point["sigma"], "%")
+    rows.add("mean(err)", "eq. 28 at 50 nA peak sine, tt, after the trim", {}, 100 * mean, "%")
+    rows.add("p(run)", "P(|err| <= 8 %)", {}, within, "", limit=(">=", spec.mismatch_yield),
+             passed=within >= spec.mismatch_yield)
+    rows.add("P(36 of 40)", "binomial tail of p(run)", {}, p_pass, "", limit=(">=", loop.MC_CONFIDENCE),
+             passed=p_pass >= loop.MC_CONFIDENCE)
+
+    # ripple, capacitor for 1 % and time constants
+    ripples = {}
+    for corner in kits.CORNERS:
+        for shape in model.SHAPES:
+            ripples[(corner, shape)] = model.ripple(converter_for(corner, shape), shape, high_peak, spec.f_min_hz)
+        worst = max(model.SHAPES, key=lambda shape: ripples[(corner, shape)])
+        rows.add(f"ripple, {corner}", "peak-to-peak over mean of the closed loop's periodic state, 100 nA peak",
+                 {"C": (capacitance_at(corner) * 1e12, "pF"), "worst": (worst, "")}, 100 * ripples[(corner, worst)],
+                 "%", limit=("<=", 100 * spec.ripple_pp), passed=ripples[(corner, worst)] <= spec.ripple_pp)
+    exact = {}
+    for shape in model.SHAPES:
+        exact[shape] = model.capacitance_for(converter_for("tt", shape), shape, high_peak, spec.f_min_hz,
+                                             spec.ripple_pp)
+        rows.add(f"C for 1 %, {shape}", "closed loop at its own I_rms, tt", {}, exact[shape] * 1e12, "pF")
+    rows.add("C margin", "C / largest C for 1 %", {}, capacitance / max(exact.values()), "")
+
+    timing = {}
+    for corner in kits.CORNERS:
+        celsius = conditions[corner][0]
+        tau_low = n * xi_filter[corner] * thermal_voltage(celsius) * capacitance_at(corner) / (
+            2 * model.rms("triangle", low_peak))
+        converter = converter_for(corner, "sine")
+        up = model.settle(converter, "sine", model.fixed_point(converter, "sine", low_peak), high_peak, SETTLE_BAND)
+        down = model.settle(converter, "sine", model.fixed_point(converter, "sine", high_peak), low_peak, SETTLE_BAND)
+        start = max(n * mf1_units * leak_filter[corner], 1e-18)
+        startup = model.settle(converter, "sine", start, low_peak, SETTLE_BAND, limit=2.0)
+        timing[corner] = {"tau_low_s": tau_low, "settle_up_s": up, "settle_down_s": down, "startup_s": startup,
+                          "start_a": start}
+        rows.add(f"tau, {corner}", "N xi V_T C / (2 I_rms), 20 nA peak triangle", {}, tau_low * 1e3, "ms")
+        rows.add(f"settle up, {corner}", "20 to 100 nA peak sine, within 1 %", {}, up * 1e3, "ms")
+        rows.add(f"settle down, {corner}", "100 to 20 nA peak sine, within 1 %", {}, down * 1e3, "ms")
+        rows.add(f"start-up, {corner}", "empty capacitor, 20 nA peak sine, within 1 %",
+                 {"I_u(0)": (start, "A")}, startup * 1e3, "ms")
+
+    # diodes at ff and 85 C
+    judged = diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_low, low_peak, high_peak,
+                         conditions, rows)
+
+    # supply current and headroom
+    supply_current = {corner: supply_at(converter_for(corner, "sine"), high_peak, iq, design["trickle_a"], k)
+                      for corner in kits.CORNERS}
+    for corner, value in supply_current.items():
+        rows.add(f"supply current, {corner}", "sum of the branch means, 100 nA peak sine", {}, value * 1e6, "uA",
+                 limit=("<=", spec.supply_current_max_a * 1e6), passed=value <= spec.supply_current_max_a)
+    filter_headroom(spec, table, geometry, units, n, mf1_units, high_peak, conditions, rows)
+
+    # area
+    gate_area = sum(point["areas"].values())
+    area = max(mim_area, design["layout_factor"] * gate_area) * AREA_ROUTING
+    rows.add("gate area", "sum of W L", {}, gate_area, "um2")
     rows.add("area", "max(MIM area, layout factor x gate area) x routing",
              {"layout factor": (design["layout_factor"], ""), "routing": (AREA_ROUTING, "")}, area, "um2",
              limit=("<=", spec.area_max_um2), passed=area <= spec.area_max_um2)
-    return locals()
+
+    # bench start points
+    starts = bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, amplitudes)
+    points = [(corner, item) for corner, items in starts.items() for item in items]
+    corner, item = max(points, key=lambda pair: abs(pair[1]["start_error"]))
+    rows.add("bench start", "I_u at a DC input of I_rms over I_u of the periodic state, less 1",
+             {"worst": (f"{corner} {item['shape']} {item['peak_a'] * 1e9:g} nA", "")}, 100 * item["start_error"], "%")
+    longest = max(item["run_s"] for _, item in points)
+    rows.add("longest bench run", "settle to 0.1 % from the start point, then two windows of tau / 2 or more", {},
+             longest * 1e3, "ms")
+
+    sizing["converter"] = {
+        "m": m, "n": n, "k": k, "units": units, "gain": gain, "iq_a": iq, "trickle_a": design["trickle_a"],
+        "capacitance_f": capacitance, "c_eq17_f": c_eq17, "mim": {"model": design["mim"]["model"],
+                                                                  "area_um2": mim_area},
+        "gates_on_f_f": f_gates, "c_x_f": c_x, "mux_f": design["mux_farad"],
+        "groups": {group: {**unit, "unit_area_um2": point["unit_area"][group]} for group, unit in geometry.items()},
+        "devices": {name: {"group": role, "units": count, "gain": per_device[name], "area_um2": point["areas"][name]}
+                    for name, role, count, _ in devices},
+        "predictions": {
+            "relative_error": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
+                               in errors.items()},
+            "pole_loss": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value in losses.items()},
+            "ripple": {f"{corner} {shape}": value for (corner, shape), value in ripples.items()},
+            "capacitance_for_ripple_f": exact, "supply_current_a": supply_current,
+            "mismatch": {"sigma": point["sigma"], "mean": mean, "p_run": within, "p_pass": p_pass},
+            "timing": timing, "diodes": judged, "area_um2": area, "gate_area_um2": gate_area,
+        },
+        "study": {"iq": [{key: entry.get(key) for key in ("iq", "cap", "input_loss", "sigma", "p_run", "p_pass")}
+                         for entry in study], "area": trade},
+    }
+    sizing.setdefault("benches", {})["converter"] = starts
+    return sizing
 
 
-def gate_capacitance(spec, table, models, point, aspects, units, conditions, n, mf1_units, iu):
+def capacitor(largest_rms, xi_vt, f_min, ripple, n, margin):
+    """Eq. 17 as printed, and the filter capacitance C_eq17 / (5 r_pp) / N x margin."""
+    if min(largest_rms, xi_vt, f_min, ripple, n, margin) <= 0:
+        raise ValueError("the capacitor needs a positive I_rms, xi V_T, f_min, ripple, N and margin")
+    c_eq17 = 5 * largest_rms / (xi_vt * 2 * math.pi * f_min)
+    return c_eq17, c_eq17 / (5 * ripple) / n * margin
+
+
+def units_gain(wanted, n, mf1_units):
+    return round(n * mf1_units * wanted) / (n * mf1_units)
+
+
+def loop_slopes(spec, devices_loop, corner, celsius, supply, ib):
+    probes = [dict(name="M2", polarity=1, current=ib, vds=0.1, bulk="rail", vsb=0.3, **pick(devices_loop["M2"])),
+              dict(name="M4", polarity=-1, current=ib, vds=0.3, bulk="source", **pick(devices_loop["M4"]))]
+    return slope.slope_factors(spec.kit, corner, celsius, supply, probes)
+
+
+def diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_low, low_peak, high_peak,
+                conditions, rows):
+    """Every diode at ff and 85 C at its least current: Vgs of 4 V_T or more and its copy within 0.5 %."""
+    celsius, supply = conditions["ff"]
+    i_n, i_p = model.conveyor(high_peak, iq)
+    least_follower = float(min(i_n, model.conveyor(-high_peak, iq)[1]))
+    least_sense = model.loop_current(low_peak, ib_low, 0.0, 0.0)
+    least_filter = ib_low / (units["ib"])
+
+    def whole(group, count):
+        unit = geometry[group]
+        return dict(unit, w=round(unit["w"] * count, 3), fingers=unit["fingers"] * count)
+
+    diodes = {"Mf1": (whole("filter", units["mf1"] + units["subtraction"]),
+                      least_filter * (units["mf1"] + units["subtraction"]) / units["mf1"] * units["mf1"]),
+              "P2": (geometry["sense"], least_sense), "Ns": (whole("delivery", units["sum"]), 2 * ib_low),
+              "Ptn": (geometry["conveyor_top"], least_follower), "Nbp": (geometry["conveyor_bottom"], least_follower),
+              "Nfn": (geometry["conveyor_flip_n"], least_follower), "Pfp": (geometry["conveyor_flip_p"], least_follower)}
+    # Each copy sits at its diode's drain voltage, so a second run sets copy_vds to the first run's Vgs.
+    items = [dict(name=name, polarity=polarity(item["model"], table), current=current, copy_vds=0.3, **item)
+             for name, (item, current) in diodes.items()]
+    first = slope.diode_checks(spec.kit, "ff", celsius, supply, items)
+    for item in items:
+        item["copy_vds"] = max(first[item["name"]]["vgs"], 0.01)
+    found = slope.diode_checks(spec.kit, "ff", celsius, supply, items)
+    judged = {}
+    for item in items:
+        name = item["name"]
+        vgs, ratio = found[name]["vgs"], found[name]["ratio"]
+        vgs_ok, ratio_ok = slope.judge_diode(vgs, ratio, celsius)
+        judged[name] = {"model": item["model"], "current_a": item["current"], "vgs_v": vgs, "ratio": ratio}
+        rows.add(f"diode {name}, ff", "V_GS >= 4 V_T and copy / diode within 0.5 %",
+                 {"I": (item["current"], "A"), "ratio": (ratio, "")}, vgs, "V",
+                 limit=(">=", slope.DIODE_LEAST_VT * thermal_voltage(celsius)), passed=vgs_ok and ratio_ok)
+        carries_ib = item["current"] <= ib_low * (1 + 1e-9)
+        if spec.kit == "sg13g2" and item["polarity"] > 0 and carries_ib:
+            rows.add(f"diode {name} type", "a diode at I_B or less is a pmos", {"I_B": (ib_low, "A")},
+                     item["model"], "", limit=("=", "pmos"), passed=False)
+    return judged
+
+
+def supply_at(converter, peak, iq, trickle, k):
+    """Mean supply current at a sine of the given peak: loops, sense and summing copies, F array, IB copies,
+    output, trickle branch and the conveyor's followers, copies and bias."""
+    iu = model.fixed_point(converter, "sine", peak)
+    ib = converter.m * iu
+    iin = model.wave("sine", peak, model.phases())
+    i2 = model.loop_current(iin, ib + trickle, 0.0, 0.0)
+    i5 = model.loop_current(-iin, ib + trickle, 0.0, 0.0)
+    i_n, i_p = model.conveyor(iin, iq)
+    branches = {
+        "sense diodes and copies": 2 * float(np.mean(i2 + i5)),
+        "F array": iu / converter.n * (1 + 2 * k * converter.m * converter.n) + 2 * k * trickle,
+        "IB copies": 2 * (ib + trickle),
+        "output": converter.gain * iu,
+        "trickle branch": trickle,
+        "conveyor": 3 * float(np.mean(i_p)) + 2 * float(np.mean(i_n)) + iq,
+    }
+    return sum(branches.values())
+
+
+def filter_headroom(spec, table, geometry, units, n, mf1_units, peak, conditions, rows):
+    """At ss, 0 C and low supply, F must leave Ns's Vgs and Nf's cascode its 4 V_T plus 50 mV."""
+    celsius, supply = conditions["ss"]
+    iu = peak / model.crest("sine") * 1.1
+    summed = math.sqrt(peak**2 + 4 * iu**2)
+    unit = geometry["filter"]
+    delivery = dict(geometry["delivery"], w=round(geometry["delivery"]["w"] * units["sum"], 3),
+                    fingers=geometry["delivery"]["fingers"] * units["sum"])
+    found = slope.slope_factors(spec.kit, "ss", celsius, supply, [
+        dict(name="F", polarity=-1, current=iu / (n * mf1_units), vds=0.3, bulk="source", **unit),
+        dict(name="Ns", polarity=1, current=summed, vds=0.3, bulk="source", **delivery)])
+    node = supply - found["F"]["vgs"]
+    need = 4 * thermal_voltage(celsius) + loop.HEADROOM_EXTRA_V
+    left = node - found["Ns"]["vgs"]
+    rows.add("Nf cascode V_DS, ss", "V_F - V_GS(Ns), 100 nA peak", {"V_F": (node, "V"), "V_GS(Ns)": (found["Ns"]["vgs"], "V")},
+             left, "V", limit=(">=", need), passed=left >= need)
+
+
+def bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, amplitudes):
+    """Capacitor-node voltage of the DC operating point with a DC input at the waveform's rms, and run lengths."""
+    period = 1 / spec.f_min_hz
+    starts = {}
+    for corner, (celsius, supply) in conditions.items():
+        points = []
+        for shape in model.SHAPES:
+            for peak in amplitudes:
+                converter = converter_for(corner, shape)
+                start = model.dc_fixed_point(converter, model.rms(shape, peak))
+                final = model.fixed_point(converter, shape, peak)
+                tau = model.time_constant(converter, shape, peak)
+                settle = model.settle(converter, shape, start, peak, RUN_SETTLE) if abs(start / final - 1) > RUN_SETTLE else 0.0
+                window = math.ceil(max(tau / 2, 4 * period) / period) * period
+                points.append({"shape": shape, "peak_a": peak, "iu_a": start, "start_error": start / final - 1,
+                               "tau_s": tau, "settle_s": settle, "window_s": window,
+                               "run_s": math.ceil((settle + 2 * window) / period) * period})
+        probes = [dict(name=f"p{index}", polarity=-1, current=item["iu_a"] / (n * mf1_units), vds=0.3, bulk="source",
+                       **filter_unit) for index, item in enumerate(points)]
+        found = slope.slope_factors(spec.kit, corner, celsius, supply, probes)
+        for index, item in enumerate(points):
+            item["ic_v"] = supply - found[f"p{index}"]["vgs"]
+        starts[corner] = points
+    return starts
+
+def gate_capacitance(spec, table, geometry, units, conditions, n, mf1_units, iu):
     """Capacitance that the F array's gates and Nf's drain put on F at tt, from an AC probe."""
     celsius, supply = conditions["tt"]
-    unit = unit_geometry(models["filter"], table, point["unit_area"]["filter"], aspects["filter"])
-    current = iu / (n * mf1_units)
-    found = slope.slope_factors(spec.kit, "tt", celsius, supply, [dict(name="Mf1", polarity=-1, current=current,
-                                vds=0.3, bulk="source", **unit)])
+    unit = geometry["filter"]
+    found = slope.slope_factors(spec.kit, "tt", celsius, supply, [dict(
+        name="Mf1", polarity=-1, current=iu / (n * mf1_units), vds=0.3, bulk="source", **unit)])
     node = supply - found["Mf1"]["vgs"]
     parts = []
     for name, count, drain in (("Mdiode", units["mf1"] + units["subtraction"], "node"),
@@ -435,7 +801,7 @@ def gate_capacitance(spec, table, models, point, aspects, units, conditions, n, 
         item = dict(unit, w=unit["w"] * count, fingers=unit["fingers"] * count)
         volts = {"vdd": supply} if drain == "node" else {"vdd": supply, drain: supply - 0.3 if drain == "dib" else supply / 2}
         parts.append((name, item, f"{drain} node vdd vdd", volts))
-    summing = unit_geometry(models["delivery"], table, point["unit_area"]["delivery"], aspects["delivery"])
+    summing = geometry["delivery"]
     item = dict(summing, w=summing["w"] * units["delivery"], fingers=summing["fingers"] * units["delivery"])
     parts.append(("Nf", item, "node gn 0 0", {"gn": 0.45}))
     return node_capacitance(spec, "tt", celsius, supply, node, parts)
@@ -465,12 +831,11 @@ def role_models(table, loop_design, design):
             "conveyor_top": pmos, "conveyor_flip_p": pmos, "conveyor_bottom": nmos, "conveyor_flip_n": nmos}
 
 
-def budget(spec, devices, per_device, devices_loop, figures, models, mean, sigma_scale=1.0, loop_scale=1.0,
-           caps=None):
+def budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=None, gate_area=None):
     """Device areas that meet the Monte Carlo target with the least gate area, and what they give.
 
-    sigma_scale widens (above 1) or narrows the output sigma aimed for, and loop_scale scales the loop
-    devices' areas, both for the design study.
+    Where the target needs more than gate_area, or the capped groups leave it no room, the areas give the
+    least sigma that gate_area allows instead.
     """
     figure_of, fixed_area = {}, {}
     for name, role, count, _ in devices:
@@ -480,10 +845,10 @@ def budget(spec, devices, per_device, devices_loop, figures, models, mean, sigma
             raise ValueError(f"the mismatch probe result has no figure for {device_model}")
         figure_of[name] = figures[device_model][0]
         if item:
-            fixed_area[name] = item["w"] * item["l"] * loop_scale
+            fixed_area[name] = item["w"] * item["l"]
     runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
     per_run = statistics.pass_probability(runs, need, loop.MC_CONFIDENCE)
-    target = statistics.sigma_for(per_run, spec.mismatch_error, abs(mean)) * sigma_scale
+    target = statistics.sigma_for(per_run, spec.mismatch_error, abs(mean))
     loop_variance = sum((per_device[name] * figure_of[name] / 100) ** 2 / area for name, area in fixed_area.items())
     groups = {}
     for name, role, count, _ in devices:
@@ -491,7 +856,16 @@ def budget(spec, devices, per_device, devices_loop, figures, models, mean, sigma
             part = (per_device[name] * figure_of[name] / 100) ** 2 / count
             old = groups.get(role, (0.0, 0.0))
             groups[role] = (old[0] + part, old[1] + count)
-    unit_area = allocate(groups, target**2 - loop_variance, caps)
+    try:
+        unit_area = allocate(groups, target**2 - loop_variance, caps)
+    except ValueError:
+        unit_area = None
+    if gate_area is not None:
+        spent = None if unit_area is None else sum(groups[group][1] * area for group, area in unit_area.items())
+        if spent is None or spent > gate_area - sum(fixed_area.values()):
+            unit_area = allocate_area(groups, gate_area - sum(fixed_area.values()), caps)
+    if unit_area is None:
+        raise ValueError("no variance is left for the mirrors once the loops and the capped groups take theirs")
     areas = dict(fixed_area)
     for name, role, count, _ in devices:
         if role != "loop":
