@@ -20,8 +20,8 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-build/%/sizing.json: specs/%.toml $(STAMP) $(shell find parquad -name '*.py' -o -name '*.csv')
-	$(PARQUAD) size $<
+build/%/sizing.json: specs/%.toml signoff/pending $(STAMP) $(shell find parquad -name '*.py' -o -name '*.csv')
+	$(PARQUAD) size $< --pending signoff/pending
 
 build/%/built: build/%/sizing.json $(shell find parquad -name '*.py' -o -name '*.j2')
 	$(PARQUAD) build specs/$*.toml
