@@ -4,7 +4,7 @@ Design review table
 The design review of the architecture found nine faults before any cell was built, a second set of
 cases came later from a reading of the plan, and a third round added findings 10 to 14. When the loop
 study changed the loop cell, a fresh reviewer with only the requirements, the plan and the change hunted
-faults in it, which gave findings 15 to 22. Each finding below names what the project does about it and
+faults in it, which gave findings 15 to 22, and the converter's topology change gave findings 23 to 28. Each finding below names what the project does about it and
 the test or run that covers it. "Open" means that the part it concerns is not built yet; the matching row
 of ``signoff/pending`` says what will cover it.
 
@@ -257,7 +257,82 @@ gives.
      - An SG13G2 sense diode that takes its matching area from length leaves M2C 127 mV at ss.
      - Converter-level: the sense copies are sized with the converter. The bench's 40/1 diode leaves
        M2C 192 mV.
-     - Open: ``parquad:sizing:converter``.
+     - The sense copies are sized with the converter (doc/sizing.md). The diode check of the sense
+       diode at ff misses on both kits: ``parquad:sizing:<kit>:diode_p2_ff``.
+
+Review of the converter topology
+--------------------------------
+
+The converter sizing changed the plan's filter in one respect, and a fresh reviewer with only the
+requirements, the plan and the proposal hunted faults in it before the sizing was written. The proposal
+merges the 2 IB subtraction into the capacitor node F: an nmos diode Ns carries the squarer's sum I2 + I5,
+which is never less than 2 IB, and its copy Nf sinks k (I2 + I5) from F with k = 4 m / N. The pmos diode
+array on F is Mf1 and 2 k m N a subtraction units of the same size, next to the IB copies, the trimmed
+output and a trickle compensation of 2 k I_t. The reviewer ran short ngspice probes on both kits and
+Python models of the closed loop. Its case scripts were kept in a scratch folder that did not survive a
+restart of the machine, so the figures below are those it reported, and the last column names the run of
+``parquad size`` that now covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 23
+     - The Nf and Ns pair carries a gain of 4.9 into the output, and the subtraction part of the F array
+       a gain of 4.3, so the plan's budget with every copy at gain 2 or 4 understates the sigma.
+     - The sizing finds each device's gain by perturbing the closed-loop model at 50 nA peak and shares
+       the gate area by a least-variance allocation, so the high-gain groups get the larger units.
+     - ``parquad size`` (rows "share ..."); ``tests/test_converter_parts.py`` (allocation).
+   * - 24
+     - An uncascoded Nf reads 2.5 to 10 % above its diode on SKY130 at ff, 14 % at the output, because
+       F and Ns sit at different drain voltages.
+     - Nf is cascoded so that its lower device sits at Ns's drain voltage. The sizing checks at ss, 0 C
+       and low supply that F leaves the cascode 4 V_T plus 50 mV above Ns's Vgs. SKY130 keeps 428 mV.
+       SG13G2 keeps 112 mV against 144 mV and misses.
+     - ``parquad size`` (row "Nf cascode V_DS, ss"). SG13G2 miss: ``parquad:sizing:sg13g2:nf_cascode_v_ds_ss``.
+   * - 25
+     - The conveyor's copies must stay near 40 um2 each to keep the mirror-node poles above 200 kHz,
+       and then the conveyor alone adds 5.7 to 7.4 % of output sigma for any Iq of 10 to 60 nA.
+     - The pole model now integrates the conveyor's input node, its two mirror nodes, the two flipping
+       mirrors into y, and x and y together. The sizing sweeps Iq, caps the conveyor's units at the
+       largest area that keeps the loss within the 1 % hold, and reports the yield that is left. It
+       confirms the finding: the conveyor's pmos copies take 2.6 to 3.4 % each on SKY130.
+     - ``parquad size`` (rows "Iq", "conveyor unit cap", the study in doc/sizing.md). Misses:
+       ``parquad:sizing:<kit>:p_run`` and ``p_36_of_40`` on both kits.
+   * - 26
+     - On SG13G2 a thin-oxide nmos sense diode in the conveyor fails the diode check at ff and 85 C, and
+       a thick-oxide one does not fit under the input node at ss, 0 C and 1.14 V.
+     - The sizing checks the conveyor's diodes at ff and 85 C at their least current. At the chosen Iq
+       they carry 17 nA or more and pass on both kits. The input node's headroom waits for the
+       conveyor's netlist.
+     - ``parquad size`` (rows "diode Nbp, ff", "diode Nfn, ff"). Headroom: open,
+       ``parquad:sizing:*:operating_point``.
+   * - 27
+     - The trickle reaches F as only 27 to 40 pA, and a factor-2 error in it moves the output by -3.2 to
+       -4.0 % at 20 nA peak.
+     - The model carries the trickle on both IB copies and its 2 k I_t compensation on F. Its branch is
+       not sized yet.
+     - Open: ``parquad:sizing:*:trickle``.
+   * - 28
+     - A trim step of 5 % (SKY130) or 3.3 % (SG13G2) if Mf1 is a single unit.
+     - Mf1 is a = 10 units (SKY130) or 7 (SG13G2), so the output's step is 0.5 % and 0.48 %.
+     - ``parquad size`` (row "output units").
+
+Checked and found to hold: the merged subtraction gives the plan's steady state, ripple, settling and
+start (99 % in 50.3 ms at 20 nA peak from an empty capacitor), Ns carries 2 IB or more on SKY130 and with
+the thick-oxide nmos on SG13G2, and the supply closes at 0.81 to 0.95 uA before the bias branches.
+
+Three further points came up while the sizing was written. The IB copy reaches the output with gain 2,
+not the plan's 1, because one IB flows through M1 and M3 in series. On SG13G2 the F array must be the
+thick-oxide sg13_hv_pmos, because the thin-oxide pmos leaks enough at ff and 85 C to cap the subtraction
+units' area. And the sense diode fails the diode check on both kits at ff and 85 C at its least current of
+4.8 nA (20 nA peak, I2 at the crest): pfet_01v8_lvt sits at 28 mV and sg13_lv_pmos at 20 mV against
+124 mV, because the W/L that fits the diode under the loop at ss leaks at ff. It is listed for each kit
+as ``parquad:sizing:<kit>:diode_p2_ff``.
 
 Departure from the plan
 -----------------------

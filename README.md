@@ -2,7 +2,7 @@
 
 Parquad sizes, draws and signs off weak-inversion translinear blocks on open PDKs. Its first product is a current-mode true RMS-to-DC converter and the 4:1 current-input mux in front of it, on SKY130 and SG13G2, re-targeted from a short spec file (`specs/<kit>.toml`). Every device size comes from the design equations in `parquad/sizing`, and the netlists, benches and layouts are generated from `build/<kit>/sizing.json`, never from a hand-typed number.
 
-This tree holds the first cell, the translinear loop `tl_loop`, on both kits: on SKY130 from sizing through layout and sign-off, on SG13G2 sized and simulated at schematic level. `doc/tl_loop.md` describes the cell and the study that chose it. The rest of the converter, the SG13G2 layout and the mux are listed as open in `signoff/pending`.
+This tree holds the first cell, the translinear loop `tl_loop`, on both kits: on SKY130 from sizing through layout and sign-off, on SG13G2 sized and simulated at schematic level. `doc/tl_loop.md` describes the cell and the study that chose it. The whole converter is sized from the equations on both kits, with its design study and predictions in `doc/sizing.md`, but its netlists and benches are not built yet. The rest of the converter, the SG13G2 layout and the mux are listed as open in `signoff/pending`.
 
 ## Use
 
@@ -13,7 +13,7 @@ make          # sizes every spec file and builds its netlists, benches and layou
 make check    # the same, then the unit tests and a whole signoff run; this is what CI runs
 ```
 
-`parquad size specs/sky130.toml` (or `specs/sg13g2.toml`) prints every derived value with its equation, inputs, result, limit and margin, and writes `build/sky130/sizing.json` and `sizing.md`. It exits non-zero when a value misses its limit. `parquad build specs/sky130.toml` renders the netlists and benches and draws the layouts from that file.
+`parquad size specs/sky130.toml` (or `specs/sg13g2.toml`) prints every derived value with its equation, inputs, result, limit and margin, and writes `build/sky130/sizing.json` and `sizing.md`. It exits non-zero when a value misses its limit. With `--pending signoff/pending`, as `make` runs it, a miss that a `parquad:sizing:<kit>:<row>` entry names is printed with that key and lets the command pass, and an entry for the kit that names no miss fails it. A sizing run takes about 40 s on SG13G2 and 2 minutes on SKY130. `parquad build specs/sky130.toml` renders the netlists and benches and draws the layouts from that file.
 
 ## Tools the project needs
 
@@ -29,7 +29,7 @@ Two targets outside CI renew the loop's design documents: `make study` runs the 
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing it lists is signed off.
 
-Two device choices differ from the plan's device lists. The squarer bench's sense diode on SKY130 is a pfet_01v8_lvt, the one device outside the specification's SKY130 list, because a pfet_01v8 diode needs about 1.1 V at ss and does not fit under the loop (the design review table, second review, case 2). On SG13G2 the loop's nmos pair is the thick-oxide sg13_hv_nmos instead of sg13_lv_nmos, because a thin-oxide diode sits within a few millivolts of Vgs = 0 at ff and 85 C and its cascode leaks gate current (the loop study, `doc/tl_loop_study.md`).
+Four device choices differ from the plan's device lists. The squarer bench's sense diode on SKY130 is a pfet_01v8_lvt, the one device outside the specification's SKY130 list, because a pfet_01v8 diode needs about 1.1 V at ss and does not fit under the loop (the design review table, second review, case 2). On SG13G2 the loop's nmos pair is the thick-oxide sg13_hv_nmos instead of sg13_lv_nmos, because a thin-oxide diode sits within a few millivolts of Vgs = 0 at ff and 85 C and its cascode leaks gate current (the loop study, `doc/tl_loop_study.md`). The converter sizing makes SG13G2's capacitor-node array a thick-oxide sg13_hv_pmos, because the thin-oxide pmos leaks enough at ff and 85 C to cap the subtraction units' area, and its input conveyor sg13_hv_pmos and sg13_hv_nmos (`doc/sizing.md`). The kit's mismatch probe measures each device type the sizing uses, pfet_01v8_lvt (21.8 % um) and sg13_hv_pmos (11.0 % um) included.
 
 The specification asked for KLayout LVS on SG13G2. We do not run it, because the project writes no runner for a check that `signoff` makes; `signoff` runs LVS with Magic and netgen on both kits.
 
