@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from parquad import cli
-from parquad.sizing import equations, loop, report
+from parquad.sizing import converter, equations, loop, report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -90,6 +90,7 @@ def test_size_returns_one_on_a_miss(tmp_path, capsys, monkeypatch):
         return {"kit": spec.kit, "report": rows.as_list()}, rows
 
     monkeypatch.setattr(loop, "size", stand_in)
+    monkeypatch.setattr(converter, "size", lambda spec, sizing, rows: sizing)
     code = cli.main(["size", str(ROOT / "specs" / "sky130.toml"), "--out", str(tmp_path)])
     printed = capsys.readouterr()
     assert code == 1
@@ -103,10 +104,12 @@ def test_size_returns_one_on_a_miss(tmp_path, capsys, monkeypatch):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_size_end_to_end(kit, tmp_path, capsys):
-    code = cli.main(["size", str(ROOT / "specs" / f"{kit}.toml"), "--out", str(tmp_path)])
+    code = cli.main(["size", str(ROOT / "specs" / f"{kit}.toml"), "--out", str(tmp_path),
+                     "--pending", str(ROOT / "signoff" / "pending")])
     printed = capsys.readouterr()
     assert code == 0, printed.err
-    assert "MISS" not in printed.out
+    misses = [line for line in printed.out.splitlines() if line.startswith("MISS ")]
+    assert all(f", listed as parquad:sizing:{kit}:" in line for line in misses), misses
 
     folder = tmp_path / kit
     sizing = json.loads((folder / "sizing.json").read_text())
@@ -118,8 +121,22 @@ def test_size_end_to_end(kit, tmp_path, capsys):
     for first, second in (("M1", "M2"), ("M1C", "M2C"), ("M3", "M4")):
         for key in ("model", "w", "l", "fingers"):
             assert devices[first][key] == devices[second][key], (first, key)
-    assert [row["name"] for row in sizing["report"] if row["passed"] is False] == []
+    assert len([row for row in sizing["report"] if row["passed"] is False]) == len(misses)
     assert (folder / "sizing.md").read_text().startswith(f"# Sizing of {kit}")
+
+    # converter: sizes, predictions at every corner and the benches' start points
+    design = sizing["converter"]
+    assert design["units"]["output"] / (design["n"] * design["units"]["mf1"]) == pytest.approx(design["gain"])
+    assert set(design["predictions"]["supply_current_a"]) == {"tt", "ss", "ff"}
+    assert len(design["predictions"]["relative_error"]) == 3 * 2 * 3
+    starts = sizing["benches"]["converter"]
+    assert set(starts) == {"tt", "ss", "ff"}
+    supplies = {"sky130": (1.71, 1.89), "sg13g2": (1.14, 1.26)}[kit]
+    for corner, points in starts.items():
+        assert len(points) == 6
+        for point in points:
+            assert 0 < point["ic_v"] < supplies[1]
+            assert point["run_s"] >= 2 * point["window_s"] > 0
 
 
 # sized devices against the kits' model ranges

@@ -62,6 +62,8 @@ POLE_HOLD = 0.01
 ZERO_HOLD_PCT = 0.3
 SETTLE_BAND = 0.01
 AREA_ROUTING = 1.15
+DRAWN_SAMPLES = 2000
+DRAWN_SEED = 5
 # shares of the area limit and of the pole hold kept for rounding the units up to the drawing grid
 AREA_SPARE = 0.005
 POLE_SPARE = 0.02
@@ -577,6 +579,13 @@ def size(spec, sizing, rows, design=None):
              passed=within >= spec.mismatch_yield)
     rows.add("P(36 of 40)", "binomial tail of p(run)", {}, p_pass, "", limit=(">=", loop.MC_CONFIDENCE),
              passed=p_pass >= loop.MC_CONFIDENCE)
+    loss = losses[("tt", mc_shape, mc_peak)]
+    drawn = 1 - (1 - drawn_errors(converter_for("tt", mc_shape), devices, point["areas"], point["figures"], mc_shape,
+                                  mc_peak)) * (1 - loss)
+    drawn_run = float(np.mean(np.abs(drawn) <= spec.mismatch_error))
+    rows.add("p(run), drawn", "count of |err| <= 8 % over drawn samples of the closed-loop model, a score",
+             {"samples": (DRAWN_SAMPLES, ""), "seed": (DRAWN_SEED, ""), "mean": (100 * float(np.mean(drawn)), "%"),
+              "sigma": (100 * float(np.std(drawn)), "%")}, drawn_run, "")
 
     # ripple, capacitor for 1 % and time constants
     ripples = {}
@@ -656,7 +665,8 @@ def size(spec, sizing, rows, design=None):
             "pole_loss": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value in losses.items()},
             "ripple": {f"{corner} {shape}": value for (corner, shape), value in ripples.items()},
             "capacitance_for_ripple_f": exact, "supply_current_a": supply_current,
-            "mismatch": {"sigma": point["sigma"], "mean": mean, "p_run": within, "p_pass": p_pass},
+            "mismatch": {"sigma": point["sigma"], "mean": mean, "p_run": within, "p_pass": p_pass,
+                         "p_run_drawn": drawn_run},
             "timing": timing, "diodes": judged, "area_um2": area, "gate_area_um2": gate_area,
         },
         "study": {"iq": [{key: entry.get(key) for key in ("iq", "cap", "input_loss", "sigma", "p_run", "p_pass")}
@@ -672,6 +682,21 @@ def capacitor(largest_rms, xi_vt, f_min, ripple, n, margin):
         raise ValueError("the capacitor needs a positive I_rms, xi V_T, f_min, ripple, N and margin")
     c_eq17 = 5 * largest_rms / (xi_vt * 2 * math.pi * f_min)
     return c_eq17, c_eq17 / (5 * ripple) / n * margin
+
+
+def drawn_errors(typical, devices, areas, figures, shape, peak, samples=DRAWN_SAMPLES, seed=DRAWN_SEED):
+    """Relative errors of the closed-loop model over drawn device mismatch, each device's error normal with
+    sigma A / sqrt(W L). The sizing prints the count as a score next to the linear prediction."""
+    rng = np.random.default_rng(seed)
+    results = []
+    for _ in range(samples):
+        errors = {term: 0.0 for term in model.ERRORS}
+        for name, _, _, terms in devices:
+            draw = rng.normal(0.0, figures[name] / 100 / math.sqrt(areas[name]))
+            for term, coefficient in terms.items():
+                errors[term] += coefficient * draw
+        results.append(model.relative_error(replace(typical, errors=errors), shape, peak))
+    return np.array(results)
 
 
 def units_gain(wanted, n, mf1_units):
