@@ -19,7 +19,7 @@ def pending_rows(path):
     """{key: reason} of a pending list; a line with a key and no reason is refused."""
     rows = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
+        if not line.strip() or line.strip().startswith("#"):
             continue
         parts = line.split(None, 1)
         if len(parts) < 2:
@@ -47,6 +47,7 @@ def excused(kit, misses, pending):
 def size(arguments):
     from .sizing import converter, loop
     spec = specs.read(arguments.spec)
+    pending = pending_rows(arguments.pending) if arguments.pending else {}
     sizing, rows = loop.size(spec)
     converter.size(spec, sizing, rows)
     sizing["report"] = rows.as_list()
@@ -56,7 +57,6 @@ def size(arguments):
     (folder / "sizing.json").write_text(json.dumps(sizing, indent=1, default=str) + "\n")
     (folder / "sizing.md").write_text(f"# Sizing of {spec.kit} from {spec.path}\n\nWritten by parquad size.\n\n{text}\n")
     print(text)
-    pending = pending_rows(arguments.pending) if arguments.pending else {}
     listed, unlisted, stale = excused(spec.kit, rows.misses, pending)
     for row in rows.misses:
         where = f", listed as {row_key(spec.kit, row['name'])}" if row in listed else ""

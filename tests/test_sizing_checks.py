@@ -193,11 +193,11 @@ def test_allocate_area_refuses_no_area(area):
         converter.allocate_area(GROUPS, area)
 
 
-def test_allocate_area_refuses_every_group_capped():
+def test_allocate_area_holds_every_group_at_its_cap():
+    # with every group capped below its share, the rest of the area stays unused
     free = converter.allocate_area(GROUPS, AREA)
     caps = {group: 0.5 * area for group, area in free.items()}
-    with pytest.raises(ValueError):
-        converter.allocate_area(GROUPS, AREA, caps=caps)
+    assert converter.allocate_area(GROUPS, AREA, caps=caps) == caps
 
 
 @pytest.mark.parametrize("caps", [None, {"filter": 3.0}])

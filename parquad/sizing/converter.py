@@ -283,6 +283,8 @@ def allocate_area(groups, area, caps=None):
         free = {group: value for group, value in groups.items() if group not in fixed}
         if left <= 0:
             raise ValueError(f"the capped groups take all of the {area:.0f} um2 of gate area")
+        if not free:
+            return fixed
         total = sum(math.sqrt(k * m) for k, m in free.values())
         if total <= 0:
             raise ValueError("no group carries any variance")
@@ -616,6 +618,8 @@ def size(spec, sizing, rows, design=None):
         timing[corner] = {"tau_low_s": tau_low, "settle_up_s": up, "settle_down_s": down, "startup_s": startup,
                           "start_a": start}
         rows.add(f"tau, {corner}", "N xi V_T C / (2 I_rms), 20 nA peak triangle", {}, tau_low * 1e3, "ms")
+        rows.add(f"tau, model, {corner}", "small-signal time constant of the averaged loop, 20 nA peak triangle", {},
+                 model.time_constant(converter_for(corner, "triangle"), "triangle", low_peak) * 1e3, "ms")
         rows.add(f"settle up, {corner}", "20 to 100 nA peak sine, within 1 %", {}, up * 1e3, "ms")
         rows.add(f"settle down, {corner}", "100 to 20 nA peak sine, within 1 %", {}, down * 1e3, "ms")
         rows.add(f"start-up, {corner}", "empty capacitor, 20 nA peak sine, within 1 %",
