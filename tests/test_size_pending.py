@@ -119,7 +119,7 @@ def stand_in_loop(spec):
 
 def stand_in_converter(spec, sizing, rows):
     rows.add("P(36 of 40)", "binomial tail of p(run)", {}, 0.8999, "", limit=(">=", 0.9), passed=False)
-    rows.add("p(run)", "P(|err| <= 8 %)", {}, 0.95, "", limit=(">=", 0.9), passed=True)
+    rows.add("p(run)", "P(abs(err) <= 8 %)", {}, 0.95, "", limit=(">=", 0.9), passed=True)
     return sizing
 
 

@@ -577,7 +577,7 @@ def size(spec, sizing, rows, design=None):
     rows.add("sigma(err)", "sqrt(sum of shares^2), 50 nA peak sine, tt", {"aimed": (100 * point["target"], "%")},
              100 * point["sigma"], "%")
     rows.add("mean(err)", "eq. 28 at 50 nA peak sine, tt, after the trim", {}, 100 * mean, "%")
-    rows.add("p(run)", "P(|err| <= 8 %)", {}, within, "", limit=(">=", spec.mismatch_yield),
+    rows.add("p(run)", "P(abs(err) <= 8 %)", {}, within, "", limit=(">=", spec.mismatch_yield),
              passed=within >= spec.mismatch_yield)
     rows.add("P(36 of 40)", "binomial tail of p(run)", {}, p_pass, "", limit=(">=", loop.MC_CONFIDENCE),
              passed=p_pass >= loop.MC_CONFIDENCE)
@@ -585,7 +585,7 @@ def size(spec, sizing, rows, design=None):
     drawn = 1 - (1 - drawn_errors(converter_for("tt", mc_shape), devices, point["areas"], point["figures"], mc_shape,
                                   mc_peak)) * (1 - loss)
     drawn_run = float(np.mean(np.abs(drawn) <= spec.mismatch_error))
-    rows.add("p(run), drawn", "count of |err| <= 8 % over drawn samples of the closed-loop model, a score",
+    rows.add("p(run), drawn", "count of abs(err) <= 8 % over drawn samples of the closed-loop model, a score",
              {"samples": (DRAWN_SAMPLES, ""), "seed": (DRAWN_SEED, ""), "mean": (100 * float(np.mean(drawn)), "%"),
               "sigma": (100 * float(np.std(drawn)), "%")}, drawn_run, "")
 

@@ -117,10 +117,10 @@ def size(spec, design=None):
     # matching budget
     runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
     per_run = statistics.pass_probability(runs, need, MC_CONFIDENCE)
-    rows.add("p(run)", f"P(at least {need} of {runs} runs pass) >= confidence", {"confidence": (MC_CONFIDENCE, "")},
+    rows.add("p(run) needed", f"P(at least {need} of {runs} runs pass) >= confidence", {"confidence": (MC_CONFIDENCE, "")},
              per_run, "")
     sigma_out = statistics.sigma_for(per_run, spec.mismatch_error, MC_MEAN_ALLOWANCE)
-    rows.add("sigma(err)", "P(|N(mean, sigma)| <= limit) = p(run)",
+    rows.add("sigma(err) needed", "P(abs(N(mean, sigma)) <= limit) = p(run)",
              {"limit": (spec.mismatch_error, ""), "mean": (MC_MEAN_ALLOWANCE, "")}, sigma_out, "")
     sigma_device = design.get("device_sigma", LOOP_DEVICE_SIGMA)
     rows.add("sigma(I)/I", "loop device's share of the budget", {}, sigma_device, "")

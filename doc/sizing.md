@@ -73,7 +73,7 @@ No point meets both. We choose the largest unit inside the 1 % pole hold, becaus
 | conveyor pmos mirror and flip | pfet_01v8 110.72/1.01 | sg13_hv_pmos 74.48/2.57, 8 fingers |
 | conveyor nmos mirror and flip | nfet_01v8 17.99/6.21 | sg13_hv_nmos 57.12/3.35, 6 fingers |
 
-The loop devices keep the sizes of the loop cell (doc/tl_loop.md). A SKY130 unit is held at L = 20 um, the longest bin of the combined model library, and grows in width beyond that.
+The loop devices keep the sizes of the loop cell (doc/tl_loop.md). C comes out below the architecture's first values (88 pF and 70 pF) because the F-array unit's probed xi VT at tt is 49 mV on SKY130 and 40 mV on SG13G2, against the 40 mV and 34 mV the table assumed. A SKY130 unit is held at L = 20 um, the longest bin of the combined model library, and grows in width beyond that.
 
 ## Predictions
 
@@ -87,8 +87,9 @@ The loop devices keep the sizes of the loop cell (doc/tl_loop.md). A SKY130 unit
 | area | 80,000 um2 | 79,600 um2 | 79,700 um2 |
 | p(run) at 50 nA peak, tt | 0.9 | 0.664 (sigma 8.3 %, mean -0.47 %, miss) | 0.768 (sigma 6.6 %, mean -1.14 %, miss) |
 | P(36 of 40) | 0.98 | 0.0006 (miss) | 0.029 (miss) |
+| p(run) counted over 2,000 drawn samples of the closed-loop model (a score) | | 0.660 (mean -1.25 %, sigma 8.4 %) | 0.762 (mean -1.56 %, sigma 6.8 %) |
 
-The capacitor for exactly 1 % ripple at tt is 51.5 pF (sine) and 50.3 pF (triangle) on SKY130, and 43.2 and 42.2 pF on SG13G2, so the chosen C carries 1.39 and 1.36 times that. tau at 20 nA peak is 2.9 to 3.5 ms, a step from 20 to 100 nA peak settles within 1 % in 2.9 to 3.4 ms and the step back in 13 to 16 ms, and the converter starts from an empty capacitor (only the F array's leakage and the trickle) within 1 % in 19 to 34 ms. The longest bench run from the predicted start point is about 17 ms.
+The capacitor for exactly 1 % ripple at tt is 51.5 pF (sine) and 50.3 pF (triangle) on SKY130, and 43.2 and 42.2 pF on SG13G2, so the chosen C carries 1.39 and 1.36 times that. tau = N xi VT C / (2 I_rms) at 20 nA peak is 2.9 to 3.5 ms, and the averaged loop's small-signal time constant is 16 to 20 % longer (3.4 to 4.1 ms). At a DC input the model gives 9 / (4 sqrt 17) = 0.546 N xi VT C / I, 9 % above the formula, which a hand calculation in the tests confirms, and the bench run lengths use the model's figure. A step from 20 to 100 nA peak settles within 1 % in 2.9 to 3.4 ms and the step back in 13 to 16 ms, and the converter starts from an empty capacitor (only the F array's leakage and the trickle) within 1 % in 19 to 34 ms. The longest bench run from the predicted start point is about 17 ms.
 
 Every diode passes the check at ff and 85 C (Vgs of 4 V_T or more, copy within 0.5 % at its diode's drain voltage) except the sense diode P2 at its least current of 4.8 nA. It sits at 28 mV on SKY130 and 20 mV on SG13G2 against 124 mV. Its W/L of about 9 (SKY130) or 40 (SG13G2) is what lets it fit under the loop at ss, and at 85 C that W/L leaks. On SG13G2 the Nf cascode keeps only 112 mV above the thick-oxide Ns at ss, 0 C and 1.14 V against 144 mV.
 
