@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import optimize, special
 
-from parquad.sizing import converter, model, poles
+from parquad.sizing import converter, model, poles, report
 
 PLAIN = model.Converter(m=1, n=20)
 PEAK = 100e-9
@@ -280,3 +280,29 @@ def test_gain_rounds_at_half_unit(offset, units):
     assert gain == pytest.approx(wanted, rel=1e-12)
 
     assert converter.units_gain(gain, 20, 10) == units / UNITS
+
+
+# limit judgement of the report rows
+
+@pytest.mark.parametrize("result, sense, bound, expected", [
+    (0.9, ">=", 0.9, True), (0.8999, ">=", 0.9, False),
+    (5.0, "<=", 5.0, True), (5.0001, "<=", 5.0, False),
+    (-5.0, "abs <=", 5.0, True), (-5.0001, "abs <=", 5.0, False), (5.0001, "abs <=", 5.0, False),
+    (float("nan"), ">=", 0.9, False), (float("nan"), "abs <=", 5.0, False), (float("inf"), ">=", 0.9, False),
+])
+def test_judge_just_past_each_limit(result, sense, bound, expected):
+    assert report.judge(result, sense, bound) is expected
+
+
+@pytest.mark.parametrize("result, sense", [("0.9", ">="), (True, ">="), (0.9, "=="), (0.9, "~")])
+def test_judge_refuses_garbled_input(result, sense):
+    with pytest.raises(ValueError):
+        report.judge(result, sense, 0.9)
+
+
+def test_report_judges_a_row_without_a_verdict():
+    rows = report.Report()
+    rows.add("relative error, ff", "eq. 28", {}, -5.0001, "%", limit=("abs <=", 5.0))
+    rows.add("ripple, ff", "orbit", {}, 0.99, "%", limit=("<=", 1.0))
+    assert [row["name"] for row in rows.misses] == ["relative error, ff"]
+    assert rows.margin(rows.rows[0]) == "-0.0001 %"

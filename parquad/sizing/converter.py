@@ -554,16 +554,16 @@ def size(spec, sizing, rows, design=None):
         worst = max(mine, key=lambda key: abs(mine[key]))
         rows.add(f"relative error, {corner}", "eq. 28 at the fixed point, with loop deviation, trickle and pole loss",
                  {"worst": (f"{worst[1]} {worst[2] * 1e9:g} nA", "")}, 100 * mine[worst], "%",
-                 limit=("<=", 100 * spec.error_max), passed=abs(mine[worst]) <= spec.error_max)
+                 limit=("abs <=", 100 * spec.error_max))
         low_loss = losses[(corner, "triangle", low_peak)]
         rows.add(f"pole loss, {corner}", "20 nA peak triangle, mux capacitance at the input", {}, 100 * low_loss, "%",
-                 limit=("<=", 100 * POLE_HOLD), passed=low_loss <= POLE_HOLD * (1 + 1e-9))
+                 limit=("<=", 100 * POLE_HOLD))
 
     # zero-input loop errors
     for corner in kits.CORNERS:
         worst = max(deviation[corner]["zero"], key=lambda point: abs(point[1]))
         rows.add(f"loop zero-input error, {corner}", "I2(0) / IB - 1, squarer bench", {"I_B": (worst[0], "A")},
-                 worst[1], "%", limit=("<=", ZERO_HOLD_PCT), passed=abs(worst[1]) <= ZERO_HOLD_PCT)
+                 worst[1], "%", limit=("abs <=", ZERO_HOLD_PCT))
 
     # Monte Carlo at 50 nA peak
     mean = errors[("tt", mc_shape, mc_peak)]
@@ -577,10 +577,8 @@ def size(spec, sizing, rows, design=None):
     rows.add("sigma(err)", "sqrt(sum of shares^2), 50 nA peak sine, tt", {"aimed": (100 * point["target"], "%")},
              100 * point["sigma"], "%")
     rows.add("mean(err)", "eq. 28 at 50 nA peak sine, tt, after the trim", {}, 100 * mean, "%")
-    rows.add("p(run)", "P(abs(err) <= 8 %)", {}, within, "", limit=(">=", spec.mismatch_yield),
-             passed=within >= spec.mismatch_yield)
-    rows.add("P(36 of 40)", "binomial tail of p(run)", {}, p_pass, "", limit=(">=", loop.MC_CONFIDENCE),
-             passed=p_pass >= loop.MC_CONFIDENCE)
+    rows.add("p(run)", "P(abs(err) <= 8 %)", {}, within, "", limit=(">=", spec.mismatch_yield))
+    rows.add("P(36 of 40)", "binomial tail of p(run)", {}, p_pass, "", limit=(">=", loop.MC_CONFIDENCE))
     loss = losses[("tt", mc_shape, mc_peak)]
     drawn = 1 - (1 - drawn_errors(converter_for("tt", mc_shape), devices, point["areas"], point["figures"], mc_shape,
                                   mc_peak)) * (1 - loss)
@@ -597,7 +595,7 @@ def size(spec, sizing, rows, design=None):
         worst = max(model.SHAPES, key=lambda shape: ripples[(corner, shape)])
         rows.add(f"ripple, {corner}", "peak-to-peak over mean of the closed loop's periodic state, 100 nA peak",
                  {"C": (capacitance_at(corner) * 1e12, "pF"), "worst": (worst, "")}, 100 * ripples[(corner, worst)],
-                 "%", limit=("<=", 100 * spec.ripple_pp), passed=ripples[(corner, worst)] <= spec.ripple_pp)
+                 "%", limit=("<=", 100 * spec.ripple_pp))
     exact = {}
     for shape in model.SHAPES:
         exact[shape] = model.capacitance_for(converter_for("tt", shape), shape, high_peak, spec.f_min_hz,
@@ -634,7 +632,7 @@ def size(spec, sizing, rows, design=None):
                       for corner in kits.CORNERS}
     for corner, value in supply_current.items():
         rows.add(f"supply current, {corner}", "sum of the branch means, 100 nA peak sine", {}, value * 1e6, "uA",
-                 limit=("<=", spec.supply_current_max_a * 1e6), passed=value <= spec.supply_current_max_a)
+                 limit=("<=", spec.supply_current_max_a * 1e6))
     filter_headroom(spec, table, geometry, units, n, mf1_units, high_peak, conditions, rows)
 
     # area
@@ -643,7 +641,7 @@ def size(spec, sizing, rows, design=None):
     rows.add("gate area", "sum of W L", {}, gate_area, "um2")
     rows.add("area", "max(MIM area, layout factor x gate area) x routing",
              {"layout factor": (design["layout_factor"], ""), "routing": (AREA_ROUTING, "")}, area, "um2",
-             limit=("<=", spec.area_max_um2), passed=area <= spec.area_max_um2)
+             limit=("<=", spec.area_max_um2))
 
     # bench start points
     starts = bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, amplitudes)
@@ -789,7 +787,7 @@ def filter_headroom(spec, table, geometry, units, n, mf1_units, peak, conditions
     need = 4 * thermal_voltage(celsius) + loop.HEADROOM_EXTRA_V
     left = node - found["Ns"]["vgs"]
     rows.add("Nf cascode V_DS, ss", "V_F - V_GS(Ns), 100 nA peak", {"V_F": (node, "V"), "V_GS(Ns)": (found["Ns"]["vgs"], "V")},
-             left, "V", limit=(">=", need), passed=left >= need)
+             left, "V", limit=(">=", need))
 
 
 def bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, amplitudes):

@@ -13,11 +13,31 @@ def quantity(value, unit):
     return f"{value:.4g} {unit}".strip()
 
 
+JUDGED = (">=", "<=", "abs <=")
+
+
+def judge(result, sense, bound):
+    """Whether a result meets its limit; a result that is not a finite number never does."""
+    if sense not in JUDGED:
+        raise ValueError(f"no judgement for a limit of sense {sense!r}")
+    if isinstance(result, bool) or not isinstance(result, (int, float)) or not isinstance(bound, (int, float)):
+        raise ValueError(f"a limit compares numbers, not {result!r} and {bound!r}")
+    if not math.isfinite(result):
+        return False
+    if sense == ">=":
+        return result >= bound
+    if sense == "<=":
+        return result <= bound
+    return abs(result) <= bound
+
+
 class Report:
     def __init__(self):
         self.rows = []
 
     def add(self, name, equation, inputs, result, unit, limit=None, passed=None):
+        if passed is None and limit is not None and limit[0] in JUDGED:
+            passed = judge(result, *limit)
         self.rows.append({"name": name, "equation": equation, "inputs": inputs, "result": result, "unit": unit,
                           "limit": limit, "passed": passed})
 
@@ -33,6 +53,8 @@ class Report:
             return quantity(row["result"] - bound, row["unit"])
         if sense == "<=":
             return quantity(bound - row["result"], row["unit"])
+        if sense == "abs <=":
+            return quantity(bound - abs(row["result"]), row["unit"])
         return quantity(abs(row["result"] - bound), row["unit"]) + " apart"
 
     def lines(self):
