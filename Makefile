@@ -10,7 +10,7 @@ SIGNOFF := signoff/rms_sky130.toml signoff/rms_sg13g2.toml
 SIGNOFF_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 CORNERS := tt ss ff
 
-.PHONY: all check test signoff clean study loop-table
+.PHONY: all check test signoff clean study loop-table ratio-study
 .SECONDARY:
 
 all: $(KITS:%=build/%/built)
@@ -55,6 +55,11 @@ loop-table: all
 	    > build/loop_table/sg13g2_schematic_$$corner.txt; \
 	done
 	$(PYTHON) -m parquad.study.table build/loop_table
+
+# The loop at a divider ratio below 1, swept past the squarer bench's range: doc/ratio_study.md and the
+# ratio table that the sizing reads for m other than 1.
+ratio-study: $(STAMP)
+	$(PYTHON) -m parquad.study.ratio sg13g2 sky130
 
 clean:
 	rm -rf build

@@ -306,3 +306,13 @@ def test_report_judges_a_row_without_a_verdict():
     rows.add("ripple, ff", "orbit", {}, 0.99, "%", limit=("<=", 1.0))
     assert [row["name"] for row in rows.misses] == ["relative error, ff"]
     assert rows.margin(rows.rows[0]) == "-0.0001 %"
+
+
+def test_capacitor_against_the_printed_equations():
+    from parquad.sizing import equations
+    values = {equations.irms: 70.71e-9, equations.xi: 1.9, equations.vt: 0.02585, equations.fmin: 20e3}
+    c_eq17, capacitance = converter.capacitor(70.71e-9, 1.9 * 0.02585, 20e3, 0.01, 20, 1.25)
+    assert float(equations.EQ17.subs(values)) == pytest.approx(c_eq17, rel=1e-12)
+    sized = equations.CAPACITOR.subs({equations.ceq17: c_eq17, equations.ripple: 0.01, equations.n: 20,
+                                      equations.margin: 1.25})
+    assert float(sized) == pytest.approx(capacitance, rel=1e-12)

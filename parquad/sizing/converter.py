@@ -16,7 +16,7 @@ import numpy as np
 
 from .. import kits, netlist, spice
 from ..probes import mismatch
-from . import loop, model, poles, report, slope, statistics
+from . import equations, loop, model, poles, report, slope, statistics
 from .loop import thermal_voltage
 
 TYPICAL_C = 27.0
@@ -25,6 +25,7 @@ TYPICAL_C = 27.0
 # unit count sets the output trim's step, 1 / (N a).
 DESIGN = {
     "sky130": {
+        "m": 1.0,
         "n": 20,
         "margin": 1.25,
         "trickle_a": 0.1e-9,
@@ -41,6 +42,8 @@ DESIGN = {
                                                                                       "ff": 0.89}},
     },
     "sg13g2": {
+        # The ratio study put m = 0.5 ahead on the Monte Carlo row (doc/sizing.md).
+        "m": 0.5,
         "n": 30,
         "margin": 1.25,
         "trickle_a": 0.1e-9,
@@ -57,7 +60,6 @@ DESIGN = {
     },
 }
 
-M = 1.0
 POLE_HOLD = 0.01
 ZERO_HOLD_PCT = 0.3
 SETTLE_BAND = 0.01
@@ -82,18 +84,26 @@ def peaks(spec):
 
 # loop deviation from the committed loop-accuracy table
 
-def loop_deviation(kit, path=None):
-    """{corner: {shape: [(ib, fraction)]}} of the mean-Isq deviation the squarer bench measured, extracted
-    where the table has it and schematic otherwise."""
-    path = path or kits.data_file("loop_deviation.csv")
+def loop_deviation(kit, path=None, m=1.0):
+    """{corner: {shape: [(ib, fraction)]}} of the mean-Isq deviation that the squarer bench measured, extracted
+    where the table has it and schematic otherwise. At m = 1 the waveform's rms is IB and the table is the
+    loop-accuracy table; at other m it is the ratio study's, whose rows carry their m."""
+    ratio = m != 1.0
+    default = "ratio_deviation.csv" if ratio else "loop_deviation.csv"
+    path = path or kits.data_file(default)
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run make loop-table")
+        raise FileNotFoundError(f"{path} is missing: run make {'ratio-study' if ratio else 'loop-table'}")
     rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
     reader = list(csv.DictReader(rows))
     needed = {"kit", "netlist", "corner", "ib_na", "sine_dev_pct", "tri_dev_pct", "i2_zero_pct", "i4_zero_pct"}
+    if ratio:
+        needed.add("m")
     if not reader or set(reader[0]) != needed:
         raise ValueError(f"{path}: the header is not {', '.join(sorted(needed))}")
-    mine = [row for row in reader if row["kit"] == kit]
+    try:
+        mine = [row for row in reader if row["kit"] == kit and (not ratio or float(row["m"]) == m)]
+    except (TypeError, ValueError):
+        raise ValueError(f"{path}: an m of {kit} is not a number") from None
     netlists = {row["netlist"] for row in mine}
     chosen = "extracted" if "extracted" in netlists else "schematic"
     table = {}
@@ -111,7 +121,7 @@ def loop_deviation(kit, path=None):
             table.setdefault(row["corner"], {}).setdefault(name, []).append((ib, value))
     for corner in kits.CORNERS:
         if corner not in table or any(len(table[corner].get(name, [])) != 3 for name in ("sine", "triangle", "zero")):
-            raise ValueError(f"{path}: {kit} needs three loop currents at {corner}")
+            raise ValueError(f"{path}: {kit} needs three loop currents at {corner}" + (f" for m = {m:g}" if ratio else ""))
     return {corner: {name: sorted(points) for name, points in shapes.items()} for corner, shapes in table.items()}, chosen
 
 
@@ -264,11 +274,11 @@ def centre_gain(errors):
     return 2 / (min(readings) + max(readings))
 
 
-def converter_at(design, xi_vt, capacitance, gain, iq, deviation, shape, n, errors=None):
+def converter_at(design, xi_vt, capacitance, gain, iq, deviation, shape, n, errors=None, m=None):
     points = deviation[shape]
-    return model.Converter(m=M, n=n, gain=gain, trickle=design["trickle_a"], capacitance=capacitance,
-                           xi_vt=xi_vt, conveyor_iq=iq, deviation=lambda ib, points=points: interpolate(points, ib),
-                           errors=errors or {})
+    return model.Converter(m=design["m"] if m is None else m, n=n, gain=gain, trickle=design["trickle_a"],
+                           capacitance=capacitance, xi_vt=xi_vt, conveyor_iq=iq,
+                           deviation=lambda ib, points=points: interpolate(points, ib), errors=errors or {})
 
 
 def allocate_area(groups, area, caps=None):
@@ -302,6 +312,8 @@ NODE_DEVICES = {"conveyor_top": 3, "conveyor_bottom": 3, "conveyor_flip_n": 2, "
                 "delivery": 2}
 PROBE_UM2 = 100.0
 IQ_STUDY = (20e-9, 30e-9, 45e-9, 60e-9, 90e-9)
+# divider ratios with a measured loop deviation (the ratio study)
+M_STUDY = (0.5, 1.0)
 AREA_STUDY = (0.25, 0.5, 1.0, 2.0, 4.0)
 
 
@@ -373,13 +385,13 @@ def size(spec, sizing, rows, design=None):
         design = DESIGN[spec.kit]
     table = kits.kit(spec.kit)
     loop_design = loop.DESIGN[spec.kit]
-    n, m = design["n"], M
+    n, m = design["n"], design["m"]
     k = 4 * m / n
     conditions = corners(spec)
     amplitudes = peaks(spec)
     low_peak, high_peak = spec.input_peak_a
     largest_rms = high_peak / model.crest("sine")
-    deviation, source = loop_deviation(spec.kit)
+    deviation, source = loop_deviation(spec.kit, m=m)
     devices_loop = sizing["cells"]["tl_loop"]["devices"]
 
     # divider, filter scaling and units
@@ -406,7 +418,7 @@ def size(spec, sizing, rows, design=None):
     for corner, (celsius, supply) in conditions.items():
         found = loop_slopes(spec, devices_loop, corner, celsius, supply, ib_low)
         loop_xi[corner] = (found["M2"]["xi"] + found["M4"]["xi"]) / 2
-        rows.add(f"xi loop, {corner}", "1 / (V_T d ln I_D / dV_GS), mean of M2 and M4 as used",
+        rows.add(f"xi loop, {corner}", equations.text(equations.SLOPE) + ", mean of M2 and M4 as used",
                  {"I_B": (ib_low, "A"), "T": (celsius, "C")}, loop_xi[corner], "")
     ff_celsius, ff_supply = conditions["ff"]
     xi_vt_ff = loop_xi["ff"] * thermal_voltage(ff_celsius)
@@ -481,6 +493,32 @@ def size(spec, sizing, rows, design=None):
         trade.append({"scale": scale, "unit_area": area, "loss": loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
                       "sigma": point["sigma"], "p_run": point["p_run"], "p_pass": point["p_pass"]})
 
+    # divider ratio at the chosen bias, each with its own conveyor cap and the loop's deviation measured there
+    ratios = []
+    for ratio in M_STUDY:
+        ratio_delivery, ratio_sum = delivery_units(4 * ratio / n)
+        ratio_units = dict(units, subtraction=round(8 * ratio**2 * mf1_units), ib=round(ratio * n * mf1_units),
+                           delivery=ratio_delivery, sum=ratio_sum)
+        ratio_devices = device_list(n, ratio_units)
+        measured = loop_deviation(spec.kit, m=ratio)[0]
+        spread = [model.relative_error(converter_at(design, 0.04, 1e-10, 1.0, iq, measured[corner], shape, n, m=ratio),
+                                       shape, peak)
+                  for corner in kits.CORNERS for shape in model.SHAPES for peak in amplitudes]
+        plain_ratio = converter_at(design, 0.04, 1e-10, 1.0, iq, measured["tt"], mc_shape, n, m=ratio)
+        typical = converter_at(design, 0.04, 1e-10, centre_gain(spread), iq, measured["tt"], mc_shape, n, m=ratio)
+        ratio_gains = device_gains(ratio_devices, term_gains(typical, mc_shape, mc_peak))
+        ratio_mean = model.relative_error(typical, mc_shape, mc_peak)
+        low_ib = ratio * model.fixed_point(plain_ratio, "triangle", low_peak)
+        ratio_cap = conveyor_cap(lambda area: loss_at(iq, {group: area for group in CONVEYOR_GROUPS}, ib=low_ib),
+                                 POLE_HOLD * (1 - POLE_SPARE))
+        entry = {"m": ratio, "spread": max(spread) - min(spread), "ib_low": low_ib, "cap": ratio_cap}
+        if ratio_cap is not None:
+            chosen = budget(spec, ratio_devices, ratio_gains, devices_loop, figures, models, ratio_mean,
+                            caps={group: ratio_cap for group in CONVEYOR_GROUPS}, gate_area=gate_limit)
+            entry.update(loss=loss_at(iq, chosen["unit_area"], ib=low_ib), sigma=chosen["sigma"],
+                         p_run=chosen["p_run"], p_pass=chosen["p_pass"])
+        ratios.append(entry)
+
     # final trim with the poles at every corner
     per_device, point = best["per_device"], best
     geometry = {group: unit_geometry(models[group], table, point["unit_area"][group], aspects[group])
@@ -521,13 +559,17 @@ def size(spec, sizing, rows, design=None):
     tt_celsius, tt_supply = conditions["tt"]
     xi_vt = xi_filter["tt"] * thermal_voltage(tt_celsius)
     c_eq17, capacitance = capacitor(largest_rms, xi_vt, spec.f_min_hz, spec.ripple_pp, n, design["margin"])
-    rows.add("xi Mf1, tt", "1 / (V_T d ln I_D / dV_GS), one unit of the F array as used", {"T": (tt_celsius, "C")},
+    rows.add("xi Mf1, tt", equations.text(equations.SLOPE) + ", one unit of the F array as used", {"T": (tt_celsius, "C")},
              xi_filter["tt"], "")
-    rows.add("C_eq17", "eq. 17: 5 I_rms,max / (xi V_T 2 pi f_min)",
+    rows.add("C_eq17", "eq. 17: " + equations.text(equations.EQ17),
              {"I_rms,max": (largest_rms, "A"), "xi V_T": (xi_vt * 1e3, "mV"), "f_min": (spec.f_min_hz, "Hz")},
              c_eq17 * 1e12, "pF")
-    rows.add("C", "C_eq17 / (5 r_pp) / N x margin", {"r_pp": (spec.ripple_pp, ""), "N": (n, ""),
+    rows.add("C", equations.text(equations.CAPACITOR), {"r_pp": (spec.ripple_pp, ""), "N": (n, ""),
              "margin": (design["margin"], "")}, capacitance * 1e12, "pF")
+    iu_high = model.fixed_point(converter_at(design, xi_vt, capacitance, first_gain, iq, deviation["tt"], "sine", n),
+                                "sine", high_peak)
+    rows.add("w_c", "eq. 16: " + equations.text(equations.EQ16_FILTER) + ", with I_out / N in the filter",
+             {"I_out": (iu_high, "A"), "N": (n, "")}, iu_high / n / (xi_vt * capacitance), "rad/s")
     f_gates = gate_capacitance(spec, table, geometry, units, conditions, n, mf1_units, largest_rms)
     mim_area = (capacitance - f_gates) / design["mim"]["farad_um2"]
     if mim_area <= 0:
@@ -552,7 +594,8 @@ def size(spec, sizing, rows, design=None):
     for corner in kits.CORNERS:
         mine = {key: value for key, value in errors.items() if key[0] == corner}
         worst = max(mine, key=lambda key: abs(mine[key]))
-        rows.add(f"relative error, {corner}", "eq. 28 at the fixed point, with loop deviation, trickle and pole loss",
+        rows.add(f"relative error, {corner}", "eq. 28: " + equations.text(equations.EQ28)
+                 + " at the fixed point, with loop deviation, trickle and pole loss",
                  {"worst": (f"{worst[1]} {worst[2] * 1e9:g} nA", "")}, 100 * mine[worst], "%",
                  limit=("abs <=", 100 * spec.error_max))
         low_loss = losses[(corner, "triangle", low_peak)]
@@ -562,7 +605,7 @@ def size(spec, sizing, rows, design=None):
     # zero-input loop errors
     for corner in kits.CORNERS:
         worst = max(deviation[corner]["zero"], key=lambda point: abs(point[1]))
-        rows.add(f"loop zero-input error, {corner}", "I2(0) / IB - 1, squarer bench", {"I_B": (worst[0], "A")},
+        rows.add(f"loop zero-input error, {corner}", "the larger of I2(0) / IB - 1 and I4(0) / IB - 1, squarer bench", {"I_B": (worst[0], "A")},
                  worst[1], "%", limit=("abs <=", ZERO_HOLD_PCT))
 
     # Monte Carlo at 50 nA peak
@@ -615,7 +658,7 @@ def size(spec, sizing, rows, design=None):
         startup = model.settle(converter, "sine", start, low_peak, SETTLE_BAND, limit=2.0)
         timing[corner] = {"tau_low_s": tau_low, "settle_up_s": up, "settle_down_s": down, "startup_s": startup,
                           "start_a": start}
-        rows.add(f"tau, {corner}", "N xi V_T C / (2 I_rms), 20 nA peak triangle", {}, tau_low * 1e3, "ms")
+        rows.add(f"tau, {corner}", equations.text(equations.TAU) + ", 20 nA peak triangle", {}, tau_low * 1e3, "ms")
         rows.add(f"tau, model, {corner}", "small-signal time constant of the averaged loop, 20 nA peak triangle", {},
                  model.time_constant(converter_for(corner, "triangle"), "triangle", low_peak) * 1e3, "ms")
         rows.add(f"settle up, {corner}", "20 to 100 nA peak sine, within 1 %", {}, up * 1e3, "ms")
@@ -672,7 +715,7 @@ def size(spec, sizing, rows, design=None):
             "timing": timing, "diodes": judged, "area_um2": area, "gate_area_um2": gate_area,
         },
         "study": {"iq": [{key: entry.get(key) for key in ("iq", "cap", "input_loss", "sigma", "p_run", "p_pass")}
-                         for entry in study], "area": trade},
+                         for entry in study], "area": trade, "m": ratios},
     }
     sizing.setdefault("benches", {})["converter"] = starts
     return sizing
