@@ -4,7 +4,7 @@ Design review table
 The design review of the architecture found nine faults before any cell was built, a second set of
 cases came later from a reading of the plan, and a third round added findings 10 to 14. When the loop
 study changed the loop cell, a fresh reviewer with only the requirements, the plan and the change hunted
-faults in it, which gave findings 15 to 22, and the converter's topology change gave findings 23 to 28. Each finding below names what the project does about it and
+faults in it, which gave findings 15 to 22, the converter's topology change gave findings 23 to 28, and the divider-ratio study gave findings 29 to 38. Each finding below names what the project does about it and
 the test or run that covers it. "Open" means that the part it concerns is not built yet; the matching row
 of ``signoff/pending`` says what will cover it.
 
@@ -292,7 +292,7 @@ restart of the machine, so the figures below are those it reported, and the last
        F and Ns sit at different drain voltages.
      - Nf is cascoded so that its lower device sits at Ns's drain voltage. The sizing checks at ss, 0 C
        and low supply that F leaves the cascode 4 V_T plus 50 mV above Ns's Vgs. SKY130 keeps 428 mV.
-       SG13G2 keeps 112 mV against 144 mV and misses.
+       SG13G2 keeps 113 mV against 144 mV and misses.
      - ``parquad size`` (row "Nf cascode V_DS, ss"). SG13G2 miss: ``parquad:sizing:sg13g2:nf_cascode_v_ds_ss``.
    * - 25
      - The conveyor's copies must stay near 40 um2 each to keep the mirror-node poles above 200 kHz,
@@ -302,7 +302,8 @@ restart of the machine, so the figures below are those it reported, and the last
        largest area that keeps the loss within the 1 % hold, and reports the yield that is left. It
        confirms the finding: the conveyor's pmos copies take 2.6 to 3.4 % each on SKY130.
      - ``parquad size`` (rows "Iq", "conveyor unit cap", the study in doc/sizing.md). Misses:
-       ``parquad:sizing:<kit>:p_run`` and ``p_36_of_40`` on both kits.
+       ``parquad:sizing:sky130:p_run`` and ``p_36_of_40`` on both kits. SG13G2 moved to m = 0.5 for
+       it (below).
    * - 26
      - On SG13G2 a thin-oxide nmos sense diode in the conveyor fails the diode check at ff and 85 C, and
        a thick-oxide one does not fit under the input node at ss, 0 C and 1.14 V.
@@ -329,10 +330,85 @@ the thick-oxide nmos on SG13G2, and the supply closes at 0.81 to 0.95 uA before 
 Three further points came up while the sizing was written. The IB copy reaches the output with gain 2,
 not the plan's 1, because one IB flows through M1 and M3 in series. On SG13G2 the F array must be the
 thick-oxide sg13_hv_pmos, because the thin-oxide pmos leaks enough at ff and 85 C to cap the subtraction
-units' area. And the sense diode fails the diode check on both kits at ff and 85 C at its least current of
-4.8 nA (20 nA peak, I2 at the crest): pfet_01v8_lvt sits at 28 mV and sg13_lv_pmos at 20 mV against
-124 mV, because the W/L that fits the diode under the loop at ss leaks at ff. It is listed for each kit
+units' area. And the sense diode fails the diode check on both kits at ff and 85 C at its least current (I2 at the
+crest of a 20 nA peak input): pfet_01v8_lvt sits at 28 mV at 4.8 nA and sg13_lv_pmos at 20 mV at 4.8 nA
+with m = 1 (5 mV at 1.1 nA with m = 0.5) against 124 mV, because the W/L that fits the diode under the loop
+at ss leaks at ff. It is listed for each kit
 as ``parquad:sizing:<kit>:diode_p2_ff``.
+
+Review of the divider-ratio change
+---------------------------------
+
+The converter sizing predicted a far better Monte Carlo row on SG13G2 at m = 0.5 (sigma 3.6 % against
+6.6 %), and that point was put to a fresh reviewer with only the requirements, the plan and a note of the
+change and its predicted figures. The reviewer ran short ngspice probes of the sized devices at ff, ss and
+tt and Python models of the exact closed loop. Its files stayed outside the repository. Because of
+findings 30 and 31 both kits stay at m = 1, and m = 0.5 stands in doc/sizing.md as the next lever.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 29
+     - The note gave the subtraction as 7 units, while 2 k m N a is 14, and with 7 units the closed loop
+       has no operating point.
+     - The note was wrong and the sizing was not: its units come from the formula and it drew 14.
+     - ``parquad size`` (row "F array units").
+   * - 30
+     - At m = 0.5 the SG13G2 sense diode conducts 6.4 nA at Vsg = 0 at ff and 85 C, more than the loop
+       current at zero input (4.87 nA), and a copy at the diode's own drain voltage moves by 3.2 % per
+       mV there and 16 % per mV at the crest.
+     - Both kits keep m = 1, where the sense diode already misses its check at ff (20 mV at 4.8 nA on
+       SG13G2). The sense diodes need a level shift or a much lower W/L before m can fall.
+     - ``parquad:sizing:<kit>:diode_p2_ff``.
+   * - 31
+     - With the gates of M3 and M4 on VSS, x sits at 81 mV at zero input and 36 mV at the triangle's
+       crest at ff, where the conveyor's sg13_hv_nmos copy carries 0.94 and 0.70 of its current.
+     - Kept at m = 1, where review finding 19 already stands open for the same node.
+     - ``parquad:review:sg13g2_x_floor``.
+   * - 32
+     - The offset gain with the exact loops is 1.25 at m = 0.5 and 2.17 at m = 1, not the series form's
+       2 m.
+     - The sizing takes every gain from the exact closed loop by perturbation, so its sigma does not rest
+       on 2 m.
+     - ``parquad size`` (rows "share ...").
+   * - 33
+     - The mean at tt left by the trim (-2.67 %) cost more yield than the sigma at m = 0.5.
+     - Recorded in doc/sizing.md with the m = 1 point. The plan centres the trim over the whole spread.
+     - ``parquad size`` (row "mean(err)").
+   * - 34
+     - At m = 0.5 the loops run at 4.87 to 30.4 nA with crests up to 4.11 IB, below the ratio study's
+       lowest current (7.07 nA) and past its sweep of 4 IB.
+     - The ratio study's m = 0.5 figures are marked in doc/sizing.md as taken at IB = m I_rms. A sweep
+       at the loops' own currents and crests comes with the sense-diode fix.
+     - Open with m = 0.5.
+   * - 35
+     - A one-unit Nf copy at 0.3 V reads 2 % high at 9.7 nA at ff.
+     - Nf is cascoded so that it sits at Ns's drain voltage, and the diode check copies at that voltage.
+     - ``parquad size`` (row "diode Ns, ff").
+   * - 36
+     - A triangle starts more slowly than a sine (44 to 64 ms at m = 0.5).
+     - The start-up rows now give the slower waveform at each corner (the triangle, 24 to 43 ms at m = 1).
+     - ``parquad size`` (rows "start-up, ...").
+   * - 37
+     - The trim's spread and the trickle's cost grow at m = 0.5 (sine to triangle 1.63 % against 0.71 %,
+       trickle -0.63 % against -0.39 %).
+     - The error prediction carries both at every corner. They count against m = 0.5 when it returns.
+     - ``parquad size`` (rows "relative error, ...").
+   * - 38
+     - The pole loss at the hold (0.97 to 0.98 %) leaves no room for the wiring that extraction adds on
+       the conveyor's nodes.
+     - Open: the extracted converter will show it. The hold stays at 1 %.
+     - ``parquad:review:pole_limits``.
+
+Checked and found to hold: the pole at x at 4.87 nA (378 kHz), Mf1 at 0.32 nA at ff (189 mV, copy
+within 0.25 %), the leakage into F at ff (0.8 % of the diode current), the sense path's headroom at ss
+(540 mV left against 262 mV), the start from an empty capacitor at every corner, and the note's yield
+arithmetic and eq. 17.
 
 Departure from the plan
 -----------------------

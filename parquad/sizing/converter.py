@@ -42,8 +42,9 @@ DESIGN = {
                                                                                       "ff": 0.89}},
     },
     "sg13g2": {
-        # The ratio study put m = 0.5 ahead on the Monte Carlo row (doc/sizing.md).
-        "m": 0.5,
+        # m = 0.5 predicts a far better Monte Carlo row, but its review found the sense diodes and x too
+        # close to leakage at ff at the lower loop currents (doc/sizing.md).
+        "m": 1.0,
         "n": 30,
         "margin": 1.25,
         "trickle_a": 0.1e-9,
@@ -655,16 +656,19 @@ def size(spec, sizing, rows, design=None):
         up = model.settle(converter, "sine", model.fixed_point(converter, "sine", low_peak), high_peak, SETTLE_BAND)
         down = model.settle(converter, "sine", model.fixed_point(converter, "sine", high_peak), low_peak, SETTLE_BAND)
         start = max(n * mf1_units * leak_filter[corner], 1e-18)
-        startup = model.settle(converter, "sine", start, low_peak, SETTLE_BAND, limit=2.0)
-        timing[corner] = {"tau_low_s": tau_low, "settle_up_s": up, "settle_down_s": down, "startup_s": startup,
+        startups = {shape: model.settle(converter_for(corner, shape), shape, start, low_peak, SETTLE_BAND, limit=2.0)
+                    for shape in model.SHAPES}
+        slowest = max(startups, key=startups.get)
+        startup = startups[slowest]
+        timing[corner] = {"tau_low_s": tau_low, "settle_up_s": up, "settle_down_s": down, "startup_s": startups,
                           "start_a": start}
         rows.add(f"tau, {corner}", equations.text(equations.TAU) + ", 20 nA peak triangle", {}, tau_low * 1e3, "ms")
         rows.add(f"tau, model, {corner}", "small-signal time constant of the averaged loop, 20 nA peak triangle", {},
                  model.time_constant(converter_for(corner, "triangle"), "triangle", low_peak) * 1e3, "ms")
         rows.add(f"settle up, {corner}", "20 to 100 nA peak sine, within 1 %", {}, up * 1e3, "ms")
         rows.add(f"settle down, {corner}", "100 to 20 nA peak sine, within 1 %", {}, down * 1e3, "ms")
-        rows.add(f"start-up, {corner}", "empty capacitor, 20 nA peak sine, within 1 %",
-                 {"I_u(0)": (start, "A")}, startup * 1e3, "ms")
+        rows.add(f"start-up, {corner}", "empty capacitor, 20 nA peak, within 1 %, slower waveform",
+                 {"I_u(0)": (start, "A"), "slower": (slowest, "")}, startup * 1e3, "ms")
 
     # diodes at ff and 85 C
     judged = diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_low, low_peak, high_peak,

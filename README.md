@@ -25,7 +25,7 @@ make check    # the same, then the unit tests and a whole signoff run; this is w
 | the SKY130 and SG13G2 PDKs under `$PDK_ROOT` | models and rules; SG13G2's PSP models load as OSDI files from the kit |
 | Python 3.10 or newer | numpy, scipy, sympy, jinja2, pytest and klayout from PyPI, installed by `make` |
 
-Two targets outside CI renew the loop's design documents: `make study` runs the loop topology study into `doc/tl_loop_study.md`, and `make loop-table` runs the squarer bench with `signoff sim` at every corner (schematic on both kits, extracted on SKY130) and writes `doc/tl_loop_table.md`.
+Three targets outside CI renew the loop's design documents: `make study` runs the loop topology study into `doc/tl_loop_study.md`, `make loop-table` runs the squarer bench with `signoff sim` at every corner (schematic on both kits, extracted on SKY130) and writes `doc/tl_loop_table.md` and the loop-deviation table that the sizing reads, and `make ratio-study` sweeps the loop past the bench's range for the divider-ratio study and writes `doc/ratio_study.md`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing it lists is signed off.
 

@@ -2,7 +2,7 @@
 
 The converter squares its input in two translinear loops, divides by a copy of its own output (IB = m Iout) and averages in a log-domain filter on the capacitor node F. We merge the 2 IB subtraction into F: the squarer's sum I2 + I5 reaches F through an nmos mirror (diode Ns, copy Nf) at k = 4 m / N, and the pmos diode array on F holds Mf1 and the subtraction units, all of one unit size, next to the IB copies and the trimmed output. An input conveyor holds the IIN pin against the mux's capacitance and hands the current to x and, through two flipping mirrors, to y. `parquad size specs/<kit>.toml` sizes all of it from the equations and the loop cell's measured accuracy, and writes every figure below to `build/<kit>/sizing.json` and `sizing.md`.
 
-All figures in this note come from `parquad size specs/sky130.toml` and `parquad size specs/sg13g2.toml` run on the commit that adds this note. The loop figures that they read come from two committed tables: the loop-accuracy table (`make loop-table`, extracted on SKY130 and schematic on SG13G2) at m = 1, and the ratio study (`make ratio-study`, schematic, doc/ratio_study.md) at m = 0.5.
+All figures in this note come from `parquad size specs/sky130.toml` and `parquad size specs/sg13g2.toml` run on the commit that adds this note. The loop figures that they read come from two committed tables: the loop-accuracy table (`make loop-table`, extracted on SKY130 and schematic on SG13G2) for the chosen m = 1, and the ratio study (`make ratio-study`, schematic, doc/ratio_study.md) for the study's m = 0.5.
 
 ## How the sizing works
 
@@ -12,7 +12,7 @@ The pole model (`parquad/sizing/poles.py`) integrates every log-domain node ahea
 
 The steps are:
 
-1. m from the study below (1 on SKY130, 0.5 on SG13G2) and N from the plan (20 and 30), with Mf1 as a = 10 or 7 units so that the output trim steps by 0.5 % or less.
+1. m = 1, as the plan chooses and the study below confirms, and N from the plan (20 on SKY130, 30 on SG13G2), with Mf1 as a = 10 or 7 units so that the output trim steps by 0.5 % or less.
 2. Slope factors from ngspice DC sweeps of M2 and M4 at the loop current of a 20 nA peak triangle at each corner, and of one F-array unit at its current.
 3. The conveyor bias Iq and the conveyor's unit area from the study below.
 4. The other mirrors share what is left of the gate area (the area limit over a layout factor of 2 and 15 % routing) in a least-variance allocation, with each group's mismatch figure from the kit's mismatch probe.
@@ -25,64 +25,64 @@ The steps are:
 
 Bandwidth at 20 nA peak and matching at 50 nA peak pull the conveyor's device areas in opposite directions. A larger unit matches better but loads its mirror node, and the node's conductance is only Iq / (xi VT). Iq itself is bounded from below by the input node, whose loss alone exceeds the 1 % hold at 20 nA. A larger Iq raises the area that the pole hold allows, but it also raises the offset that each copy's mismatch puts into x and y, because every copy carries Iq at zero input.
 
-The closed loop turns an offset Delta in I2 + I5 into an output error of about 2 m Delta / Irms, so the divider ratio scales every offset's weight. A smaller m costs systematic error (with exact loops the untrimmed error grows from 4.3 to 5.0 % at m = 1 to 14 to 16 % at m = 0.5, which the trim takes out), moves the loops to lower currents where leakage and the pole at x grow, and swings the loops to crests of 2.8 to 3.5 IB, past the squarer bench's range. The ratio study therefore sweeps the loop cell to 4 IB at the currents that m = 0.5 sets. Its m = 1 figures agree with the squarer bench's schematic figures within 0.05 % of mean Isq on both kits (tests/test_ratio_study.py).
+The closed loop turns an offset Delta in I2 + I5 into an output error that falls with m (2 m Delta / Irms in the series form, less steeply with the exact loops), so the divider ratio scales every offset's weight. A smaller m costs systematic error (with exact loops the untrimmed error grows from 4.3 to 5.0 % at m = 1 to 14 to 16 % at m = 0.5, which the trim takes out), moves the loops to lower currents where leakage and the pole at x grow, and swings the loops to crests of 2.8 to 3.5 IB, past the squarer bench's range. The ratio study therefore sweeps the loop cell to 4 IB at the currents that m = 0.5 sets. Its m = 1 figures agree with the squarer bench's schematic figures within 0.05 % of mean Isq on both kits (tests/test_ratio_study.py).
 
 For each m the sizing finds the largest conveyor unit that keeps the pole loss of a 20 nA peak triangle at ff and 85 C within the hold (less 2 % kept for rounding), shares the remaining gate area over the other mirrors, and predicts the Monte Carlo yield at 50 nA peak with the trim centred over that m's corners.
 
 | m | SKY130 conveyor cap | SKY130 sigma | SKY130 P(36 of 40) | SG13G2 conveyor cap | SG13G2 sigma | SG13G2 P(36 of 40) |
 |---|---|---|---|---|---|---|
-| 0.5 | none: x alone passes the hold at IB = 5 nA | | | 225 um2 | 3.59 % | 0.89 |
-| 1 | 111 um2 | 8.33 % | 0.0005 | 190 um2 | 6.62 % | 0.030 |
+| 0.5 | none: x alone passes the hold at IB = 5 nA | | | 227 um2 | 3.58 % | 0.90 |
+| 1 | 111 um2 | 8.33 % | 0.0005 | 191 um2 | 6.60 % | 0.032 |
 
-SKY130 keeps m = 1, because the loop's own capacitance at x (0.33 pF at ff) spends the whole pole hold at the lower loop current. SG13G2's loop puts only 0.065 pF on x, and m = 0.5 cuts its sigma by almost half.
+On SKY130 m = 0.5 is out, because the loop's own capacitance at x (0.33 pF at ff) spends the whole pole hold at the lower loop current. On SG13G2 the loop puts only 0.068 pF on x, and m = 0.5 cuts the sigma by almost half. We sized SG13G2 at m = 0.5 and put that point to a fresh design review (doc/design_review.rst, review of the divider-ratio change). The review showed that the lower loop currents take the sense diodes and node x, which already sit too close to leakage at ff and 85 C with m = 1, further into it: the sense diode conducts more at Vsg = 0 than the loop current at zero input, and x falls to 36 mV at the triangle's crest, where the conveyor's nmos copy carries only 0.70 of its current. It also showed that the loops run at 4.9 to 30 nA with crests of up to 4.1 IB, below and beyond the ratio study's sweep, which takes IB = m I_rms and reaches 4 IB. Both kits therefore stay at m = 1 until the sense diodes and the bias of x are mended, and m = 0.5 is the next lever for SG13G2's Monte Carlo row.
 
-At the chosen m, the sizing sweeps Iq:
+At m = 1 the sizing sweeps Iq:
 
-| Iq | SKY130 (m = 1) cap | sigma | P(36 of 40) | SG13G2 (m = 0.5) cap | sigma | P(36 of 40) |
+| Iq | SKY130 cap | SKY130 sigma | SKY130 P(36 of 40) | SG13G2 cap | SG13G2 sigma | SG13G2 P(36 of 40) |
 |---|---|---|---|---|---|---|
-| 20 nA | input node alone 2.1 % | | | input node alone 1.3 % | | |
-| 30 nA | input node alone 1.1 % | | | 110 um2 | 3.75 % | 0.81 |
-| 45 nA | 68 um2 | 8.37 % | 0.0005 | 225 um2 | 3.60 % | 0.87 |
-| 60 nA | 112 um2 | 8.31 % | 0.0006 | 324 um2 | 3.80 % | 0.79 |
-| 90 nA | 187 um2 | 9.02 % | 0.0001 | 510 um2 | 4.31 % | 0.53 |
+| 20 nA | input node alone 2.1 % | | | input node alone 1.6 % | | |
+| 30 nA | input node alone 1.1 % | | | 78 um2 | 7.09 % | 0.010 |
+| 45 nA | 68 um2 | 8.37 % | 0.0005 | 191 um2 | 6.60 % | 0.031 |
+| 60 nA | 112 um2 | 8.31 % | 0.0006 | 283 um2 | 6.87 % | 0.017 |
+| 90 nA | 187 um2 | 9.02 % | 0.0001 | 452 um2 | 7.63 % | 0.003 |
 
 At the chosen Iq the trade between the two rows is the conveyor's unit area. The table gives the pole loss of the 20 nA peak triangle at ff and the yield at 50 nA peak for units of a quarter to four times the cap.
 
-| Unit area over the cap | SKY130 pole loss | sigma | P(36 of 40) | SG13G2 pole loss | sigma | P(36 of 40) |
+| Unit area over the cap | SKY130 pole loss | SKY130 sigma | SKY130 P(36 of 40) | SG13G2 pole loss | SG13G2 sigma | SG13G2 P(36 of 40) |
 |---|---|---|---|---|---|---|
-| 0.25 | 0.53 % | 14.9 % | 1e-10 | 0.33 % | 6.48 % | 0.014 |
-| 0.5 | 0.62 % | 11.0 % | 7e-7 | 0.46 % | 4.75 % | 0.32 |
-| 1 (chosen) | 0.98 % | 8.31 % | 0.0006 | 0.98 % | 3.60 % | 0.87 |
-| 2 | 2.37 % | 6.60 % | 0.034 | 2.99 % | 3.07 % | 0.98 |
-| 4 | 7.31 % | 5.62 % | 0.23 | 10.1 % | 3.07 % | 0.98 |
+| 0.25 | 0.53 % | 14.9 % | 1e-10 | 0.38 % | 11.0 % | 7e-7 |
+| 0.5 | 0.62 % | 11.0 % | 7e-7 | 0.50 % | 8.30 % | 0.0005 |
+| 1 (chosen) | 0.98 % | 8.31 % | 0.0006 | 0.98 % | 6.60 % | 0.031 |
+| 2 | 2.37 % | 6.60 % | 0.034 | 2.78 % | 5.61 % | 0.22 |
+| 4 | 7.31 % | 5.62 % | 0.23 | 9.07 % | 5.17 % | 0.41 |
 
-On SG13G2 the Monte Carlo row's 0.98 is reached with conveyor units of twice the cap, at a pole loss of 3 % (the allocation then stops at the sigma the row needs, which is why the last two rows agree). We choose the largest unit inside the 1 % pole hold on both kits, because the hold protects the relative-error row at every corner. On SKY130 no point meets both rows. Even four times the cap, at 7.3 % pole loss, leaves P(36 of 40) at 0.23.
+No point meets both rows. We choose the largest unit inside the 1 % pole hold, because the hold protects the relative-error row at every corner while the yield row fails on either side of it. Even four times the cap, at 7 to 9 % pole loss, leaves P(36 of 40) at 0.23 and 0.41.
 
 ## The chosen point
 
 | Quantity | SKY130 | SG13G2 |
 |---|---|---|
-| m, N, k | 1, 20, 1/5 | 0.5, 30, 1/15 |
-| Nf : Ns units | 1 : 5 | 1 : 15 |
-| F array units, Mf1 : subtraction : each IB copy : output | 10 : 80 : 200 : 217 | 7 : 14 : 105 : 254 |
-| 1 + g | 1.085 | 1.210 |
+| m, N, k | 1, 20, 1/5 | 1, 30, 2/15 |
+| Nf : Ns units | 1 : 5 | 2 : 15 |
+| F array units, Mf1 : subtraction : each IB copy : output | 10 : 80 : 200 : 217 | 7 : 56 : 210 : 225 |
+| 1 + g | 1.085 | 1.071 |
 | Iq | 60 nA | 45 nA |
 | xi of an F-array unit at tt | 1.90 | 1.54 |
 | C_eq17 | 57.3 pF | 70.5 pF |
-| C | 71.6 pF | 58.8 pF |
-| gates on F | 29.1 pF | 17.7 pF |
-| MIM area | 21,300 um2 | 27,400 um2 |
-| C at x (ff, AC probe of M2 and M4) | 0.33 pF | 0.065 pF |
-| gate area | 34,600 um2 | 34,700 um2 |
+| C | 71.6 pF | 58.7 pF |
+| gates on F | 29.1 pF | 17.1 pF |
+| MIM area | 21,300 um2 | 27,800 um2 |
+| C at x (ff, AC probe of M2 and M4) | 0.33 pF | 0.068 pF |
+| gate area | 34,600 um2 | 34,600 um2 |
 | area | 79,600 um2 | 79,700 um2 |
 
 | Device group | SKY130 unit (W/L, um) | SG13G2 unit (W/L, um) |
 |---|---|---|
-| sense diodes and copies (P2, P2c, P5, P5c) | pfet_01v8_lvt 168.48/17.98 | sg13_lv_pmos 173.88/4.35, 18 fingers |
-| Ns and Nf | nfet_01v8 54.03/20 | sg13_hv_nmos 104.5/10, 11 fingers |
-| F array (Mf1, subtraction, IB copies, output) | pfet_01v8 2.38/8.07 | sg13_hv_pmos 4.06/5.48 |
-| conveyor pmos mirror and flip | pfet_01v8 110.72/1.01 | sg13_hv_pmos 80.82/2.79, 9 fingers |
-| conveyor nmos mirror and flip | nfet_01v8 17.99/6.21 | sg13_hv_nmos 61.95/3.64, 7 fingers |
+| sense diodes and copies (P2, P2c, P5, P5c) | pfet_01v8_lvt 168.48/17.98 | sg13_lv_pmos 199.8/5, 20 fingers |
+| Ns and Nf | nfet_01v8 54.03/20 | sg13_hv_nmos 97.7/10, 10 fingers |
+| F array (Mf1, subtraction, IB copies, output) | pfet_01v8 2.38/8.07 | sg13_hv_pmos 3.28/4.43 |
+| conveyor pmos mirror and flip | pfet_01v8 110.72/1.01 | sg13_hv_pmos 74.48/2.57, 8 fingers |
+| conveyor nmos mirror and flip | nfet_01v8 17.99/6.21 | sg13_hv_nmos 57.12/3.35, 6 fingers |
 
 The loop devices keep the sizes of the loop cell (doc/tl_loop.md). The layout factor of 2 on the gate area is an estimate for large units. The drawn SKY130 `tl_loop`, with its small fingered devices, covers 3.9 times its gate area (3,212 um2 for 834 um2, from the GDS that `make` builds). C comes out below the architecture's first values (88 pF and 70 pF) because the F-array unit's probed xi VT at tt is 49 mV on SKY130 and 40 mV on SG13G2, against the 40 mV and 34 mV the table assumed. A SKY130 unit is held at L = 20 um, the longest bin of the combined model library, and grows in width beyond that.
 
@@ -90,40 +90,37 @@ The loop devices keep the sizes of the loop cell (doc/tl_loop.md). The layout fa
 
 | Row | Limit | SKY130 tt / ss / ff | SG13G2 tt / ss / ff |
 |---|---|---|---|
-| relative error, worst of sine and triangle at 20, 50, 100 nA peak | 5 % | -0.93 / 1.43 / -0.98 % | -2.67 / -2.76 / 2.51 % |
-| pole loss, 20 nA peak triangle | 1 % | 0.74 / 0.65 / 0.99 % | 0.66 / 0.54 / 0.97 % |
-| loop zero-input error | 0.3 % | 0.08 / -0.07 / -0.85 % (miss) | -0.02 / -0.01 / 0.29 % |
-| ripple, 100 nA peak | 1 % | 0.72 / 0.66 / 0.77 % | 0.62 / 0.64 / 0.55 % |
-| supply current, 100 nA peak sine | 1.5 uA | 0.94 uA at every corner | 0.65 uA at every corner |
+| relative error, worst of sine and triangle at 20, 50, 100 nA peak | 5 % | -0.93 / 1.43 / -0.98 % | -1.30 / -1.34 / 1.10 % |
+| pole loss, 20 nA peak triangle | 1 % | 0.74 / 0.65 / 0.99 % | 0.67 / 0.55 / 0.98 % |
+| loop zero-input error | 0.3 % | 0.08 / -0.07 / -0.85 % (miss) | -0.01 / -0.01 / 0.06 % |
+| ripple, 100 nA peak | 1 % | 0.72 / 0.66 / 0.77 % | 0.74 / 0.75 / 0.65 % |
+| supply current, 100 nA peak sine | 1.5 uA | 0.94 uA at every corner | 0.86 uA at every corner |
 | area | 80,000 um2 | 79,600 um2 | 79,700 um2 |
-| p(run) at 50 nA peak, tt | 0.9 | 0.664 (sigma 8.3 %, mean -0.47 %, miss) | 0.929 (sigma 3.6 %, mean -2.67 %) |
-| P(36 of 40) | 0.98 | 0.0006 (miss) | 0.85 (miss) |
-| p(run) counted over 2,000 drawn samples of the closed-loop model (a score) | | 0.660 (mean -1.25 %, sigma 8.4 %) | 0.921 (mean -2.77 %, sigma 3.7 %) |
+| p(run) at 50 nA peak, tt | 0.9 | 0.664 (sigma 8.3 %, mean -0.47 %, miss) | 0.768 (sigma 6.6 %, mean -1.14 %, miss) |
+| P(36 of 40) | 0.98 | 0.0006 (miss) | 0.029 (miss) |
+| p(run) counted over 2,000 drawn samples of the closed-loop model (a score) | | 0.660 (mean -1.25 %, sigma 8.4 %) | 0.762 (mean -1.56 %, sigma 6.8 %) |
 
-On SG13G2 the trim's centre over corners leaves the tt point at 50 nA peak at -2.67 %, and that mean costs the Monte Carlo row more than the sigma does: with the same sigma and a mean of -1 %, P(36 of 40) would be 0.99. Moving the trim by that much would take the worst relative error from 2.5 % to about 4.2 % (ff, triangle at 20 nA peak) and leave 0.8 % for extraction and the crossings. The plan sets the trim at the centre of the whole spread, and we keep it there.
-
-The capacitor for exactly 1 % ripple at tt is 51.5 pF (sine) and 50.3 pF (triangle) on SKY130, and 36.7 and 35.1 pF on SG13G2, so the chosen C carries 1.39 and 1.60 times that. tau = N xi VT C / (2 I_rms) at 20 nA peak is 2.9 to 3.5 ms. The averaged loop's small-signal time constant is longer, 3.4 to 3.9 ms on SKY130 and 4.5 to 5.5 ms on SG13G2 at m = 0.5. At a DC input and m = 1 the model gives 9 / (4 sqrt 17) = 0.546 N xi VT C / I, 9 % above the formula, which a hand calculation in the tests confirms, and the bench run lengths use the model's figure. A step from 20 to 100 nA peak settles within 1 % in 2.9 to 4.8 ms and the step back in 13 to 20 ms, and the converter starts from an empty capacitor (only the F array's leakage and the trickle) within 1 % in 19 to 49 ms. The longest bench run from the predicted start point is 16 ms on SKY130 and 28 ms on SG13G2, where the DC start point lies up to 6.3 % from the periodic state.
+The capacitor for exactly 1 % ripple at tt is 51.5 pF (sine) and 50.3 pF (triangle) on SKY130, and 43.2 and 42.2 pF on SG13G2, so the chosen C carries 1.39 and 1.36 times that. tau = N xi VT C / (2 I_rms) at 20 nA peak is 2.9 to 3.5 ms. The averaged loop's small-signal time constant is 16 to 20 % longer (3.4 to 4.1 ms). At a DC input the model gives 9 / (4 sqrt 17) = 0.546 N xi VT C / I, 9 % above the formula, which a hand calculation in the tests confirms, and the bench run lengths use the model's figure. A step from 20 to 100 nA peak settles within 1 % in 2.9 to 3.4 ms and the step back in 13 to 16 ms, and the converter starts from an empty capacitor (only the F array's leakage and the trickle) within 1 % in 24 to 43 ms, the triangle being the slower waveform. The longest bench run from the predicted start point is about 17 ms, with the DC start point up to 2.3 % from the periodic state.
 
 Every diode passes the check at ff and 85 C (Vgs of 4 V_T or more, copy within 0.5 % at its diode's drain voltage) except these:
 
 | Diode | Kit | Least current | Vgs | Copy over diode |
 |---|---|---|---|---|
 | sense diode P2 | SKY130 | 4.8 nA | 28 mV | 1.49 |
-| sense diode P2 | SG13G2 | 1.1 nA | 5 mV | 1.74 |
-| Ns | SG13G2 | 9.7 nA (2 IB) | 106 mV | 1.000 |
+| sense diode P2 | SG13G2 | 4.8 nA | 20 mV | 1.01 |
 
-The sense diode's W/L of about 9 (SKY130) or 40 (SG13G2) is what lets it fit under the loop at ss, and at 85 C that W/L leaks. Ns on SG13G2 sits at 3.4 V_T but copies within 0.01 %. Its units already sit at the longest length with their matching area, so a lower W/L costs matching. On SG13G2 the Nf cascode also keeps only 113 mV above the thick-oxide Ns at ss, 0 C and 1.14 V against 144 mV.
+The sense diode's W/L of about 9 (SKY130) or 40 (SG13G2) is what lets it fit under the loop at ss, and at 85 C that W/L leaks. Its copies are checked at the diode's own drain voltage, and the review of the divider-ratio change found them moving by 3 % per mV of that voltage on SG13G2. On SG13G2 the Nf cascode also keeps only 112 mV above the thick-oxide Ns at ss, 0 C and 1.14 V against 144 mV.
 
 ## What limits each kit
 
-On SKY130 the Monte Carlo row is out of reach with this topology inside the area limit. The input conveyor's copies carry Iq at zero input, so each copy's mismatch becomes an offset in x or y, and the mirror-node poles cap their area at 68 to 190 um2. The pfet_01v8 figure (16.2 % um) makes the conveyor's five pmos devices the largest terms (2.6 to 3.4 % of output sigma each). A smaller m would halve their weight, but the loop's capacitance at x leaves no pole margin at the lower loop current.
+On SKY130 the Monte Carlo row is out of reach with this topology inside the area limit. The input conveyor's copies carry Iq at zero input, so each copy's mismatch becomes an offset in x or y, and the mirror-node poles cap their area at 68 to 190 um2. The pfet_01v8 figure (16.2 % um) makes the conveyor's five pmos devices the largest terms (2.6 to 3.4 % of output sigma each). A smaller m would cut their weight, but the loop's capacitance at x leaves no pole margin at the lower loop current.
 
-On SG13G2 m = 0.5 brings the row within reach of the conveyor's pole hold: P(36 of 40) is 0.85 at the hold and 0.98 at twice the conveyor area. The mean left by the trim and the conveyor's pole hold are what stand between them.
+On SG13G2 the same holds at m = 1 (P(36 of 40) of 0.03), and m = 0.5 would take it to 0.90 once the sense diodes and the bias of x survive the lower loop currents at ff.
 
-The levers left are in the topology: a conveyor whose copies into y are taken from the copy into x (so that an offset cancels between x and y instead of adding), buffered mirror nodes whose pole does not scale with the matched area, and on SKY130 a loop with less capacitance at x so that a smaller m fits. Each changes the plan and needs a design review before the converter's netlist is written.
+The levers left are in the topology: level-shifted sense diodes and a bias above VSS for the gates of M3 and M4, which also open the way to m = 0.5 on SG13G2, a conveyor whose copies into y are taken from the copy into x (so that an offset cancels between x and y instead of adding), buffered mirror nodes whose pole does not scale with the matched area, and on SKY130 a loop with less capacitance at x so that a smaller m fits. Each changes the plan and needs a design review before the converter's netlist is written.
 
-SKY130 also misses the loop's zero-input hold at ff (-0.85 % of IB at 14 nA, from the extracted squarer bench). Each miss is listed in `signoff/pending` with its predicted figure.
+SKY130 also misses the loop's zero-input hold at ff (-0.85 % of IB at 14 nA, from the extracted squarer bench), both kits miss the sense diode check, and SG13G2 misses the Nf cascode's headroom. Each miss is listed in `signoff/pending` with its predicted figure.
 
 ## Not covered by the sizing yet
 
-The Vds of every device at ss from an operating point of the whole converter, the input conveyor's headroom, the trickle branch and the VREF buffer wait for the converter's netlist and are listed in `signoff/pending`. The loop cell keeps the sizes it was given for m = 1. The capacitance at x counts M2 and M4 only, not the junctions of the conveyor's copies. The mirror-node capacitance per um2 comes from one 100 um2 unit per group and is scaled with the area, and the ripple and settling use the F node's capacitance at tt for the gates at every corner. Rows that come from an equation print it in sympy's rendering, and rows that come from a probe, a search or the model name the procedure in words.
+The Vds of every device at ss from an operating point of the whole converter, the input conveyor's headroom, the trickle branch and the VREF buffer wait for the converter's netlist and are listed in `signoff/pending`. The capacitance at x counts M2 and M4 only, not the junctions of the conveyor's copies. The mirror-node capacitance per um2 comes from one 100 um2 unit per group and is scaled with the area, and the ripple and settling use the F node's capacitance at tt for the gates at every corner. Rows that come from an equation print it in sympy's rendering, and rows that come from a probe, a search or the model name the procedure in words.
