@@ -1,12 +1,11 @@
 """Sizing of the whole converter around the loop cell, and the design study behind its binding rows.
 
 The squarer's sum I2 + I5 reaches the capacitor node F through an nmos mirror at k = 4 m / N, and the 2 IB
-subtraction is the part of F's pmos diode array beyond Mf1. Device areas come from one Monte Carlo budget,
-shared over the mirrors by each device's gain into the output (found by perturbing the closed-loop model)
-so that the total gate area is least. The capacitor follows eq. 17, the trim the centre of the loop's
-measured deviation, and every prediction is made at tt, ss and ff with the slope factors of the devices as
-they are used.
-"""
+subtraction is the part of F's pmos diode array beyond Mf1. The pole hold caps the input conveyor's units,
+and the other mirrors share the rest of the gate area by each device's gain into the output (found by
+perturbing the closed-loop model) for the least output sigma. The capacitor follows eq. 17, the trim the
+centre of the errors over corners and amplitudes, and every prediction is made at tt, ss and ff with the
+slope factors of the devices as they are used."""
 
 import csv
 import math
@@ -16,7 +15,7 @@ import numpy as np
 
 from .. import kits, netlist, spice
 from ..probes import mismatch
-from . import equations, loop, model, poles, report, slope, statistics
+from . import equations, loop, model, poles, slope, statistics
 from .loop import thermal_voltage
 
 TYPICAL_C = 27.0
@@ -313,6 +312,8 @@ NODE_DEVICES = {"conveyor_top": 3, "conveyor_bottom": 3, "conveyor_flip_n": 2, "
                 "delivery": 2}
 PROBE_UM2 = 100.0
 IQ_STUDY = (20e-9, 30e-9, 45e-9, 60e-9, 90e-9)
+# The first trim, the aspect ratios and the capacitance probes take this bias before the study picks Iq.
+REFERENCE_IQ = 45e-9
 # divider ratios with a measured loop deviation (the ratio study)
 M_STUDY = (0.5, 1.0)
 AREA_STUDY = (0.25, 0.5, 1.0, 2.0, 4.0)
@@ -431,17 +432,17 @@ def size(spec, sizing, rows, design=None):
     untrimmed = []
     for corner in kits.CORNERS:
         for shape in model.SHAPES:
-            converter = converter_at(design, 0.04, 1e-10, 1.0, 45e-9, deviation[corner], shape, n)
+            converter = converter_at(design, 0.04, 1e-10, 1.0, REFERENCE_IQ, deviation[corner], shape, n)
             untrimmed += [model.relative_error(converter, shape, peak) for peak in amplitudes]
     first_gain = units_gain(centre_gain(untrimmed), n, mf1_units)
     units["output"] = round(first_gain * n * mf1_units)
 
     # capacitance per area of the mirror nodes, at ff
     models = role_models(table, loop_design, design)
-    currents = largest_currents(high_peak, largest_rms, 45e-9, n, mf1_units, units, m)
+    currents = largest_currents(high_peak, largest_rms, REFERENCE_IQ, n, mf1_units, units, m)
     aspects = group_aspects(design, loop_design, currents)
-    probe_groups = {group: (models[group], aspects[group], 45e-9) for group in CONVEYOR_GROUPS}
-    probe_groups["sense"] = (models["sense"], aspects["sense"], 45e-9)
+    probe_groups = {group: (models[group], aspects[group], REFERENCE_IQ) for group in CONVEYOR_GROUPS}
+    probe_groups["sense"] = (models["sense"], aspects["sense"], REFERENCE_IQ)
     probe_groups["delivery"] = (models["delivery"], aspects["delivery"], 2 * ib_low / units["sum"])
     per_area = node_capacitance_per_area(spec, table, "ff", ff_celsius, ff_supply, probe_groups)
     for group, value in per_area.items():

@@ -13,7 +13,7 @@ make          # sizes every spec file and builds its netlists, benches and layou
 make check    # the same, then the unit tests and a whole signoff run; this is what CI runs
 ```
 
-`parquad size specs/sky130.toml` (or `specs/sg13g2.toml`) prints every derived value with its equation, inputs, result, limit and margin, and writes `build/sky130/sizing.json` and `sizing.md`. It exits non-zero when a value misses its limit. With `--pending signoff/pending`, as `make` runs it, a miss that a `parquad:sizing:<kit>:<row>` entry names is printed with that key and lets the command pass, and an entry for the kit that names no miss fails it. A sizing run takes about 40 s on SG13G2 and 2 minutes on SKY130. `parquad build specs/sky130.toml` renders the netlists and benches and draws the layouts from that file.
+`parquad size specs/sky130.toml` (or `specs/sg13g2.toml`) prints every derived value with its equation, inputs, result, limit and margin, and writes `build/sky130/sizing.json` and `sizing.md`. It exits non-zero when a value misses its limit. With `--pending signoff/pending`, as `make` runs it, a miss that a `parquad:sizing:<kit>:<row>` entry names is printed with that key and lets the command pass, and an entry for the kit that names no miss fails it. A sizing run takes about 45 s on SG13G2 and 2 minutes on SKY130. `parquad build specs/sky130.toml` renders the netlists and benches and draws the layouts from that file.
 
 ## Tools the project needs
 

@@ -34,7 +34,7 @@ For each m the sizing finds the largest conveyor unit that keeps the pole loss o
 | 0.5 | none: x alone passes the hold at IB = 5 nA | | | 227 um2 | 3.58 % | 0.90 |
 | 1 | 111 um2 | 8.33 % | 0.0005 | 191 um2 | 6.60 % | 0.032 |
 
-On SKY130 m = 0.5 is out, because the loop's own capacitance at x (0.33 pF at ff) spends the whole pole hold at the lower loop current. On SG13G2 the loop puts only 0.068 pF on x, and m = 0.5 cuts the sigma by almost half. We sized SG13G2 at m = 0.5 and put that point to a fresh design review (doc/design_review.rst, review of the divider-ratio change). The review showed that the lower loop currents take the sense diodes and node x, which already sit too close to leakage at ff and 85 C with m = 1, further into it: the sense diode conducts more at Vsg = 0 than the loop current at zero input, and x falls to 36 mV at the triangle's crest, where the conveyor's nmos copy carries only 0.70 of its current. It also showed that the loops run at 4.9 to 30 nA with crests of up to 4.1 IB, below and beyond the ratio study's sweep, which takes IB = m I_rms and reaches 4 IB. Both kits therefore stay at m = 1 until the sense diodes and the bias of x are mended, and m = 0.5 is the next lever for SG13G2's Monte Carlo row.
+On SKY130 m = 0.5 is out, because the loop's own capacitance at x (0.33 pF at ff) spends the whole pole hold at the lower loop current. On SG13G2 the loop puts only 0.068 pF on x, and m = 0.5 cuts the sigma by almost half. We sized SG13G2 at m = 0.5 and put that point to a fresh design review (doc/design_review.rst, review of the divider-ratio change). The reviewer's ngspice probes showed that the lower loop currents take the sense diodes and node x, which already sit too close to leakage at ff and 85 C with m = 1, further into it: the sense diode conducts more at Vsg = 0 than the loop current at zero input, and x falls to 36 mV at the triangle's crest, where the conveyor's nmos copy carries only 0.70 of its current (findings 30 and 31 of that review). It also showed that the loops run at 4.9 to 30 nA with crests of up to 4.1 IB, below and beyond the ratio study's sweep, which takes IB = m I_rms and reaches 4 IB. Both kits therefore stay at m = 1 until the sense diodes and the bias of x are mended, and m = 0.5 is the next lever for SG13G2's Monte Carlo row.
 
 At m = 1 the sizing sweeps Iq:
 
@@ -109,7 +109,7 @@ Every diode passes the check at ff and 85 C (Vgs of 4 V_T or more, copy within 0
 | sense diode P2 | SKY130 | 4.8 nA | 28 mV | 1.49 |
 | sense diode P2 | SG13G2 | 4.8 nA | 20 mV | 1.01 |
 
-The sense diode's W/L of about 9 (SKY130) or 40 (SG13G2) is what lets it fit under the loop at ss, and at 85 C that W/L leaks. Its copies are checked at the diode's own drain voltage, and the review of the divider-ratio change found them moving by 3 % per mV of that voltage on SG13G2. On SG13G2 the Nf cascode also keeps only 112 mV above the thick-oxide Ns at ss, 0 C and 1.14 V against 144 mV.
+The sense diode's W/L of about 9 (SKY130) or 40 (SG13G2) is what lets it fit under the loop at ss, and at 85 C that W/L leaks. Its copies are checked at the diode's own drain voltage, and the reviewer's probe of the divider-ratio change found them moving by 3 % per mV of that voltage on SG13G2 at 4.9 nA (finding 30). On SG13G2 the Nf cascode also keeps only 112 mV above the thick-oxide Ns at ss, 0 C and 1.14 V against 144 mV.
 
 ## What limits each kit
 
