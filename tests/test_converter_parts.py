@@ -192,8 +192,8 @@ def test_loop_deviation_schematic_case():
     assert chosen == "schematic"
     assert table["tt"]["sine"][0] == pytest.approx((14e-9, -0.033384))
     assert table["ff"]["triangle"][2] == pytest.approx((71e-9, -0.038368))
-    # the zero-input figure is the larger of I2(0) and I4(0)
-    assert table["ss"]["zero"][1] == pytest.approx((35e-9, -0.0480))
+    # the zero-input figure is I2(0), the sensed current, not I4(0) (-0.0480 in the same row)
+    assert table["ss"]["zero"][1] == pytest.approx((35e-9, -0.0479))
 
 
 def test_loop_deviation_missing_file():

@@ -51,7 +51,7 @@ def test_sizing_reads_the_ratio_table_by_m():
     table, chosen = converter.loop_deviation("sg13g2", CASES / "t_ratiodev_good.csv", m=0.5)
     assert chosen == "schematic"
     assert [ib for ib, _ in table["ff"]["sine"]] == pytest.approx([7.07e-9, 17.68e-9, 35.36e-9])
-    assert table["tt"]["zero"][0][1] == pytest.approx(-0.02)
+    assert table["tt"]["zero"][0][1] == pytest.approx(0.01)
 
 
 @pytest.mark.parametrize("name, m, message", [

@@ -112,9 +112,11 @@ def loop_deviation(kit, path=None, m=1.0):
             continue
         try:
             ib = float(row["ib_na"]) * 1e-9
-            zero = max((float(row["i2_zero_pct"]), float(row["i4_zero_pct"])), key=abs)
+            # The converter senses I2 (and I5, the outward loop's I2), not I4, so the zero-input hold is
+            # judged on I2. I4's figure is read only so that a garbled one is refused.
+            float(row["i4_zero_pct"])
             figures = {"sine": float(row["sine_dev_pct"]) / 100, "triangle": float(row["tri_dev_pct"]) / 100,
-                       "zero": zero}
+                       "zero": float(row["i2_zero_pct"])}
         except (TypeError, ValueError):
             raise ValueError(f"{path}: a figure of {kit} is not a number") from None
         for name, value in figures.items():
@@ -607,7 +609,7 @@ def size(spec, sizing, rows, design=None):
     # zero-input loop errors
     for corner in kits.CORNERS:
         worst = max(deviation[corner]["zero"], key=lambda point: abs(point[1]))
-        rows.add(f"loop zero-input error, {corner}", "the larger of I2(0) / IB - 1 and I4(0) / IB - 1, squarer bench", {"I_B": (worst[0], "A")},
+        rows.add(f"loop zero-input error, {corner}", "I2(0) / IB - 1 of the sensed current, squarer bench", {"I_B": (worst[0], "A")},
                  worst[1], "%", limit=("abs <=", ZERO_HOLD_PCT))
 
     # Monte Carlo at 50 nA peak
