@@ -316,3 +316,13 @@ def test_capacitor_against_the_printed_equations():
     sized = equations.CAPACITOR.subs({equations.ceq17: c_eq17, equations.ripple: 0.01, equations.n: 20,
                                       equations.margin: 1.25})
     assert float(sized) == pytest.approx(capacitance, rel=1e-12)
+
+
+@pytest.mark.parametrize("m, n, a, expected", [
+    # 2 k m N a with k = 4 m / N is 8 m^2 a: 80 at m = 1, a = 10, and 14 at m = 0.5, a = 7
+    (1.0, 20, 10, {"mf1": 10, "subtraction": 80, "ib": 200, "sum": 5, "delivery": 1}),
+    (1.0, 30, 7, {"mf1": 7, "subtraction": 56, "ib": 210, "sum": 15, "delivery": 2}),
+    (0.5, 30, 7, {"mf1": 7, "subtraction": 14, "ib": 105, "sum": 15, "delivery": 1}),
+])
+def test_converter_units_by_hand(m, n, a, expected):
+    assert converter.converter_units(m, n, a) == expected

@@ -261,6 +261,14 @@ def node_capacitance(spec, corner, celsius, supply, node_volts, devices):
 
 # the sizing
 
+def converter_units(m, n, mf1_units):
+    """Unit counts of the F array (Mf1 a, subtraction 2 k m N a, each IB copy m N a) and of Nf : Ns at k = 4 m / N."""
+    k = 4 * m / n
+    delivery, summing = delivery_units(k)
+    return {"mf1": mf1_units, "subtraction": round(2 * k * m * n * mf1_units), "ib": round(m * n * mf1_units),
+            "sum": summing, "delivery": delivery}
+
+
 def delivery_units(k):
     """k as a ratio of unit counts, Nf : Ns, with at most 30 units in Ns."""
     from fractions import Fraction
@@ -400,9 +408,8 @@ def size(spec, sizing, rows, design=None):
 
     # divider, filter scaling and units
     mf1_units = math.ceil(design["trim_units"] / n)
-    delivery, summing = delivery_units(k)
-    units = {"mf1": mf1_units, "subtraction": round(2 * k * m * n * mf1_units), "ib": round(m * n * mf1_units),
-             "sum": summing, "delivery": delivery}
+    units = converter_units(m, n, mf1_units)
+    delivery, summing = units["delivery"], units["sum"]
     rows.add("m", "I_B = m I_u", {}, m, "")
     rows.add("N", "I_Mf1 = I_u / N", {}, n, "")
     rows.add("k", "k = 4 m / N, as Nf : Ns", {"Nf": (delivery, "units"), "Ns": (summing, "units")}, k, "")
@@ -458,7 +465,7 @@ def size(spec, sizing, rows, design=None):
     gate_limit = spec.area_max_um2 / AREA_ROUTING / design["layout_factor"] * (1 - AREA_SPARE)
     mc_shape, mc_peak = "sine", spec.mismatch_peak_a
 
-    def loss_at(iq, unit_area, corner="ff", shape="triangle", peak=low_peak, ib=ib_low, xi_vt=xi_vt_ff):
+    def loss_at(iq, unit_area, shape="triangle", peak=low_peak, ib=ib_low, xi_vt=xi_vt_ff):
         nodes = pole_nodes(design["mux_farad"], c_x, per_area, unit_area)
         return poles.output_loss(shape, peak, spec.f_min_hz, ib, iq, xi_vt, nodes)
 
@@ -500,10 +507,7 @@ def size(spec, sizing, rows, design=None):
     # divider ratio at the chosen bias, each with its own conveyor cap and the loop's deviation measured there
     ratios = []
     for ratio in M_STUDY:
-        ratio_delivery, ratio_sum = delivery_units(4 * ratio / n)
-        ratio_units = dict(units, subtraction=round(8 * ratio**2 * mf1_units), ib=round(ratio * n * mf1_units),
-                           delivery=ratio_delivery, sum=ratio_sum)
-        ratio_devices = device_list(n, ratio_units)
+        ratio_devices = device_list(n, dict(converter_units(ratio, n, mf1_units), output=units["output"]))
         measured = loop_deviation(spec.kit, m=ratio)[0]
         spread = [model.relative_error(converter_at(design, 0.04, 1e-10, 1.0, iq, measured[corner], shape, n, m=ratio),
                                        shape, peak)
@@ -529,7 +533,7 @@ def size(spec, sizing, rows, design=None):
                 for group in point["unit_area"]}
     drawn_unit = {group: area_of(unit) for group, unit in geometry.items()}
     filter_unit = geometry["filter"]
-    xi_filter, vgs_filter, leak_filter = {}, {}, {}
+    xi_filter, leak_filter = {}, {}
     for corner, (celsius, supply) in conditions.items():
         iu = model.fixed_point(converter_at(design, 0.04, 1e-10, first_gain, iq, deviation[corner], "sine", n),
                                "sine", high_peak)
