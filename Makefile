@@ -47,9 +47,9 @@ study: $(STAMP)
 loop-table: all
 	rm -rf build/loop_table && mkdir -p build/loop_table
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml squarer --corner $$corner --schematic \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml loop --corner $$corner --schematic \
 	    > build/loop_table/sky130_schematic_$$corner.txt; \
-	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml squarer --corner $$corner \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml loop --corner $$corner \
 	    > build/loop_table/sky130_extracted_$$corner.txt; \
 	  $(SIGNOFF_PATH) signoff sim signoff/rms_sg13g2.toml squarer --corner $$corner --schematic \
 	    > build/loop_table/sg13g2_schematic_$$corner.txt; \

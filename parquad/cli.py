@@ -77,7 +77,7 @@ def build(arguments):
     sizing = json.loads(path.read_text())
     if sizing.get("kit") != spec.kit:
         raise SystemExit(f"parquad: {path} was sized for {sizing.get('kit')!r}, not {spec.kit!r}")
-    written = netlist.build(sizing, folder) + benches.build(sizing, folder)
+    written = netlist.build(sizing, folder) + benches.build(sizing, folder, spec)
     if not arguments.no_layout and spec.kit in layout.KITS:
         written += layout.build(spec.kit, sizing, folder)
     elif not arguments.no_layout:

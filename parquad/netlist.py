@@ -33,6 +33,28 @@ def render(cell, sizing, source):
     return TEMPLATES.get_template(f"{cell}.spice.j2").render(source=source, ports=table["ports"], lines=lines)
 
 
+def array_line(kit, name, entry):
+    """A MOS of one or more parallel units, or a MIM unit.
+
+    A group of units is one kit instance with m and mult set to the count: m multiplies the current and mult
+    divides the kit's mismatch draw by the root of the count, as for that many units drawn apart.
+    """
+    if "c0" in entry:
+        return f"X{name} {entry['c0']} {entry['c1']} {entry['model']} w={entry['w']:.2f} l={entry['l']:.2f}"
+    nets = " ".join(entry[key] for key in "dgsb")
+    line = kits.device_line(kit, name, nets, entry["model"], entry["w"], entry["l"])
+    if entry["count"] > 1:
+        line += f" mult={entry['count']} m={entry['count']}"
+    return line
+
+
+def render_cell(cell, sizing, source):
+    table = sizing["circuit"][cell]
+    lines = [array_line(sizing["kit"], name, entry) for name, entry in table["devices"].items()]
+    lines += [f"{name} {' '.join(nets)} {child}" for name, (child, nets) in table["instances"].items()]
+    return TEMPLATES.get_template("cell.spice.j2").render(cell=cell, source=source, ports=table["ports"], lines=lines)
+
+
 def build(sizing, folder):
     folder = Path(folder)
     (folder / "spice").mkdir(parents=True, exist_ok=True)
@@ -40,5 +62,9 @@ def build(sizing, folder):
     for cell in CELLS:
         path = folder / "spice" / f"{cell}.spice"
         path.write_text(render(cell, sizing, folder / "sizing.json"))
+        written.append(path)
+    for cell in sizing.get("circuit") or {}:
+        path = folder / "spice" / f"{cell}.spice"
+        path.write_text(render_cell(cell, sizing, folder / "sizing.json"))
         written.append(path)
     return written

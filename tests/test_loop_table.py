@@ -7,7 +7,7 @@ from parquad.study import table
 LABELS = (14, 35, 71)
 
 
-def printed(corner, shift=0.0, drop=None, garble=None):
+def printed(corner, shift=0.0, drop=None, garble=None, bench="squarer"):
     """One squarer line as signoff sim prints it, with every mean deviation moved by shift."""
     figures = {}
     for index, label in enumerate(LABELS):
@@ -19,7 +19,7 @@ def printed(corner, shift=0.0, drop=None, garble=None):
     items = [f"{name}={value:.6g}" for name, value in figures.items() if name != drop]
     if garble:
         items[0] = garble
-    return f"row squarer_agreement, met\nsquarer {corner}: {', '.join(items)}\nNot a sign-off.\n"
+    return f"row squarer_agreement, met\n{bench} {corner}: {', '.join(items)}\nNot a sign-off.\n"
 
 
 def folder_with(tmp_path, **changes):
@@ -29,7 +29,7 @@ def folder_with(tmp_path, **changes):
                 key = f"{kit}_{netlist}_{corner}"
                 if changes.get(key) == "absent":
                     continue
-                text = changes.get(key) or printed(corner)
+                text = changes.get(key) or printed(corner, bench=table.BENCH[kit])
                 (tmp_path / f"{key}.txt").write_text(text)
     return tmp_path
 
@@ -41,15 +41,15 @@ def test_a_full_set_gives_every_row(tmp_path):
     assert text.count("| sky130 | extracted | ss |") == 3
     assert text.count("| sg13g2 | schematic |") == 9 + 1
     assert "`signoff sim signoff/rms_sg13g2.toml squarer --corner ff --schematic`" in text
-    assert "`signoff sim signoff/rms_sky130.toml squarer --corner tt` |" in text
+    assert "`signoff sim signoff/rms_sky130.toml loop --corner tt` |" in text
 
 
 @pytest.mark.parametrize("where", ["first", "last"])
 def test_spread_and_centre_take_the_extremes_in_either_order(tmp_path, where):
     # ss holds the lowest deviations and ff the highest, or the other way round
     low, high = ("ss", "ff") if where == "first" else ("ff", "ss")
-    folder = folder_with(tmp_path, sky130_schematic_ss=printed("ss", shift=-4.0 if low == "ss" else 2.0),
-                         sky130_schematic_ff=printed("ff", shift=2.0 if high == "ff" else -4.0))
+    folder = folder_with(tmp_path, sky130_schematic_ss=printed("ss", shift=-4.0 if low == "ss" else 2.0, bench="loop"),
+                         sky130_schematic_ff=printed("ff", shift=2.0 if high == "ff" else -4.0, bench="loop"))
     corners = table.read(folder)[("sky130", "schematic")]
     least, greatest, width, centre = table.spread(corners)
     assert least == pytest.approx(-3.0 - 4.0)
@@ -69,7 +69,7 @@ def test_a_missing_figure_fails(tmp_path):
 
 
 def test_a_missing_loop_current_fails(tmp_path):
-    text = printed("ss").replace("_ib71=", "_ib35=")
+    text = printed("ss", bench="loop").replace("_ib71=", "_ib35=")
     with pytest.raises(table.TableError, match="2 loop currents, not 3"):
         table.read(folder_with(tmp_path, sky130_schematic_ss=text))
 
@@ -77,7 +77,7 @@ def test_a_missing_loop_current_fails(tmp_path):
 @pytest.mark.parametrize("garble", ["sine_dev_pct_ib14=-1.0x", "sine_dev_pct_ib14", "sine dev=1"])
 def test_an_unparsed_value_fails(tmp_path, garble):
     with pytest.raises(table.TableError, match="cannot read"):
-        table.read(folder_with(tmp_path, sky130_extracted_tt=printed("tt", garble=garble)))
+        table.read(folder_with(tmp_path, sky130_extracted_tt=printed("tt", garble=garble, bench="loop")))
 
 
 def test_a_run_that_printed_no_figures_fails(tmp_path):

@@ -39,7 +39,7 @@ def test_netlist_names_only_its_own_kit(kit, other):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_bench_names_only_its_own_kit(kit):
-    text = benches.squarer(case(kit), "case")
+    text = benches.loop(case(kit), "case")
     models = [model for _, _, model, _ in instances(text) if model != "tl_loop"]
     assert len(models) == 1 and models[0].startswith(PREFIX[kit])
 
@@ -65,7 +65,7 @@ def test_sg13g2_devices_carry_their_fingers():
 
 def test_bench_sweeps_three_loop_currents_through_zero():
     data = case("sky130")
-    text = benches.squarer(data, "case")
+    text = benches.loop(data, "case")
     sweeps = re.findall(r"^dc Iin (\S+) (\S+) (\S+)$", text, re.M)
     assert len(sweeps) == 3
     for (start, stop, step), ib in zip(sweeps, data["benches"]["squarer"]["ib_a"]):
@@ -81,7 +81,7 @@ def test_bench_refuses_other_than_three_rising_currents(currents):
     data = copy.deepcopy(case("sky130"))
     data["benches"]["squarer"]["ib_a"] = currents
     with pytest.raises(ValueError, match="three rising loop currents"):
-        benches.squarer(data, "case")
+        benches.loop(data, "case")
 
 
 @pytest.mark.parametrize("points", [4, 40, 3])
@@ -89,4 +89,4 @@ def test_bench_refuses_a_sweep_that_misses_zero(points):
     data = copy.deepcopy(case("sg13g2"))
     data["benches"]["squarer"]["points"] = points
     with pytest.raises(ValueError, match="odd number of points"):
-        benches.squarer(data, "case")
+        benches.loop(data, "case")

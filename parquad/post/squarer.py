@@ -25,8 +25,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def read(path):
-    """Rows of (iin, ib, i2, i4) from ngspice's wrdata with a single scale and vector names."""
+def read(path, second="i4"):
+    """Rows of (iin, ib, i2, i4 or i5) from ngspice's wrdata with a single scale and vector names."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no sweep data; the deck did not write it")
@@ -34,8 +34,8 @@ def read(path):
     if not lines:
         raise BenchError(f"{path}: empty")
     head = [word.lower() for word in lines[0]]
-    if len(head) != 4 or head[1:] != ["ib", "i2", "i4"]:
-        raise BenchError(f"{path}: the header is {' '.join(lines[0])!r}, not a sweep scale, ib, i2 and i4")
+    if len(head) != 4 or head[1:] != ["ib", "i2", second]:
+        raise BenchError(f"{path}: the header is {' '.join(lines[0])!r}, not a sweep scale, ib, i2 and {second}")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         try:
@@ -99,8 +99,8 @@ def pick(values, how):
     raise ValueError(f"unknown pick {how!r}")
 
 
-def sweep_figures(rows):
-    """Figures of one sweep from its rows of (iin, ib, i2, i4).
+def sweep_figures(rows, second="i4"):
+    """Figures of one sweep from its rows of (iin, ib, i2, i4), or of the squarer cell's (iin, ib, i2, i5).
 
     Returns ib (A) and points, then i2_dev_pct, i4_dev_pct, isq_dev_pct (magnitudes), i2_zero_pct,
     i4_zero_pct, sine_dev_pct and tri_dev_pct (signed).
@@ -132,10 +132,12 @@ def sweep_figures(rows):
         )
 
     square_edge = exact_square(2 * bias, bias)  # (2 sqrt 2 - 2) IB
+    cell = second == "i5"
     i2_dev, i4_dev, isq_dev = [], [], []
     for current_in, _, i2, i4 in rows:
         expected2 = eq8(current_in, bias)
-        expected4 = current_in + expected2
+        # eq. 14 for the outward loop's I5; the loop cell's I4 is Iin + I2
+        expected4 = eq8(-current_in, bias) if cell else current_in + expected2
         square = i2 + i4 - 2 * bias
         i2_dev.append(100 * (i2 - expected2) / expected2)
         i4_dev.append(100 * (i4 - expected4) / expected4)
@@ -150,10 +152,14 @@ def sweep_figures(rows):
         "i4_zero_pct": 100 * (zero[3] - bias) / bias,
     }
 
-    # The converter sums I2 of the inward loop and I5 of the outward loop, which is this cell's I2 at -Iin.
-    # The sweep is symmetric with a point at 0, so row k and the k-th row from the end carry +Iin and -Iin.
-    outward = [row[2] for row in reversed(rows)]
-    sums = [row[2] + mirror - 2 * bias for row, mirror in zip(rows, outward)]
+    # The converter sums I2 of the inward loop and I5 of the outward loop. The loop cell's I5 is its I2 at
+    # -Iin, and the sweep is symmetric with a point at 0, so row k and the k-th row from the end carry +Iin
+    # and -Iin. The squarer cell gives I5 itself.
+    if cell:
+        sums = [row[2] + row[3] - 2 * bias for row in rows]
+    else:
+        outward = [row[2] for row in reversed(rows)]
+        sums = [row[2] + mirror - 2 * bias for row, mirror in zip(rows, outward)]
     for shape, crest in WAVES.items():
         wave = waveform(shape, crest * bias)
         simulated = math.fsum(interpolate(currents, sums, x) for x in wave) / len(wave)
@@ -178,7 +184,7 @@ OVER_IB = [
 ]
 
 
-def combine(sweeps):
+def combine(sweeps, second="i4"):
     """The printed figures from the figures of each sweep (sweep_figures), given in ascending IB.
 
     Per IB, sine_dev_pct, tri_dev_pct, i2_zero_pct and i4_zero_pct with the suffix _ibN; over all sweeps,
@@ -205,9 +211,9 @@ def combine(sweeps):
     found = {}
     for sweep in sweeps:
         for name in PER_IB:
-            found[name + suffix(sweep["ib"])] = sweep[name]
+            found[name.replace("i4", second) + suffix(sweep["ib"])] = sweep[name]
     for name, source, how in OVER_IB:
-        found[name] = pick((sweep[source] for sweep in sweeps), how)
+        found[name.replace("i4", second)] = pick((sweep[source] for sweep in sweeps), how)
     means = [sweep[f"{shape}_dev_pct"] for sweep in sweeps for shape in WAVES]
     found["mean_dev_min_pct"] = pick(means, "least")
     found["mean_dev_max_pct"] = pick(means, "greatest")
@@ -215,24 +221,29 @@ def combine(sweeps):
     return found
 
 
-def bench_figures(folder, count=SWEEPS):
+def bench_figures(folder, count=SWEEPS, second="i4"):
     """The printed figures from squarer_1.dat ... squarer_<count>.dat in folder."""
     sweeps = []
     for number in range(1, count + 1):
         path = Path(folder) / f"squarer_{number}.dat"
-        rows = read(path)
+        rows = read(path, second)
         try:
-            sweeps.append(sweep_figures(rows))
+            sweeps.append(sweep_figures(rows, second))
         except BenchError as error:
             raise BenchError(f"{path}: {error}") from None
-    return combine(sweeps)
+    return combine(sweeps, second)
 
 
 def main(argv=None):
-    arguments = argv if argv is not None else sys.argv[1:]
+    arguments = list(argv if argv is not None else sys.argv[1:])
+    # "cell": the squarer cell's sweeps, with I5 of the outward loop in place of the loop cell's I4
+    second = "i4"
+    if arguments and arguments[0] == "cell":
+        second = "i5"
+        arguments = arguments[1:]
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        found = bench_figures(folder)
+        found = bench_figures(folder, second=second)
     except BenchError as error:
         print(f"squarer: {error}", file=sys.stderr)
         return 1

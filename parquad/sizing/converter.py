@@ -15,7 +15,7 @@ import numpy as np
 
 from .. import kits, netlist, spice
 from ..probes import mismatch
-from . import equations, loop, model, poles, slope, statistics
+from . import circuit, equations, loop, model, poles, slope, statistics
 from .loop import thermal_voltage
 
 TYPICAL_C = 27.0
@@ -70,6 +70,8 @@ DRAWN_SEED = 5
 AREA_SPARE = 0.005
 POLE_SPARE = 0.02
 RUN_SETTLE = 0.001
+# the wide bench's amplitudes, 10 to 500 nA peak
+WIDE_PEAKS = (10e-9, 30e-9, 100e-9, 300e-9, 500e-9)
 
 
 def corners(spec):
@@ -699,6 +701,7 @@ def size(spec, sizing, rows, design=None):
 
     # bench start points
     starts = bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, amplitudes)
+    wide_starts = bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, WIDE_PEAKS)
     points = [(corner, item) for corner, items in starts.items() for item in items]
     corner, item = max(points, key=lambda pair: abs(pair[1]["start_error"]))
     rows.add("bench start", "I_u at a DC input of I_rms over I_u of the periodic state, less 1",
@@ -729,6 +732,8 @@ def size(spec, sizing, rows, design=None):
                          for entry in study], "area": trade, "m": ratios},
     }
     sizing.setdefault("benches", {})["converter"] = starts
+    sizing["benches"]["wide"] = wide_starts
+    sizing["circuit"] = circuit.build(spec.kit, sizing["converter"])
     return sizing
 
 

@@ -114,7 +114,7 @@ def deck(spec, sizing, corner, edits=None, ib_node="A"):
     headroom operating point at the end."""
     process, supply, celsius = {**CORNERS, **CROSSINGS}[corner]
     volts = {"nominal": spec.supply_v, "low": spec.supply_low_v, "high": spec.supply_high_v}[supply]
-    text = benches.squarer(sizing, "the study")
+    text = benches.loop(sizing, "the study")
     for old, new in (edits or {}).items():
         if old not in text:
             raise ValueError(f"the bench has no line {old!r} to change")

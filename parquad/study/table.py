@@ -1,6 +1,6 @@
 """The loop-accuracy table of doc/tl_loop.md from the squarer figures that `signoff sim` printed.
 
-`make loop-table` saves what `signoff sim signoff/rms_KIT.toml squarer --corner C [--schematic]` prints to
+`make loop-table` saves what `signoff sim signoff/rms_KIT.toml BENCH --corner C [--schematic]` prints to
 build/loop_table/KIT_NETLIST_C.txt, and this module turns those files into doc/tl_loop_table.md. A missing
 file, corner, loop current or figure, or a value that does not parse, stops it with a message.
 """
@@ -14,6 +14,8 @@ from ..post.squarer import pick
 
 CORNERS = ("tt", "ss", "ff")
 NETLISTS = {"sky130": ("schematic", "extracted"), "sg13g2": ("schematic",)}
+# the bench on tl_loop: SKY130 has the squarer cell's own squarer bench, SG13G2 not yet
+BENCH = {"sky130": "loop", "sg13g2": "squarer"}
 PER_IB = ("sine_dev_pct", "tri_dev_pct", "i2_zero_pct", "i4_zero_pct")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -24,14 +26,14 @@ class TableError(ValueError):
 
 def command(kit, netlist, corner):
     flag = " --schematic" if netlist == "schematic" else ""
-    return f"signoff sim signoff/rms_{kit}.toml squarer --corner {corner}{flag}"
+    return f"signoff sim signoff/rms_{kit}.toml {BENCH[kit]} --corner {corner}{flag}"
 
 
-def parse(text, corner, where):
-    """{figure: value} from the 'squarer CORNER: name=value, ...' line of one run."""
-    lines = [line for line in text.splitlines() if line.startswith(f"squarer {corner}: ")]
+def parse(text, corner, where, bench="squarer"):
+    """{figure: value} from the 'BENCH CORNER: name=value, ...' line of one run."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
     if len(lines) != 1:
-        raise TableError(f"{where}: {len(lines)} lines of squarer figures at {corner}, not 1")
+        raise TableError(f"{where}: {len(lines)} lines of {bench} figures at {corner}, not 1")
     found = {}
     for item in lines[0].split(": ", 1)[1].split(", "):
         name, _, value = item.partition("=")
@@ -62,7 +64,7 @@ def read(folder):
                 path = Path(folder) / f"{kit}_{netlist}_{corner}.txt"
                 if not path.is_file():
                     raise TableError(f"{path} is missing: run {command(kit, netlist, corner)}")
-                figures = parse(path.read_text(), corner, path)
+                figures = parse(path.read_text(), corner, path, BENCH[kit])
                 currents(figures, path)
                 runs.setdefault((kit, netlist), {})[corner] = figures
     return runs

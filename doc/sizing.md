@@ -123,4 +123,4 @@ Both kits also miss the sense diode check, and SG13G2 misses the Nf cascode's he
 
 ## Not covered by the sizing yet
 
-The Vds of every device at ss from an operating point of the whole converter, the input conveyor's headroom, the trickle branch and the VREF buffer wait for the converter's netlist and are listed in `signoff/pending`. The capacitance at x counts M2 and M4 only, not the junctions of the conveyor's copies. The mirror-node capacitance per um2 comes from one 100 um2 unit per group and is scaled with the area, and the ripple and settling use the F node's capacitance at tt for the gates at every corner. Rows that come from an equation print it in sympy's rendering, and rows that come from a probe, a search or the model name the procedure in words.
+The Vds of every device at ss from an operating point of the whole converter, the input conveyor's headroom, the trickle branch and the VREF buffer are not sized here and are listed in `signoff/pending`. The SKY130 netlist draws them from design choices in `parquad/sizing/circuit.py`, and doc/results_schematic.md gives what its benches show. The capacitance at x counts M2 and M4 only, not the junctions of the conveyor's copies. The mirror-node capacitance per um2 comes from one 100 um2 unit per group and is scaled with the area, and the ripple and settling use the F node's capacitance at tt for the gates at every corner. Rows that come from an equation print it in sympy's rendering, and rows that come from a probe, a search or the model name the procedure in words.
