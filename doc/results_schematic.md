@@ -21,11 +21,11 @@ The converter's SKY130 cells are netlisted from `build/sky130/sizing.json` by `p
 
 Three things were added to the sizing's devices once the first netlist ran. Each is drawn from the sizing by `parquad/sizing/circuit.py`.
 
-- **Cascoded conveyor mirrors.** The first netlist had plain mirrors, and its copies sat 0.5 to 0.9 V of drain voltage away from their diodes. In weak inversion the kit's devices changed their current by 4 to 11 % per volt there, so the path into x had 3.9 % and the path into y 8.6 % more gain than one. A hand run of that netlist (tt, 50 nA peak sine, not kept) read 17 % high. Each mirror of the conveyor is now a low-voltage cascode mirror, with the diode and every copy cascoded from one bias, so that all its lower devices share a drain voltage. The nmos bias is two diodes at Iq / 16. The pmos bias needs a long pfet_01v8_lvt diode and pfet_01v8_lvt cascodes, because two pfet_01v8 diodes in series leave the mirror no headroom at ss. After this change the DC transfer is symmetric in the sign of the input within 0.3 %.
+- **Cascoded conveyor mirrors.** The first netlist had plain mirrors, and its copies sat 0.5 to 0.9 V of drain voltage away from their diodes. In weak inversion the kit's devices changed their current by 4 to 11 % per volt there, so the path into x had 3.9 % and the path into y 8.6 % more gain than one. A one-off ngspice run of that netlist (tt, 50 nA peak sine, deck not kept) read 17 % high. Each mirror of the conveyor is now a low-voltage cascode mirror, with the diode and every copy cascoded from one bias, so that all its lower devices share a drain voltage. The nmos bias is two diodes at Iq / 16. The pmos bias needs a long pfet_01v8_lvt diode and pfet_01v8_lvt cascodes, because two pfet_01v8 diodes in series leave the mirror no headroom at ss. After this change the DC transfer is symmetric in the sign of the input within 0.3 %.
 - **Cascoded sense copies.** P2c and P5c have cascodes on a bias that matches D2 at a loop current of 35 nA. The diodes themselves cannot be cascoded, because the pfet_01v8_lvt sense diode sits at only 0.2 V at low current and the loop needs the rest of the supply at ss.
 - **Trickle chains.** A 0.42 um pfet_01v8 copy of the 40/1 IBIAS diode carries about ten times the current that its W/L gives. The first netlist fed 0.95 nA (ff) to 1.5 nA (ss) into each loop instead of 0.1 nA, which moved the ss error by about 19 % at 20 nA peak. The trickle sources are now chains of long pfets, ten times the length that W/L gives, and carry 0.12 to 0.25 nA.
 
-Groups of equal units are one kit instance with `m` and `mult` set to the count. `m` scales the current and `mult` divides the kit's mismatch draw by the root of the count. A hand run of 751 single instances against the same netlist with `m` gave the same output within 0.003 % and took four times as long.
+Groups of equal units are one kit instance with `m` and `mult` set to the count. `m` scales the current and `mult` divides the kit's mismatch draw by the root of the count. A one-off ngspice run of 751 single instances against the same netlist with `m` gave the same output within 0.003 % and took four times as long.
 
 ## How the benches run
 
@@ -65,7 +65,7 @@ A negative error is an output above the input's rms (eq. 28). At tt and ss the e
 
 ### Why ff fails
 
-At ff and 85 C the pfet_01v8_lvt sense diode carries I2 at a Vsg of 30 to 60 mV, under 4 V_T (124 mV). This is the sizing's listed diode miss (28 mV at 4.8 nA). A device so far down in weak inversion still carries its current in proportion to 1 - exp(-Vds / V_T), so the diode at Vds = Vsg and its copy at 0.24 V differ by 10 to 16 %. The squarer bench shows it directly: at ff the zero-input error of I2 is 8.8 % at IB = 14 nA and the mean Isq reads 80 % high. The converter then reads 56 % high at 20 nA peak and still 5.4 to 6.5 % at 100 nA peak. A DC transfer of the whole converter at ff, run by hand, gave the same picture for every cascode bias current tried (4, 10 and 35 nA), so the mend is in the sense diode itself: a level-shifted sense diode that sits at 4 V_T or more at ff, or a sense mirror whose diode and copy share a drain voltage. Either changes the plan and needs a design review first.
+At ff and 85 C the pfet_01v8_lvt sense diode carries I2 at a Vsg of 30 to 60 mV, under 4 V_T (124 mV). This is the sizing's listed diode miss (28 mV at 4.8 nA). A device so far down in weak inversion still carries its current in proportion to 1 - exp(-Vds / V_T), so the diode at Vds = Vsg and its copy at 0.24 V differ by 10 to 16 %. The squarer bench shows it directly: at ff the zero-input error of I2 is 8.8 % at IB = 14 nA and the mean Isq reads 80 % high. The converter then reads 56 % high at 20 nA peak and still 5.4 to 6.5 % at 100 nA peak. A one-off DC transfer of the whole converter at ff (deck not kept) gave the same picture for every cascode bias current tried (4, 10 and 35 nA), so the mend is in the sense diode itself: a level-shifted sense diode that sits at 4 V_T or more at ff, or a sense mirror whose diode and copy share a drain voltage. Either changes the plan and needs a design review first.
 
 ### Why the capacitor row fails
 
@@ -77,7 +77,7 @@ The schematic ripples less than the tool predicts, 0.49 % against 0.72 % for the
 
 ### Headroom
 
-An operating point of this netlist at ss and plus or minus 100 nA of DC input, run by hand, leaves the nmos follower Mn 90 to 110 mV of drain voltage, under 4 V_T + 50 mV (144 mV at 0 C). Mp keeps 0.34 V. The lower devices of the pmos cascode mirrors sit at 0.18 V (tt) to 0.64 V (ss) and their cascodes at 0.16 V or more. The sizing does not check these yet.
+A one-off operating point of this netlist at ss and plus or minus 100 nA of DC input (deck not kept) leaves the nmos follower Mn 90 to 110 mV of drain voltage, under 4 V_T + 50 mV (144 mV at 0 C). Mp keeps 0.34 V. The lower devices of the pmos cascode mirrors sit at 0.18 V (tt) to 0.64 V (ss) and their cascodes at 0.16 V or more. The sizing does not check these yet.
 
 ## Least margin
 
