@@ -104,7 +104,9 @@ Second review
        follower to carry the input with almost no gate drive. The rule for the dynamics bench: the
        start from empty runs with gmin lowered and fails unless the output settles within a stated
        time at every corner.
-     - Not built yet; listed as ``parquad:review:startup``.
+     - The SKY130 dynamics bench starts the schematic from an empty capacitor with gmin at 1e-15 S
+       and reaches 1 % in 22 to 38 ms over the corners (doc/results_schematic.md). No time limit
+       holds it yet: open, ``parquad:review:startup``.
    * - 2
      - Holding M2 at M1's drain voltage does not fit under the SKY130 supply.
      - Holds for the plan. A one-off ngspice operating point outside the repository at ss, 0 C,
@@ -159,10 +161,10 @@ Third round
      - risks relative_error at 20 nA peak, ff
      - The pmos nwell is tied to S. With the smaller loop devices of the new matching share, the
        study's AC probe of M2 and M4 at ff and 85 C gives 0.35 pF at X on SKY130, junctions included,
-       and 0.07 pF on SG13G2. The pole's prediction with the conveyor and the mux waits for the
-       converter sizing.
-     - ``make study`` (doc/tl_loop_study.md, column "C at X, ff"). Pole hold: open,
-       ``parquad:review:pole_limits``.
+       and 0.07 pF on SG13G2. The sizing predicts the pole loss with the conveyor and the mux, and
+       the SKY130 accuracy bench drives the schematic through the mux's 1.5 pF.
+     - ``make study`` (doc/tl_loop_study.md, column "C at X, ff"); ``signoff run
+       signoff/rms_sky130.toml`` (accuracy). Pole hold: open, ``parquad:review:pole_limits``.
    * - 12
      - The loop deviation grows with IB, so a trim centred at one IB misses the amplitude spread.
      - risks relative_error at ss and ff
@@ -308,8 +310,8 @@ restart of the machine, so the figures below are those it reported, and the last
      - On SG13G2 a thin-oxide nmos sense diode in the conveyor fails the diode check at ff and 85 C, and
        a thick-oxide one does not fit under the input node at ss, 0 C and 1.14 V.
      - The sizing checks the conveyor's diodes at ff and 85 C at their least current. At the chosen Iq
-       they carry 17 nA or more and pass on both kits. The input node's headroom waits for the
-       conveyor's netlist.
+       they carry 17 nA or more and pass on both kits. A one-off operating point of the SKY130
+       netlist at ss leaves the input follower Mn 90 to 110 mV (doc/results_schematic.md).
      - ``parquad size`` (rows "diode Nbp, ff", "diode Nfn, ff"). Headroom: open,
        ``parquad:sizing:*:operating_point``.
    * - 27
