@@ -69,7 +69,7 @@ At ff and 85 C the pfet_01v8_lvt sense diode carries I2 at a Vsg of 30 to 60 mV,
 
 ### Why the capacitor row fails
 
-The schematic ripples less than the tool predicts, 0.49 % against 0.72 % for the sine and 0.35 % against 0.70 % for the triangle at tt. The capacitance that would give exactly 1 % is therefore 35.4 pF and 24.9 pF by the ripple's scaling, against the tool's 51.5 pF and 50.3 pF. The tool's closed-loop ripple model passes I2 and I5 to the filter without delay, while each sense node carries a 3,000 um2 pfet_01v8_lvt diode and its copy. We expect that their pole filters the squarer's 2 f term ahead of F, but no run has isolated it yet, and it does not by itself explain why the triangle ripples 30 % less than the sine. A sense-node pole cannot move the mean (doc/sizing.md), so the error rows do not see it, but the ripple model must.
+The schematic ripples less than the tool predicts, 0.49 % against 0.72 % for the sine and 0.35 % against 0.70 % for the triangle at tt. The capacitance that would give exactly 1 % is therefore 35.4 pF and 24.9 pF by the ripple's scaling, against the tool's 51.5 pF and 50.3 pF. The tool's closed-loop ripple model passes I2 and I5 to the filter without delay, while each sense node carries a 3,000 um2 pfet_01v8_lvt diode and its copy. Their pole filters the squarer's 2 f term ahead of F. A one-off probe (deck not kept) reran the two ripple cases at tt with the sense devices at a sixteenth of their area and the same W/L: the ripple rose to 0.65 % (sine) and 0.59 % (triangle), close to the tool's 0.72 and 0.70 %, while the mean output moved by 1.2 % or less. A sense-node pole cannot move the mean (doc/sizing.md), so the error rows do not see it, but the ripple model must.
 
 ### Monte Carlo
 
