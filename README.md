@@ -27,6 +27,8 @@ make check    # the same, then the unit tests and a whole signoff run; this is w
 
 Three targets outside CI renew the loop's design documents: `make study` runs the loop topology study into `doc/tl_loop_study.md`, `make loop-table` runs the loop cell's squarer bench (`loop` on SKY130, `squarer` on SG13G2) with `signoff sim` at every corner (schematic on both kits, extracted on SKY130) and writes `doc/tl_loop_table.md` and the loop-deviation table that the sizing reads, and `make ratio-study` sweeps the loop past the bench's range for the divider-ratio study and writes `doc/ratio_study.md`.
 
+Until the converter's cells are drawn, `signoff run signoff/rms_sky130.toml` runs every converter bench on the schematic at tt, ss and ff and the 40 mismatch runs at tt. On the eight-core machine of the last `.ci/run` it took 4 minutes of wall time and 24 minutes of CPU time, and the whole `make check` 12 minutes.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing it lists is signed off.
 
 Four device choices differ from the plan's device lists. The squarer bench's sense diode on SKY130 is a pfet_01v8_lvt, the one device outside the specification's SKY130 list, because a pfet_01v8 diode needs about 1.1 V at ss and does not fit under the loop (the design review table, second review, case 2). On SG13G2 the loop's nmos pair is the thick-oxide sg13_hv_nmos instead of sg13_lv_nmos, because a thin-oxide diode sits within a few millivolts of Vgs = 0 at ff and 85 C and its cascode leaks gate current (the loop study, `doc/tl_loop_study.md`). The converter sizing makes SG13G2's capacitor-node array a thick-oxide sg13_hv_pmos, because the thin-oxide pmos leaks enough at ff and 85 C to cap the subtraction units' area, and its input conveyor sg13_hv_pmos and sg13_hv_nmos (`doc/sizing.md`). The kit's mismatch probe measures each device type the sizing uses, pfet_01v8_lvt (21.8 % um) and sg13_hv_pmos (11.0 % um) included.
