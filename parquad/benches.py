@@ -14,7 +14,7 @@ START_GAP = 0.2
 SETTLED = 0.001
 # zero input before the start-up run's input turns on
 STARTUP_QUIET_S = 1e-3
-SHAPES = {"sine": "sine", "triangle": "triangle"}
+SHAPES = ("sine", "triangle")
 
 
 def sweeps_of(bench):
