@@ -106,7 +106,12 @@ def test_the_top_cell_joins_the_two_sense_copies(sizing):
 
 
 def test_a_kit_without_a_circuit_gives_none():
-    assert circuit.build("nokit", {}) is None
+    assert circuit.build("nokit", {}, []) is None
+
+
+def test_an_instance_with_the_wrong_net_count_is_refused(sizing):
+    with pytest.raises(ValueError, match="instance Xin of tl_loop has 6 nets"):
+        circuit.build("sky130", sizing["converter"], ["A", "X", "D2", "D3", "D4"])
 
 
 def test_a_unit_count_that_is_not_whole_is_refused():

@@ -48,8 +48,8 @@ def write(folder, sweeps):
             (folder / f"squarer_{number}.dat").write_text(text)
 
 
-def run(folder, capsys):
-    code = squarer.main([str(folder)])
+def run(folder, capsys, *options):
+    code = squarer.main([*options, str(folder)])
     printed = capsys.readouterr()
     found = {}
     for line in printed.out.splitlines():
@@ -493,16 +493,9 @@ def cell_rows(bias, points=POINTS, d2=0.0, d5=0.0):
     return rows
 
 
-def run_cell(folder, capsys):
-    code = squarer.main(["cell", str(folder)])
-    printed = capsys.readouterr()
-    found = dict((name, float(value)) for name, value in (line.split(" = ") for line in printed.out.splitlines()))
-    return code, found, printed.err
-
-
 def test_the_cell_reads_an_exact_squarer_as_no_deviation(tmp_path, capsys):
     write(tmp_path, [text_of(cell_rows(ib), "i-sweep ib i2 i5") for ib in IBS])
-    code, found, _ = run_cell(tmp_path, capsys)
+    code, found, _ = run(tmp_path, capsys, "cell")
     assert code == 0
     assert found["isq_dev_pct"] == pytest.approx(0, abs=1e-9)
     assert found["i5_dev_pct"] == pytest.approx(0, abs=1e-9)
@@ -513,7 +506,7 @@ def test_the_cell_reads_an_exact_squarer_as_no_deviation(tmp_path, capsys):
 def test_the_cell_names_each_loops_zero_input_error(tmp_path, capsys, d2, d5):
     # a 1 % offset on one loop shows in its own zero-input figure only, and in Isq at 2 IB / (2 sqrt 2 - 2) IB
     write(tmp_path, [text_of(cell_rows(ib, d2=d2, d5=d5), "i-sweep ib i2 i5") for ib in IBS])
-    code, found, _ = run_cell(tmp_path, capsys)
+    code, found, _ = run(tmp_path, capsys, "cell")
     assert code == 0
     assert found["i2_zero_pct"] == pytest.approx(100 * d2, abs=1e-9)
     assert found["i5_zero_pct"] == pytest.approx(100 * d5, abs=1e-9)
@@ -522,6 +515,6 @@ def test_the_cell_names_each_loops_zero_input_error(tmp_path, capsys, d2, d5):
 
 def test_the_cell_refuses_a_loop_cell_sweep(tmp_path, capsys):
     write(tmp_path, [ideal_rows(ib) for ib in IBS])
-    code, found, error = run_cell(tmp_path, capsys)
+    code, found, error = run(tmp_path, capsys, "cell")
     assert code == 1 and not found
     assert "not a sweep scale, ib, i2 and i5" in error

@@ -155,7 +155,7 @@ def lp_filter(table, groups, units, iq, trickle, k, mim):
     return devices
 
 
-def build(kit, converter):
+def build(kit, converter, loop_ports):
     """{cell: {"ports", "devices", "instances"}} of the cells around tl_loop, or None for a kit not drawn yet."""
     if kit not in CIRCUIT:
         return None
@@ -175,7 +175,7 @@ def build(kit, converter):
     for name, cell in cells.items():
         cell["ports"] = PORTS[name]
         for instance, (child, nets) in cell["instances"].items():
-            wanted = PORTS.get(child) or (["A", "X", "D2", "D3", "D4", "VSS"] if child == "tl_loop" else None)
+            wanted = loop_ports if child == "tl_loop" else PORTS.get(child)
             if wanted is None or len(nets) != len(wanted):
                 raise ValueError(f"{name}: instance {instance} of {child} has {len(nets)} nets")
     return cells

@@ -733,7 +733,7 @@ def size(spec, sizing, rows, design=None):
     }
     sizing.setdefault("benches", {})["converter"] = starts
     sizing["benches"]["wide"] = wide_starts
-    sizing["circuit"] = circuit.build(spec.kit, sizing["converter"])
+    sizing["circuit"] = circuit.build(spec.kit, sizing["converter"], sizing["cells"]["tl_loop"]["ports"])
     return sizing
 
 

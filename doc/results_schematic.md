@@ -13,7 +13,7 @@ The converter's SKY130 cells are netlisted from `build/sky130/sizing.json` by `p
 
 | Pin | Function |
 |---|---|
-| IIN | input current, held at about one pfet Vsg above VSS (0.58 to 0.84 V over the corners) |
+| IIN | input current, held at about one pfet Vsg above VSS (0.58 to 0.84 V over the corners in one-off operating points) |
 | IOUT | output current into a load at mid-supply |
 | IBIAS | 60 nA sunk from the pin by the testbench |
 | VREF | unloaded replica of the input followers, for the mux's VBIAS |
@@ -21,9 +21,9 @@ The converter's SKY130 cells are netlisted from `build/sky130/sizing.json` by `p
 
 Three things were added to the sizing's devices once the first netlist ran. Each is drawn from the sizing by `parquad/sizing/circuit.py`.
 
-- **Cascoded conveyor mirrors.** The first netlist had plain mirrors, and its copies sat 0.5 to 0.9 V of drain voltage away from their diodes. In weak inversion the kit's devices changed their current by 4 to 11 % per volt there, so the path into x had 3.9 % and the path into y 8.6 % more gain than one. A one-off ngspice run of that netlist (tt, 50 nA peak sine, deck not kept) read 17 % high. Each mirror of the conveyor is now a low-voltage cascode mirror, with the diode and every copy cascoded from one bias, so that all its lower devices share a drain voltage. The nmos bias is two diodes at Iq / 16. The pmos bias needs a long pfet_01v8_lvt diode and pfet_01v8_lvt cascodes, because two pfet_01v8 diodes in series leave the mirror no headroom at ss. After this change the DC transfer is symmetric in the sign of the input within 0.3 %.
+- **Cascoded conveyor mirrors.** The first netlist had plain mirrors, and its copies sat 0.5 to 0.9 V of drain voltage away from their diodes. In weak inversion the kit's devices changed their current by 4 to 11 % per volt there, so the path into x had 3.9 % and the path into y 8.6 % more gain than one. A one-off ngspice run of that netlist (tt, 50 nA peak sine, deck not kept) read 17 % high. Each mirror of the conveyor is now a low-voltage cascode mirror, with the diode and every copy cascoded from one bias, so that all its lower devices share a drain voltage. The nmos bias is two diodes at Iq / 16. The pmos bias needs a long pfet_01v8_lvt diode and pfet_01v8_lvt cascodes, because two pfet_01v8 diodes in series leave the mirror no headroom at ss. After this change a one-off DC sweep of the converter (deck not kept) was symmetric in the sign of the input within 0.3 %.
 - **Cascoded sense copies.** P2c and P5c have cascodes on a bias that matches D2 at a loop current of 35 nA. The diodes themselves cannot be cascoded, because the pfet_01v8_lvt sense diode sits at only 0.2 V at low current and the loop needs the rest of the supply at ss.
-- **Trickle chains.** A 0.42 um pfet_01v8 copy of the 40/1 IBIAS diode carries about ten times the current that its W/L gives. The first netlist fed 0.95 nA (ff) to 1.5 nA (ss) into each loop instead of 0.1 nA, which moved the ss error by about 19 % at 20 nA peak. The trickle sources are now chains of long pfets, ten times the length that W/L gives, and carry 0.12 to 0.25 nA.
+- **Trickle chains.** A 0.42 um pfet_01v8 copy of the 40/1 IBIAS diode carries about ten times the current that its W/L gives. In one-off operating points the first netlist fed 0.95 nA (ff) to 1.5 nA (ss) into each loop instead of 0.1 nA, and two whole `signoff run`s before and after the change show the ss error at 20 nA peak moving by about 19 %. The trickle sources are now chains of long pfets, ten times the length that W/L gives, and carry 0.12 to 0.25 nA in the same one-off operating points.
 
 Groups of equal units are one kit instance with `m` and `mult` set to the count. `m` scales the current and `mult` divides the kit's mismatch draw by the root of the count. A one-off ngspice run of 751 single instances against the same netlist with `m` gave the same output within 0.003 % and took four times as long.
 
