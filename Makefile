@@ -10,7 +10,7 @@ SIGNOFF := signoff/rms_sky130.toml signoff/rms_sg13g2.toml
 SIGNOFF_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 CORNERS := tt ss ff
 
-.PHONY: all check test signoff clean study loop-table ratio-study
+.PHONY: all check test signoff clean study sense-study loop-table ratio-study
 .SECONDARY:
 
 all: $(KITS:%=build/%/built)
@@ -41,6 +41,10 @@ check: test signoff
 # Design work outside CI: the loop topology study and the loop-accuracy table of doc/tl_loop.md.
 study: $(STAMP)
 	$(PYTHON) -m parquad.study.loop --jobs 2
+
+# The sense-path candidates on the squarer cell, from the sizing in build/: doc/sense_study.md.
+sense-study: $(STAMP)
+	$(PYTHON) -m parquad.study.sense --jobs 3
 
 # signoff sim exits non-zero where squarer_agreement, a tt row, misses at another corner. The table reads
 # what each run printed and stops on a run that printed no figures.

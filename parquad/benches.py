@@ -38,8 +38,9 @@ def loop(sizing, source):
 
 
 def squarer(sizing, source):
+    share = sizing["converter"]["sense"]["replica_share"]
     return TEMPLATES.get_template("squarer.sp.j2").render(source=source, sweeps=sweeps_of(sizing["benches"]["squarer"]),
-                                                          iq=f"{sizing['converter']['iq_a']:.6e}")
+                                                          replica_share=f"{share:.6g}")
 
 
 def find(points, shape, peak):

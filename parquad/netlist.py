@@ -13,11 +13,26 @@ CELLS = ["tl_loop"]
 
 
 def device(kit, name, nets, item):
-    """One transistor, with its fingers as the model's finger parameter or as one instance each.
+    """One transistor, with its fingers as the model's finger parameter or as one instance each, and its
+    segments in series.
 
     SKY130's models take no finger count and have no bin for one instance over 1,000 um wide, so a device
-    is netlisted finger by finger, each with the junctions that Magic extracts from its layout.
+    is netlisted finger by finger, each with the junctions that Magic extracts from its layout. A device
+    longer than the models' longest bin is drawn as equal segments in series, each of length l.
     """
+    drain, gate, source, bulk = nets.split()
+    segments = item.get("segments", 1)
+    if segments < 1 or segments != int(segments):
+        raise ValueError(f"{name}: a device needs a whole count of one or more segments, not {segments}")
+    ends = [source] + [f"{name}_s{index}" for index in range(1, segments)] + [drain]
+    lines = []
+    for index in range(segments):
+        label = name if segments == 1 else f"{name}_{index}"
+        lines.append(fingered(kit, label, f"{ends[index + 1]} {gate} {ends[index]} {bulk}", item))
+    return "\n".join(lines)
+
+
+def fingered(kit, name, nets, item):
     fingers = item.get("fingers", 1)
     if kits.kit(kit)["fingers_parameter"] or fingers == 1:
         return kits.device_line(kit, name, nets, item["model"], item["w"], item["l"], fingers)
@@ -41,11 +56,10 @@ def array_line(kit, name, entry):
     """
     if "c0" in entry:
         return f"X{name} {entry['c0']} {entry['c1']} {entry['model']} w={entry['w']:.2f} l={entry['l']:.2f}"
-    nets = " ".join(entry[key] for key in "dgsb")
-    line = kits.device_line(kit, name, nets, entry["model"], entry["w"], entry["l"])
+    lines = device(kit, name, " ".join(entry[key] for key in "dgsb"), entry).splitlines()
     if entry["count"] > 1:
-        line += f" mult={entry['count']} m={entry['count']}"
-    return line
+        lines = [f"{line} mult={entry['count']} m={entry['count']}" for line in lines]
+    return "\n".join(lines)
 
 
 def render_cell(cell, sizing, source):

@@ -26,24 +26,27 @@ class BenchError(RuntimeError):
 
 
 def read(path, second="i4"):
-    """Rows of (iin, ib, i2, i4 or i5) from ngspice's wrdata with a single scale and vector names."""
+    """Rows of (iin, ib, i2, i4 or i5) from ngspice's wrdata with a single scale and vector names, or of
+    (iin, ib, isum) for the squarer cell's summed output."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no sweep data; the deck did not write it")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise BenchError(f"{path}: empty")
+    names = ["ib", "isum"] if second == "isum" else ["ib", "i2", second]
+    count = len(names) + 1
     head = [word.lower() for word in lines[0]]
-    if len(head) != 4 or head[1:] != ["ib", "i2", second]:
-        raise BenchError(f"{path}: the header is {' '.join(lines[0])!r}, not a sweep scale, ib, i2 and {second}")
+    if head[1:] != names:
+        raise BenchError(f"{path}: the header is {' '.join(lines[0])!r}, not a sweep scale, {', '.join(names)}")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise BenchError(f"{path}: line {number} is not four numbers: {' '.join(words)!r}") from None
-        if len(values) != 4 or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}: line {number} is not four finite numbers: {' '.join(words)!r}")
+            raise BenchError(f"{path}: line {number} is not {count} numbers: {' '.join(words)!r}") from None
+        if len(values) != count or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}: line {number} is not {count} finite numbers: {' '.join(words)!r}")
         rows.append(tuple(values))
     return rows
 
@@ -100,10 +103,12 @@ def pick(values, how):
 
 
 def sweep_figures(rows, second="i4"):
-    """Figures of one sweep from its rows of (iin, ib, i2, i4), or of the squarer cell's (iin, ib, i2, i5).
+    """Figures of one sweep from its rows of (iin, ib, i2, i4), of (iin, ib, i2, i5), or of the squarer cell's
+    (iin, ib, isum) with second = "isum".
 
     Returns ib (A) and points, then i2_dev_pct, i4_dev_pct, isq_dev_pct (magnitudes), i2_zero_pct,
-    i4_zero_pct, sine_dev_pct and tri_dev_pct (signed).
+    i4_zero_pct, sine_dev_pct and tri_dev_pct (signed). The summed output gives isq_dev_pct, sum_zero_pct
+    (the sum at Iin = 0 against 2 IB), sine_dev_pct and tri_dev_pct.
     """
     if len(rows) < MIN_POINTS:
         raise BenchError(f"the sweep has {len(rows)} points; it needs {MIN_POINTS} or more")
@@ -132,6 +137,8 @@ def sweep_figures(rows, second="i4"):
         )
 
     square_edge = exact_square(2 * bias, bias)  # (2 sqrt 2 - 2) IB
+    if second == "isum":
+        return summed_figures(rows, bias, zero, currents, square_edge)
     cell = second == "i5"
     i2_dev, i4_dev, isq_dev = [], [], []
     for current_in, _, i2, i4 in rows:
@@ -168,6 +175,21 @@ def sweep_figures(rows, second="i4"):
     return found
 
 
+def summed_figures(rows, bias, zero, currents, square_edge):
+    """Figures of one sweep of the squarer cell's summed output I2 + I5."""
+    sums = [row[2] - 2 * bias for row in rows]
+    deviations = [100 * (square - exact_square(current_in, bias)) / square_edge
+                  for (current_in, *_), square in zip(rows, sums)]
+    found = {"ib": bias, "points": len(rows), "isq_dev_pct": pick(deviations, "magnitude"),
+             "sum_zero_pct": 100 * (zero[2] - 2 * bias) / (2 * bias)}
+    for shape, crest in WAVES.items():
+        wave = waveform(shape, crest * bias)
+        simulated = math.fsum(interpolate(currents, sums, x) for x in wave) / len(wave)
+        exact = math.fsum(exact_square(x, bias) for x in wave) / len(wave)
+        found[f"{shape}_dev_pct"] = 100 * (simulated - exact) / exact
+    return found
+
+
 def suffix(bias):
     """_ibN with N the loop current in nA, rounded half up."""
     return f"_ib{math.floor(bias * 1e9 + 0.5)}"
@@ -182,6 +204,10 @@ OVER_IB = [
     ("i2_zero_pct", "i2_zero_pct", "worst"),
     ("i4_zero_pct", "i4_zero_pct", "worst"),
 ]
+
+
+SUM_PER_IB = ["sine_dev_pct", "tri_dev_pct", "sum_zero_pct"]
+SUM_OVER_IB = [("isq_dev_pct", "isq_dev_pct", "greatest"), ("sum_zero_pct", "sum_zero_pct", "worst")]
 
 
 def combine(sweeps, second="i4"):
@@ -209,10 +235,11 @@ def combine(sweeps, second="i4"):
         raise BenchError(f"the sweeps have unequal point counts: {', '.join(map(str, counts))}")
 
     found = {}
+    per_ib, over_ib = (SUM_PER_IB, SUM_OVER_IB) if second == "isum" else (PER_IB, OVER_IB)
     for sweep in sweeps:
-        for name in PER_IB:
+        for name in per_ib:
             found[name.replace("i4", second) + suffix(sweep["ib"])] = sweep[name]
-    for name, source, how in OVER_IB:
+    for name, source, how in over_ib:
         found[name.replace("i4", second)] = pick((sweep[source] for sweep in sweeps), how)
     means = [sweep[f"{shape}_dev_pct"] for sweep in sweeps for shape in WAVES]
     found["mean_dev_min_pct"] = pick(means, "least")
@@ -236,10 +263,11 @@ def bench_figures(folder, count=SWEEPS, second="i4"):
 
 def main(argv=None):
     arguments = list(argv if argv is not None else sys.argv[1:])
-    # "cell": the squarer cell's sweeps, with I5 of the outward loop in place of the loop cell's I4
+    # "cell": sweeps with I5 of the outward loop in place of the loop cell's I4; "sum": the squarer cell's
+    # summed output I2 + I5
     second = "i4"
-    if arguments and arguments[0] == "cell":
-        second = "i5"
+    if arguments and arguments[0] in ("cell", "sum"):
+        second = "i5" if arguments[0] == "cell" else "isum"
         arguments = arguments[1:]
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:

@@ -2,8 +2,10 @@
 
 The matched groups keep the sizing's units. Every mirror of the input conveyor is a low-voltage cascode
 mirror: the diode and its copies each have a cascode on a common bias, so that the lower devices of a
-mirror sit at one drain voltage. The sense copies are cascoded from a bias set at the loop's middle current,
-and the followers, bias stacks, trickle sources and MIM units are sized here from the design choices below.
+mirror sit at one drain voltage. Both loops' D2 ports share one sense diode, whose copy is cascoded from a
+replica branch that the filter sinks with a copy of the sum, so that the copy sits at the diode's drain
+voltage at every current. The followers, bias stacks, trickle sources and MIM units are sized here from the
+design choices below.
 """
 
 import math
@@ -19,42 +21,66 @@ CIRCUIT = {
         "follower_p": (100.0, 1.0),
         "bias_diode": (40.0, 1.0),
         "cascode_l": 0.5,
-        "sense_cascode_l": 1.0,
+        "finger_max_um": None,
         # The cascode bias branches carry Iq / 16. The pmos bias stack has a long low-threshold diode, because two
         # pfet_01v8 diodes in series leave the cascodes no headroom at ss.
         "bias_share": 16,
         "pmos_bias_diode": (0.42, 20.0),
-        # the sense cascodes' bias matches D2 at this loop current
-        "sense_centre_a": 35e-9,
+        # 0.08 to 0.14 nA from the Iq / 16 bias diode over the corners (one-off operating points)
+        "startup_pull": (0.42, 5.0),
         "trickle_width": 0.42,
         # A 0.42 um wide pfet_01v8 carries about ten times the current that its W/L over the 40/1 bias diode
         # gives (0.95 to 1.5 nA for 0.1 nA in the schematic runs), so the trickle chains are ten times longer.
         "trickle_narrow": 10.0,
         "length_max": 20.0,
         "mim_units": 4,
-        "cascode_nmos_unit": (10.0, 1.0),
+        # wide enough to leave the sense copy's cascode its 4 V_T + 50 mV at ss above the summing diode
+        "cascode_nmos_unit": (25.0, 0.5),
     },
+}
+
+# The sense path and the summing diode's cascodes, on every kit the sizing checks. A kit's full table above
+# carries the same entries.
+SENSE = {
+    "sky130": {"summing_cascode": True,
+               **{key: CIRCUIT["sky130"][key] for key in ("nmos", "cascode_nmos_unit", "finger_max_um")}},
+    # At 1.14 V the thick-oxide Ns leaves no room for a diode-connected cascode over it, so the summing
+    # diode is plain and its copies take a low-voltage cascode.
+    "sg13g2": {"summing_cascode": False, "nmos": "sg13_lv_nmos", "cascode_nmos_unit": (25.0, 0.5),
+               "finger_max_um": 10.0},
 }
 
 CELLS = ("input_stage", "squarer", "lp_filter", "rms_converter")
 
 PORTS = {
     "input_stage": ["IIN", "XI", "YI", "IBIAS", "VCL", "VREF", "VDD", "VSS"],
-    "squarer": ["XI", "YI", "BI", "BO", "VCL", "S2", "S5", "VDD", "VSS"],
-    "lp_filter": ["SUM", "BI", "BO", "IOUT", "IBIAS", "VDD", "VSS"],
+    "squarer": ["XI", "YI", "BI", "BO", "VCL", "SUM", "VDD", "VSS"],
+    "lp_filter": ["SUM", "VCL", "BI", "BO", "IOUT", "IBIAS", "VDD", "VSS"],
     "rms_converter": ["IIN", "IOUT", "IBIAS", "VREF", "VDD", "VSS"],
 }
 
 
-def item(model, width, length, d, g, s, b, count=1):
+def item(model, width, length, d, g, s, b, count=1, segments=1, fingers=1):
     if count < 1 or count != int(count):
         raise ValueError(f"a device needs a whole count of one or more units, not {count}")
-    return {"model": model, "w": round(width, 3), "l": round(length, 3), "count": int(count), "d": d, "g": g, "s": s,
-            "b": b}
+    entry = {"model": model, "w": round(width, 3), "l": round(length, 3), "count": int(count), "d": d, "g": g, "s": s,
+             "b": b}
+    if segments != 1:
+        entry["segments"] = int(segments)
+    if fingers != 1:
+        entry["fingers"] = int(fingers)
+    return entry
 
 
-def unit(group, d, g, s, b, count=1):
-    return item(group["model"], group["w"], group["l"], d, g, s, b, count)
+def unit(group, d, g, s, b, count=1, scale=1.0):
+    return item(group["model"], group["w"] * scale, group["l"], d, g, s, b, count, group.get("segments", 1),
+                group.get("fingers", 1))
+
+
+def fingers_for(width, table):
+    """Fingers of at most the kit's widest finger."""
+    widest = table.get("finger_max_um") or math.inf
+    return max(1, math.ceil(width / widest - 1e-9))
 
 
 def input_stage(table, groups, iq):
@@ -80,16 +106,12 @@ def input_stage(table, groups, iq):
         "Nb2": item(n, bottom["w"], cascode, "VCN", "VCN", "VCNM", "VSS"),
         "Nb1": unit(bottom, "VCNM", "VCNM", "VSS", "VSS"),
         "Nbs": unit(bottom, "VCP", "VCNM", "VSS", "VSS"),
-        "Nbl": unit(bottom, "VCL", "VCNM", "VSS", "VSS"),
+        # About 0.1 nA out of the sense replica's VCL. Without it the replica can rest with VCL at VDD and
+        # the sense copy off, since the replica's sink is a copy of the sum that the copy delivers.
+        "Nsu": item(n, *table["startup_pull"], "VCL", "VCNM", "VSS", "VSS"),
         "Pb1": item(lvt, *table["pmos_bias_diode"], "VCPM", "VCPM", "VDD", "VDD"),
         "Pb2": item(lvt, top["w"], cascode, "VCP", "VCP", "VCPM", "VDD"),
     }
-
-    # sense cascode bias: a diode of the sense unit scaled to the bias current, over a scaled cascode
-    sense = groups["sense"]
-    scale = iq / share / table["sense_centre_a"]
-    devices["Pl1"] = item(sense["model"], sense["w"] * scale, sense["l"], "VCLM", "VCLM", "VDD", "VDD")
-    devices["Pl2"] = item(sense["model"], sense["w"] * scale, table["sense_cascode_l"], "VCL", "VCL", "VCLM", "VDD")
 
     # low-voltage cascode mirrors: (name, group, input, output, polarity)
     mirrors = [("Ptn", top, "TOP", "TOP", -1), ("Pxn", top, "TOP", "XI", -1), ("Pyn", top, "TOP", "FN", -1),
@@ -104,23 +126,27 @@ def input_stage(table, groups, iq):
     return devices
 
 
-def squarer(table, groups):
-    sense = groups["sense"]
-    length = table["sense_cascode_l"]
+def squarer(table, groups, sense):
+    """Both loops on one sense diode PS; its copy PC drives SUM through the cascode PCk, whose gate VCL is set
+    by the replica PL over PLk that the filter sinks with a copy of the sum."""
+    unit_group = groups["sense"]
+    cascode_w, cascode_l = sense["cascode_w"], sense["cascode_l"]
+    share = sense["replica_share"]
     devices = {
-        "P2": unit(sense, "D2I", "D2I", "VDD", "VDD"),
-        "P5": unit(sense, "D2O", "D2O", "VDD", "VDD"),
-        "P2c": unit(sense, "P2c_m", "D2I", "VDD", "VDD"),
-        "P2ck": item(sense["model"], sense["w"], length, "S2", "VCL", "P2c_m", "VDD"),
-        "P5c": unit(sense, "P5c_m", "D2O", "VDD", "VDD"),
-        "P5ck": item(sense["model"], sense["w"], length, "S5", "VCL", "P5c_m", "VDD"),
+        "PS": unit(unit_group, "S", "S", "VDD", "VDD"),
+        "PC": unit(unit_group, "PC_m", "S", "VDD", "VDD"),
+        "PCk": item(unit_group["model"], cascode_w, cascode_l, "SUM", "VCL", "PC_m", "VDD",
+                    fingers=fingers_for(cascode_w, table)),
+        "PL": unit(unit_group, "PL_m", "PL_m", "VDD", "VDD", scale=share),
+        "PLk": item(unit_group["model"], cascode_w * share, cascode_l, "VCL", "VCL", "PL_m", "VDD",
+                    fingers=fingers_for(cascode_w * share, table)),
     }
-    instances = {"Xin": ("tl_loop", ["BI", "XI", "D2I", "VSS", "VSS", "VSS"]),
-                 "Xout": ("tl_loop", ["BO", "YI", "D2O", "VSS", "VSS", "VSS"])}
+    instances = {"Xin": ("tl_loop", ["BI", "XI", "S", "VSS", "VSS", "VSS"]),
+                 "Xout": ("tl_loop", ["BO", "YI", "S", "VSS", "VSS", "VSS"])}
     return devices, instances
 
 
-def lp_filter(table, groups, units, iq, trickle, k, mim):
+def lp_filter(table, groups, units, iq, trickle, k, mim, sense):
     n = table["nmos"]
     delivery, array = groups["delivery"], groups["filter"]
     cascode_w, cascode_l = table["cascode_nmos_unit"]
@@ -133,6 +159,8 @@ def lp_filter(table, groups, units, iq, trickle, k, mim):
         "Ns": unit(delivery, "NSM", "NSM", "VSS", "VSS", units["sum"]),
         "Nfc": item(n, cascode_w, cascode_l, "F", "SUM", "NFM", "VSS", units["delivery"]),
         "Nf": unit(delivery, "NFM", "NSM", "VSS", "VSS", units["delivery"]),
+        # The sense replica's sink, a copy of the sum. It sets a gate voltage only, so it needs no cascode.
+        "Nl": unit(delivery, "VCL", "NSM", "VSS", "VSS", sense["replica_units"]),
         # F array: Mf1 and the subtraction as diodes, the IB copies and the trimmed output
         "Mf1": unit(array, "F", "F", "VDD", "VDD", units["mf1"]),
         "Msub": unit(array, "F", "F", "VDD", "VDD", units["subtraction"]),
@@ -150,7 +178,7 @@ def lp_filter(table, groups, units, iq, trickle, k, mim):
             devices[f"{name}_{index}"] = item(table["pmos"], width, length / segments, nodes[index + 1], "IBIAS",
                                               nodes[index], "VDD")
     side = math.sqrt(mim["area_um2"] / table["mim_units"])
-    for index in range(table["mim_units"]):
+    for index in range(table["mim_units"] if mim["area_um2"] > 0 else 0):
         devices[f"C{index}"] = {"model": mim["model"], "w": round(side, 2), "l": round(side, 2), "c0": "F", "c1": "VDD"}
     return devices
 
@@ -162,15 +190,17 @@ def build(kit, converter, loop_ports):
     table = CIRCUIT[kit]
     groups, units = converter["groups"], converter["units"]
     iq, trickle, k = converter["iq_a"], converter["trickle_a"], converter["k"]
-    square_devices, square_instances = squarer(table, groups)
+    sense = converter["sense"]
+    square_devices, square_instances = squarer(table, groups, sense)
     cells = {
         "input_stage": {"devices": input_stage(table, groups, iq), "instances": {}},
         "squarer": {"devices": square_devices, "instances": square_instances},
-        "lp_filter": {"devices": lp_filter(table, groups, units, iq, trickle, k, converter["mim"]), "instances": {}},
+        "lp_filter": {"devices": lp_filter(table, groups, units, iq, trickle, k, converter["mim"], sense),
+                      "instances": {}},
         "rms_converter": {"devices": {}, "instances": {
             "Xinput": ("input_stage", ["IIN", "XI", "YI", "IBIAS", "VCL", "VREF", "VDD", "VSS"]),
-            "Xsquarer": ("squarer", ["XI", "YI", "BI", "BO", "VCL", "SUM", "SUM", "VDD", "VSS"]),
-            "Xfilter": ("lp_filter", ["SUM", "BI", "BO", "IOUT", "IBIAS", "VDD", "VSS"])}},
+            "Xsquarer": ("squarer", ["XI", "YI", "BI", "BO", "VCL", "SUM", "VDD", "VSS"]),
+            "Xfilter": ("lp_filter", ["SUM", "VCL", "BI", "BO", "IOUT", "IBIAS", "VDD", "VSS"])}},
     }
     for name, cell in cells.items():
         cell["ports"] = PORTS[name]

@@ -15,7 +15,7 @@ import numpy as np
 
 from .. import kits, netlist, spice
 from ..probes import mismatch
-from . import circuit, equations, loop, model, poles, slope, statistics
+from . import circuit, equations, loop, model, poles, sense, slope, statistics
 from .loop import thermal_voltage
 
 TYPICAL_C = 27.0
@@ -37,6 +37,12 @@ DESIGN = {
         "pmos_density_a": 1.32e-9,
         "conveyor_loss": 0.004,
         "layout_factor": 2.0,
+        # one sense diode for both loops, held at 4 V_T or more at ff and 85 C by its low W/L
+        "sense_role": "pmos_lvt",
+        "sense_aspect": 2.5,
+        # The copy's cascode and its replica sit at a low W/L as well, so that the diode-connected replica
+        # stays at 4 V_T or more at ff and its drain tracks the copy's.
+        "sense_cascode": (20.0, 10.0),
         "mim": {"model": "sky130_fd_pr__cap_mim_m3_1", "farad_um2": 2.0e-15, "corner": {"tt": 1.0, "ss": 1.115,
                                                                                       "ff": 0.89}},
     },
@@ -56,6 +62,10 @@ DESIGN = {
         "pmos_density_a": 5e-9,
         "conveyor_loss": 0.004,
         "layout_factor": 2.0,
+        "sense_role": "pmos",
+        "sense_aspect": 3.0,
+        "sense_area_cap_um2": 500.0,
+        "sense_cascode": (20.0, 10.0),
         "mim": {"model": "cap_cmim", "farad_um2": 1.5e-15, "corner": {"tt": 1.0, "ss": 1.1, "ff": 0.9}},
     },
 }
@@ -151,9 +161,8 @@ def device_list(n, units):
     for side, term in (("in", "loop_in"), ("out", "loop_out")):
         for name, sign in (("M1", 1), ("M3", 1), ("M2", -1), ("M4", -1)):
             devices.append((f"{name}_{side}", "loop", 1, {term: sign}))
-    for name, sign, term in (("P2", -1, "sense_in"), ("P2c", 1, "sense_in"), ("P5", -1, "sense_out"),
-                             ("P5c", 1, "sense_out")):
-        devices.append((name, "sense", 1, {term: sign}))
+    devices += [("PS", "sense", 1, {"sense_in": -1, "sense_out": -1}),
+                ("PC", "sense", 1, {"sense_in": 1, "sense_out": 1})]
     devices += [("Ns", "delivery", units["sum"], {"delivery": -1}),
                 ("Nf", "delivery", units["delivery"], {"delivery": 1})]
     devices += [("Mf1", "filter", units["mf1"], {"filter_diode": 1}),
@@ -217,21 +226,27 @@ def sigma_output(devices, gains, areas, figures):
 
 # geometry
 
-def unit_geometry(role_model, table, unit_area, aspect):
-    """W and L of one unit of a given gate area and W/L, with L held inside the model's range."""
+def unit_geometry(role_model, table, unit_area, aspect, series=False):
+    """W and L of one unit of a given gate area and W/L, with L held inside the model's range. A series unit
+    keeps its W/L past the longest bin as equal segments in series."""
     low = table["length_min_um"][role_model]
     high = table["length_max_um"] or math.inf
-    length = min(max(math.sqrt(unit_area / aspect), low), high)
-    width = max(unit_area / length, table["width_min_um"][role_model])
+    wanted = max(math.sqrt(unit_area / aspect), low)
+    segments = math.ceil(wanted / high - 1e-9) if series and wanted > high else 1
+    length = min(wanted / segments, high)
+    width = max(unit_area / (length * segments), table["width_min_um"][role_model])
     widest = table["finger_max_um"] or math.inf
     fingers = max(1, math.ceil(width / widest - 1e-9))
     finger = loop.round_up(width / fingers, 0.01)
-    return {"model": role_model, "w": round(finger * fingers, 3), "l": round(loop.round_up(length, 0.01), 3),
+    unit = {"model": role_model, "w": round(finger * fingers, 3), "l": round(loop.round_up(length, 0.01), 3),
             "fingers": fingers}
+    if segments > 1:
+        unit["segments"] = segments
+    return unit
 
 
 def area_of(unit):
-    return unit["w"] * unit["l"]
+    return unit["w"] * unit["l"] * unit.get("segments", 1)
 
 
 # ngspice probes of the sized devices
@@ -286,11 +301,12 @@ def centre_gain(errors):
     return 2 / (min(readings) + max(readings))
 
 
-def converter_at(design, xi_vt, capacitance, gain, iq, deviation, shape, n, errors=None, m=None):
+def converter_at(design, xi_vt, capacitance, gain, iq, deviation, shape, n, errors=None, m=None, nodes=()):
     points = deviation[shape]
     return model.Converter(m=design["m"] if m is None else m, n=n, gain=gain, trickle=design["trickle_a"],
                            capacitance=capacitance, xi_vt=xi_vt, conveyor_iq=iq,
-                           deviation=lambda ib, points=points: interpolate(points, ib), errors=errors or {})
+                           deviation=lambda ib, points=points: interpolate(points, ib), errors=errors or {},
+                           sense_nodes=tuple(nodes))
 
 
 def allocate_area(groups, area, caps=None):
@@ -326,6 +342,8 @@ PROBE_UM2 = 100.0
 IQ_STUDY = (20e-9, 30e-9, 45e-9, 60e-9, 90e-9)
 # The first trim, the aspect ratios and the capacitance probes take this bias before the study picks Iq.
 REFERENCE_IQ = 45e-9
+# The sense replica's sink is about this share of the summing diode's units.
+REPLICA_SHARE = 0.2
 # divider ratios with a measured loop deviation (the ratio study)
 M_STUDY = (0.5, 1.0)
 AREA_STUDY = (0.25, 0.5, 1.0, 2.0, 4.0)
@@ -471,11 +489,15 @@ def size(spec, sizing, rows, design=None):
         nodes = pole_nodes(design["mux_farad"], c_x, per_area, unit_area)
         return poles.output_loss(shape, peak, spec.f_min_hz, ib, iq, xi_vt, nodes)
 
+    # On SG13G2 the thin-oxide sense devices' gate current at ff and 85 C grows with their area and is taken
+    # from the sum, so their area is capped.
+    fixed_caps = {"sense": design["sense_area_cap_um2"]} if "sense_area_cap_um2" in design else {}
+
     def point_at(iq, cap):
         typical = converter_at(design, 0.04, 1e-10, first_gain, iq, deviation["tt"], mc_shape, n)
         per_device = device_gains(devices, term_gains(typical, mc_shape, mc_peak))
         mean = model.relative_error(typical, mc_shape, mc_peak)
-        caps = {group: cap for group in CONVEYOR_GROUPS}
+        caps = {**fixed_caps, **{group: cap for group in CONVEYOR_GROUPS}}
         chosen = budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=caps,
                         gate_area=gate_limit)
         return {**chosen, "per_device": per_device, "mean": mean}
@@ -524,15 +546,16 @@ def size(spec, sizing, rows, design=None):
         entry = {"m": ratio, "spread": max(spread) - min(spread), "ib_low": low_ib, "cap": ratio_cap}
         if ratio_cap is not None:
             chosen = budget(spec, ratio_devices, ratio_gains, devices_loop, figures, models, ratio_mean,
-                            caps={group: ratio_cap for group in CONVEYOR_GROUPS}, gate_area=gate_limit)
+                            caps={**fixed_caps, **{group: ratio_cap for group in CONVEYOR_GROUPS}},
+                            gate_area=gate_limit)
             entry.update(loss=loss_at(iq, chosen["unit_area"], ib=low_ib), sigma=chosen["sigma"],
                          p_run=chosen["p_run"], p_pass=chosen["p_pass"])
         ratios.append(entry)
 
     # final trim with the poles at every corner
     per_device, point = best["per_device"], best
-    geometry = {group: unit_geometry(models[group], table, point["unit_area"][group], aspects[group])
-                for group in point["unit_area"]}
+    geometry = {group: unit_geometry(models[group], table, point["unit_area"][group], aspects[group],
+                                     series=group == "sense") for group in point["unit_area"]}
     drawn_unit = {group: area_of(unit) for group, unit in geometry.items()}
     filter_unit = geometry["filter"]
     xi_filter, leak_filter = {}, {}
@@ -565,28 +588,45 @@ def size(spec, sizing, rows, design=None):
     rows.add("output units", "round(N a (1 + g))", {"N a": (n * mf1_units, "units")}, units["output"], "",
              limit=("~", n * mf1_units * wanted), passed=abs(gain / wanted - 1) <= 0.5 / (n * mf1_units))
 
-    # capacitor
+    # sense and summing nodes between the loops and F, for the ripple
     tt_celsius, tt_supply = conditions["tt"]
     xi_vt = xi_filter["tt"] * thermal_voltage(tt_celsius)
-    c_eq17, capacitance = capacitor(largest_rms, xi_vt, spec.f_min_hz, spec.ripple_pp, n, design["margin"])
+    iu_high = model.fixed_point(converter_at(design, xi_vt, 1e-10, first_gain, iq, deviation["tt"], "sine", n),
+                                "sine", high_peak)
+    sense_path = sense_design(design, units)
+    nodes = sense_nodes(spec, geometry, units, sense_path, conditions, m * iu_high, high_peak)
+    for name, (farad, node_xi_vt) in zip(("S", "Ns"), nodes):
+        rows.add(f"C node {name}", "AC probe of the sized diode and its copies at tt, 100 nA peak",
+                 {"xi V_T": (node_xi_vt * 1e3, "mV")}, farad * 1e12, "pF")
+
+    # capacitor: eq. 17 as printed, scaled by the closed loop's capacitance for 1 % over the fc / f rule's
+    c_eq17, rule = capacitor(largest_rms, xi_vt, spec.f_min_hz, spec.ripple_pp, n, 1.0)
+    c_fc = largest_rms / (n * xi_vt * 2 * math.pi * spec.f_min_hz * spec.ripple_pp)
+    wanted = max(model.capacitance_for(converter_at(design, xi_vt, c_fc, first_gain, iq, deviation["tt"], shape, n,
+                                                    nodes=nodes), shape, high_peak, spec.f_min_hz, spec.ripple_pp)
+                 for shape in model.SHAPES)
+    scale = wanted / c_fc
+    capacitance = rule * scale * design["margin"]
     rows.add("xi Mf1, tt", equations.text(equations.SLOPE) + ", one unit of the F array as used", {"T": (tt_celsius, "C")},
              xi_filter["tt"], "")
     rows.add("C_eq17", "eq. 17: " + equations.text(equations.EQ17),
              {"I_rms,max": (largest_rms, "A"), "xi V_T": (xi_vt * 1e3, "mV"), "f_min": (spec.f_min_hz, "Hz")},
              c_eq17 * 1e12, "pF")
-    rows.add("C", equations.text(equations.CAPACITOR), {"r_pp": (spec.ripple_pp, ""), "N": (n, ""),
-             "margin": (design["margin"], "")}, capacitance * 1e12, "pF")
-    iu_high = model.fixed_point(converter_at(design, xi_vt, capacitance, first_gain, iq, deviation["tt"], "sine", n),
-                                "sine", high_peak)
+    rows.add("rho", "closed loop's C for 1 % at tt, with the sense and summing nodes, over the fc / f rule's "
+             "I_rms / (N xi V_T 2 pi f_min r_pp)", {"C for 1 %": (wanted * 1e12, "pF"), "rule": (c_fc * 1e12, "pF")},
+             scale, "")
+    rows.add("C", equations.text(equations.CAPACITOR) + " x rho", {"r_pp": (spec.ripple_pp, ""), "N": (n, ""),
+             "rho": (scale, ""), "margin": (design["margin"], "")}, capacitance * 1e12, "pF")
+    # The F array's gates may already give more than C, and then no MIM is drawn.
+    f_gates = gate_capacitance(spec, table, geometry, units, conditions, n, mf1_units, largest_rms)
+    mim_area = max(capacitance - f_gates, 0.0) / design["mim"]["farad_um2"]
+    rows.add("C gates on F", "AC probe of the F array and Nf at tt", {}, f_gates * 1e12, "pF")
+    rows.add("MIM area", "max(C - C gates, 0) / C_area", {"C_area": (design["mim"]["farad_um2"] * 1e15, "fF/um2")},
+             mim_area, "um2")
+    capacitance = max(capacitance, f_gates)
+    rows.add("C on F", "max(C, C gates), tt", {}, capacitance * 1e12, "pF")
     rows.add("w_c", "eq. 16: " + equations.text(equations.EQ16_FILTER) + ", with I_out / N in the filter",
              {"I_out": (iu_high, "A"), "N": (n, "")}, iu_high / n / (xi_vt * capacitance), "rad/s")
-    f_gates = gate_capacitance(spec, table, geometry, units, conditions, n, mf1_units, largest_rms)
-    mim_area = (capacitance - f_gates) / design["mim"]["farad_um2"]
-    if mim_area <= 0:
-        raise ValueError("the gates on F alone give more than C")
-    rows.add("C gates on F", "AC probe of the F array and Nf at tt", {}, f_gates * 1e12, "pF")
-    rows.add("MIM area", "(C - C gates) / C_area", {"C_area": (design["mim"]["farad_um2"] * 1e15, "fF/um2")},
-             mim_area, "um2")
 
     def capacitance_at(corner):
         return mim_area * design["mim"]["farad_um2"] * design["mim"]["corner"][corner] + f_gates
@@ -594,7 +634,7 @@ def size(spec, sizing, rows, design=None):
     def converter_for(corner, shape, errors=None):
         celsius = conditions[corner][0]
         return converter_at(design, xi_filter[corner] * thermal_voltage(celsius), capacitance_at(corner), gain, iq,
-                            deviation[corner], shape, n, errors)
+                            deviation[corner], shape, n, errors, nodes=nodes)
 
     # accuracy at every corner, shape and amplitude
     errors = {}
@@ -683,8 +723,12 @@ def size(spec, sizing, rows, design=None):
     judged = diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_low, low_peak, high_peak,
                          conditions, rows)
 
+    # the summed sense path: every device's drain voltage at ss and the copy's drain at every corner
+    sense_found = sense.check(spec, sizing, geometry, sense_path, units, conditions, ib_low, m * largest_rms, rows)
+
     # supply current and headroom
-    supply_current = {corner: supply_at(converter_for(corner, "sine"), high_peak, iq, design["trickle_a"], k)
+    supply_current = {corner: supply_at(converter_for(corner, "sine"), high_peak, iq, design["trickle_a"], k,
+                                        sense_path["replica_share"])
                       for corner in kits.CORNERS}
     for corner, value in supply_current.items():
         rows.add(f"supply current, {corner}", "sum of the branch means, 100 nA peak sine", {}, value * 1e6, "uA",
@@ -714,7 +758,7 @@ def size(spec, sizing, rows, design=None):
         "m": m, "n": n, "k": k, "units": units, "gain": gain, "iq_a": iq, "trickle_a": design["trickle_a"],
         "capacitance_f": capacitance, "c_eq17_f": c_eq17, "mim": {"model": design["mim"]["model"],
                                                                   "area_um2": mim_area},
-        "gates_on_f_f": f_gates, "c_x_f": c_x, "mux_f": design["mux_farad"],
+        "gates_on_f_f": f_gates, "c_x_f": c_x, "mux_f": design["mux_farad"], "sense": sense_path,
         "groups": {group: {**unit, "unit_area_um2": point["unit_area"][group]} for group, unit in geometry.items()},
         "devices": {name: {"group": role, "units": count, "gain": per_device[name], "area_um2": point["areas"][name]}
                     for name, role, count, _ in devices},
@@ -727,6 +771,7 @@ def size(spec, sizing, rows, design=None):
             "mismatch": {"sigma": point["sigma"], "mean": mean, "p_run": within, "p_pass": p_pass,
                          "p_run_drawn": drawn_run},
             "timing": timing, "diodes": judged, "area_um2": area, "gate_area_um2": gate_area,
+            "sense_path": sense_found,
         },
         "study": {"iq": [{key: entry.get(key) for key in ("iq", "cap", "input_loss", "sigma", "p_run", "p_pass")}
                          for entry in study], "area": trade, "m": ratios},
@@ -735,6 +780,38 @@ def size(spec, sizing, rows, design=None):
     sizing["benches"]["wide"] = wide_starts
     sizing["circuit"] = circuit.build(spec.kit, sizing["converter"], sizing["cells"]["tl_loop"]["ports"])
     return sizing
+
+
+def sense_nodes(spec, geometry, units, sense_path, conditions, ib, peak):
+    """(capacitance, xi V_T) of the sense node S and of the summing node at tt, carrying I2 + I5 at a sine of
+    the given peak: the diode and its copy on S, the summing diode Ns with its copies Nf and Nl on the other."""
+    celsius, supply = conditions["tt"]
+    current = float(np.mean(np.sqrt(model.wave("sine", peak, model.phases()) ** 2 + 4 * ib**2)))
+    table = circuit.SENSE[spec.kit]
+    sense_unit = geometry["sense"]
+    delivery = geometry["delivery"]
+    summing = dict(delivery, w=round(delivery["w"] * units["sum"], 3), fingers=delivery["fingers"] * units["sum"])
+    found = slope.slope_factors(spec.kit, "tt", celsius, supply, [
+        dict(name="PS", polarity=-1, current=current, vds=0.3, bulk="source", **sense_unit),
+        dict(name="Ns", polarity=1, current=current, vds=0.3, bulk="source", **summing)])
+    s_volts = supply - found["PS"]["vgs"]
+    s_parts = [("PS", sense_unit, "node node vdd vdd", {"vdd": supply}),
+               ("PC", sense_unit, "dc node vdd vdd", {"vdd": supply, "dc": s_volts - 0.01})]
+    copies = {"Nf": units["delivery"], "Nl": sense_path["replica_units"]}
+    n_parts = [("Ns", summing, "node node 0 0", {})]
+    n_parts += [(name, dict(delivery, w=round(delivery["w"] * count, 3), fingers=delivery["fingers"] * count),
+                 "dn node 0 0", {"dn": found["Ns"]["vgs"] + 0.01}) for name, count in copies.items()]
+    thermal = thermal_voltage(celsius)
+    return [(node_capacitance(spec, "tt", celsius, supply, s_volts, s_parts), found["PS"]["xi"] * thermal),
+            (node_capacitance(spec, "tt", celsius, supply, found["Ns"]["vgs"], n_parts), found["Ns"]["xi"] * thermal)]
+
+
+def sense_design(design, units):
+    """The copy's cascode, and the replica's sink as a whole count of summing-diode units."""
+    replica = max(1, round(REPLICA_SHARE * units["sum"]))
+    width, length = design["sense_cascode"]
+    return {"cascode_w": width, "cascode_l": length, "replica_units": replica,
+            "replica_share": replica / units["sum"]}
 
 
 def capacitor(largest_rms, xi_vt, f_min, ripple, n, margin):
@@ -776,7 +853,8 @@ def diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_
     celsius, supply = conditions["ff"]
     i_n, i_p = model.conveyor(high_peak, iq)
     least_follower = float(min(i_n, model.conveyor(-high_peak, iq)[1]))
-    least_sense = model.loop_current(low_peak, ib_low, 0.0, 0.0)
+    # The sense diode carries I2 + I5, whose least value over a period is 2 IB.
+    least_sense = 2 * ib_low
     least_filter = ib_low / (units["ib"])
 
     def whole(group, count):
@@ -785,7 +863,7 @@ def diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_
 
     diodes = {"Mf1": (whole("filter", units["mf1"] + units["subtraction"]),
                       least_filter * (units["mf1"] + units["subtraction"]) / units["mf1"] * units["mf1"]),
-              "P2": (geometry["sense"], least_sense), "Ns": (whole("delivery", units["sum"]), 2 * ib_low),
+              "PS": (geometry["sense"], least_sense), "Ns": (whole("delivery", units["sum"]), 2 * ib_low),
               "Ptn": (geometry["conveyor_top"], least_follower), "Nbp": (geometry["conveyor_bottom"], least_follower),
               "Nfn": (geometry["conveyor_flip_n"], least_follower), "Pfp": (geometry["conveyor_flip_p"], least_follower)}
     # Each copy sits at its diode's drain voltage, so a second run sets copy_vds to the first run's Vgs.
@@ -811,9 +889,10 @@ def diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_
     return judged
 
 
-def supply_at(converter, peak, iq, trickle, k):
-    """Mean supply current at a sine of the given peak: loops, sense and summing copies, F array, IB copies,
-    output, trickle branch and the conveyor's followers, copies and bias."""
+def supply_at(converter, peak, iq, trickle, k, replica=0.0):
+    """Mean supply current at a sine of the given peak: loops, sense diode and copy, the sense replica at its
+    share of the sum, F array, IB copies, output, trickle branch and the conveyor's followers, copies and
+    bias."""
     iu = model.fixed_point(converter, "sine", peak)
     ib = converter.m * iu
     iin = model.wave("sine", peak, model.phases())
@@ -822,6 +901,7 @@ def supply_at(converter, peak, iq, trickle, k):
     i_n, i_p = model.conveyor(iin, iq)
     branches = {
         "sense diodes and copies": 2 * float(np.mean(i2 + i5)),
+        "sense replica": replica * float(np.mean(i2 + i5)),
         "F array": iu / converter.n * (1 + 2 * k * converter.m * converter.n) + 2 * k * trickle,
         "IB copies": 2 * (ib + trickle),
         "output": converter.gain * iu,
@@ -902,8 +982,7 @@ def largest_currents(peak, largest_rms, iq, n, mf1_units, units, m):
 
 
 def group_aspects(design, loop_design, currents):
-    sense = loop_design["sense"]
-    return {"sense": sense["w"] / sense["l"], "filter": currents["filter"] / design["filter_density_a"],
+    return {"sense": design["sense_aspect"], "filter": currents["filter"] / design["filter_density_a"],
             "delivery": currents["delivery"] / design["nmos_density_a"],
             "conveyor_top": currents["conveyor"] / design["pmos_density_a"],
             "conveyor_flip_p": currents["conveyor"] / design["pmos_density_a"],
@@ -913,7 +992,7 @@ def group_aspects(design, loop_design, currents):
 
 def role_models(table, loop_design, design):
     nmos, pmos = table[loop_design["nmos_role"]], table[design["conveyor_pmos_role"]]
-    return {"sense": loop_design["sense"]["model"], "delivery": nmos, "filter": table[design["filter_role"]],
+    return {"sense": table[design["sense_role"]], "delivery": nmos, "filter": table[design["filter_role"]],
             "conveyor_top": pmos, "conveyor_flip_p": pmos, "conveyor_bottom": nmos, "conveyor_flip_n": nmos}
 
 

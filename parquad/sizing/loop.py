@@ -28,7 +28,8 @@ DESIGN = {
         "cascode_vds_vt": 4.5,
         "cascode_length_um": 0.5,
         "finger_max_um": {"nmos": 8.0, "pmos": 16.0, "cascode": 10.0},
-        "sense": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 75.0, "l": 8.0, "fingers": 1},
+        # The squarer's sense diode carries I2 + I5, so the bench holds D2 with half of it on I2 alone.
+        "sense": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 25.0, "l": 20.0, "fingers": 1},
     },
     "sg13g2": {
         "nmos_role": "nmos_thick",
@@ -36,10 +37,11 @@ DESIGN = {
         "pmos_density_a": 17e-9,
         "pmos_length_min_um": 2.5,
         "cascode_role": "nmos",
-        "cascode_ratio": 0.06,
+        # narrow enough to leave M2C the headroom that the summed sense diode takes at ss
+        "cascode_ratio": 0.004,
         "cascode_length_um": 4.0,
         "finger_max_um": {"nmos": 10.0, "pmos": 10.0, "cascode": 10.0},
-        "sense": {"model": "sg13_lv_pmos", "w": 40.0, "l": 1.0, "fingers": 4},
+        "sense": {"model": "sg13_lv_pmos", "w": 15.0, "l": 10.0, "fingers": 2},
     },
 }
 

@@ -2,36 +2,36 @@
 
 | Kit | Netlist | Corner | IB (nA) | Sine | Triangle | I2 at Iin = 0 | I4 at Iin = 0 | Command |
 |---|---|---|---|---|---|---|---|---|
-| sky130 | schematic | tt | 14 | -3.34 % | -3.23 % | +0.080 % | +0.078 % | `signoff sim signoff/rms_sky130.toml squarer --corner tt --schematic` |
-| sky130 | schematic | tt | 35 | -4.79 % | -4.66 % | +0.048 % | +0.048 % | `signoff sim signoff/rms_sky130.toml squarer --corner tt --schematic` |
-| sky130 | schematic | tt | 71 | -5.77 % | -5.62 % | +0.025 % | +0.024 % | `signoff sim signoff/rms_sky130.toml squarer --corner tt --schematic` |
-| sky130 | schematic | ss | 14 | -5.03 % | -4.91 % | -0.015 % | -0.015 % | `signoff sim signoff/rms_sky130.toml squarer --corner ss --schematic` |
-| sky130 | schematic | ss | 35 | -6.52 % | -6.38 % | -0.048 % | -0.048 % | `signoff sim signoff/rms_sky130.toml squarer --corner ss --schematic` |
-| sky130 | schematic | ss | 71 | -7.27 % | -7.10 % | -0.073 % | -0.073 % | `signoff sim signoff/rms_sky130.toml squarer --corner ss --schematic` |
-| sky130 | schematic | ff | 14 | -3.52 % | -3.48 % | -0.187 % | -0.865 % | `signoff sim signoff/rms_sky130.toml squarer --corner ff --schematic` |
-| sky130 | schematic | ff | 35 | -3.48 % | -3.39 % | -0.009 % | -0.280 % | `signoff sim signoff/rms_sky130.toml squarer --corner ff --schematic` |
-| sky130 | schematic | ff | 71 | -3.95 % | -3.84 % | +0.038 % | -0.098 % | `signoff sim signoff/rms_sky130.toml squarer --corner ff --schematic` |
-| sky130 | extracted | tt | 14 | -3.34 % | -3.23 % | +0.080 % | +0.078 % | `signoff sim signoff/rms_sky130.toml squarer --corner tt` |
-| sky130 | extracted | tt | 35 | -4.79 % | -4.66 % | +0.048 % | +0.048 % | `signoff sim signoff/rms_sky130.toml squarer --corner tt` |
-| sky130 | extracted | tt | 71 | -5.77 % | -5.62 % | +0.025 % | +0.024 % | `signoff sim signoff/rms_sky130.toml squarer --corner tt` |
-| sky130 | extracted | ss | 14 | -5.03 % | -4.91 % | -0.015 % | -0.015 % | `signoff sim signoff/rms_sky130.toml squarer --corner ss` |
-| sky130 | extracted | ss | 35 | -6.52 % | -6.38 % | -0.048 % | -0.048 % | `signoff sim signoff/rms_sky130.toml squarer --corner ss` |
-| sky130 | extracted | ss | 71 | -7.27 % | -7.10 % | -0.073 % | -0.073 % | `signoff sim signoff/rms_sky130.toml squarer --corner ss` |
-| sky130 | extracted | ff | 14 | -3.53 % | -3.48 % | -0.187 % | -0.854 % | `signoff sim signoff/rms_sky130.toml squarer --corner ff` |
-| sky130 | extracted | ff | 35 | -3.48 % | -3.39 % | -0.009 % | -0.276 % | `signoff sim signoff/rms_sky130.toml squarer --corner ff` |
-| sky130 | extracted | ff | 71 | -3.95 % | -3.84 % | +0.038 % | -0.095 % | `signoff sim signoff/rms_sky130.toml squarer --corner ff` |
-| sg13g2 | schematic | tt | 14 | -0.41 % | -0.40 % | +0.003 % | -0.012 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
-| sg13g2 | schematic | tt | 35 | -1.08 % | -1.05 % | +0.000 % | -0.007 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
-| sg13g2 | schematic | tt | 71 | -2.10 % | -2.06 % | -0.001 % | -0.005 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
-| sg13g2 | schematic | ss | 14 | -0.54 % | -0.53 % | -0.006 % | -0.011 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ss --schematic` |
-| sg13g2 | schematic | ss | 35 | -1.31 % | -1.28 % | -0.009 % | -0.012 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ss --schematic` |
-| sg13g2 | schematic | ss | 71 | -2.48 % | -2.43 % | -0.012 % | -0.014 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ss --schematic` |
-| sg13g2 | schematic | ff | 14 | -2.68 % | -2.61 % | +0.063 % | +0.063 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ff --schematic` |
-| sg13g2 | schematic | ff | 35 | -1.76 % | -1.72 % | -0.007 % | +0.012 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ff --schematic` |
-| sg13g2 | schematic | ff | 71 | -2.02 % | -1.98 % | -0.011 % | +0.004 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ff --schematic` |
+| sky130 | schematic | tt | 14 | -3.51 % | -3.41 % | +0.058 % | +0.056 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
+| sky130 | schematic | tt | 35 | -4.98 % | -4.85 % | +0.024 % | +0.024 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
+| sky130 | schematic | tt | 71 | -5.97 % | -5.82 % | -0.000 % | -0.001 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
+| sky130 | schematic | ss | 14 | -5.28 % | -5.17 % | -0.047 % | -0.047 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
+| sky130 | schematic | ss | 35 | -6.80 % | -6.66 % | -0.083 % | -0.083 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
+| sky130 | schematic | ss | 71 | -7.58 % | -7.42 % | -0.113 % | -0.113 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
+| sky130 | schematic | ff | 14 | -3.64 % | -3.60 % | -0.202 % | -0.880 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
+| sky130 | schematic | ff | 35 | -3.61 % | -3.52 % | -0.026 % | -0.296 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
+| sky130 | schematic | ff | 71 | -4.09 % | -3.97 % | +0.021 % | -0.115 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
+| sky130 | extracted | tt | 14 | -3.51 % | -3.41 % | +0.058 % | +0.056 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
+| sky130 | extracted | tt | 35 | -4.98 % | -4.85 % | +0.024 % | +0.024 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
+| sky130 | extracted | tt | 71 | -5.97 % | -5.82 % | -0.000 % | -0.001 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
+| sky130 | extracted | ss | 14 | -5.28 % | -5.17 % | -0.047 % | -0.047 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
+| sky130 | extracted | ss | 35 | -6.80 % | -6.66 % | -0.083 % | -0.083 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
+| sky130 | extracted | ss | 71 | -7.58 % | -7.42 % | -0.113 % | -0.113 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
+| sky130 | extracted | ff | 14 | -3.64 % | -3.60 % | -0.202 % | -0.869 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
+| sky130 | extracted | ff | 35 | -3.61 % | -3.52 % | -0.026 % | -0.292 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
+| sky130 | extracted | ff | 71 | -4.09 % | -3.98 % | +0.021 % | -0.113 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
+| sg13g2 | schematic | tt | 14 | -0.52 % | -0.51 % | -0.009 % | -0.022 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
+| sg13g2 | schematic | tt | 35 | -1.17 % | -1.15 % | -0.009 % | -0.015 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
+| sg13g2 | schematic | tt | 71 | -2.21 % | -2.16 % | -0.009 % | -0.012 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
+| sg13g2 | schematic | ss | 14 | -0.60 % | -0.59 % | -0.012 % | -0.015 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ss --schematic` |
+| sg13g2 | schematic | ss | 35 | -1.36 % | -1.33 % | -0.013 % | -0.014 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ss --schematic` |
+| sg13g2 | schematic | ss | 71 | -2.54 % | -2.49 % | -0.014 % | -0.014 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ss --schematic` |
+| sg13g2 | schematic | ff | 14 | -3.90 % | -3.84 % | -0.082 % | -0.011 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ff --schematic` |
+| sg13g2 | schematic | ff | 35 | -2.14 % | -2.11 % | -0.049 % | -0.010 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ff --schematic` |
+| sg13g2 | schematic | ff | 71 | -2.24 % | -2.20 % | -0.027 % | -0.004 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner ff --schematic` |
 
 | Kit | Netlist | Least mean deviation | Greatest | Spread | Centre for the trim | Worst I2 at Iin = 0 |
 |---|---|---|---|---|---|---|
-| sky130 | schematic | -7.27 % | -3.23 % | 4.04 % | -5.25 % | -0.187 % |
-| sky130 | extracted | -7.27 % | -3.23 % | 4.04 % | -5.25 % | -0.187 % |
-| sg13g2 | schematic | -2.68 % | -0.40 % | 2.29 % | -1.54 % | +0.063 % |
+| sky130 | schematic | -7.58 % | -3.41 % | 4.18 % | -5.50 % | -0.202 % |
+| sky130 | extracted | -7.58 % | -3.41 % | 4.18 % | -5.50 % | -0.202 % |
+| sg13g2 | schematic | -3.90 % | -0.51 % | 3.39 % | -2.20 % | -0.082 % |
