@@ -10,7 +10,7 @@ SIGNOFF := signoff/rms_sky130.toml signoff/rms_sg13g2.toml
 SIGNOFF_PATH := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 CORNERS := tt ss ff
 
-.PHONY: all check test signoff clean study sense-study loop-table ratio-study
+.PHONY: all check test signoff clean study crossings sense-study loop-table ratio-study converter-residual
 .SECONDARY:
 
 all: $(KITS:%=build/%/built)
@@ -42,6 +42,10 @@ check: test signoff
 study: $(STAMP)
 	$(PYTHON) -m parquad.study.loop --jobs 2
 
+# The SKY130 converter's accuracy and dynamics at the crossings that the corners leave out: doc/crossings.md.
+crossings: all
+	$(PYTHON) -m parquad.study.crossings --jobs 3
+
 # The sense-path candidates on the squarer cell, from the sizing in build/: doc/sense_study.md.
 sense-study: $(STAMP)
 	$(PYTHON) -m parquad.study.sense --jobs 3
@@ -64,6 +68,16 @@ loop-table: all
 # ratio table that the sizing reads for m other than 1.
 ratio-study: $(STAMP)
 	$(PYTHON) -m parquad.study.ratio sg13g2 sky130
+
+# The SKY130 converter's schematic reading over the sizing model's, which the sizing reads to centre its trim.
+# Run it after a change of the circuit, then size again.
+converter-residual: all
+	rm -rf build/residual
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml accuracy --corner $$corner --schematic \
+	    --out build/residual/$$corner > build/residual_$$corner.txt; \
+	done
+	$(PYTHON) -m parquad.study.residual sky130 build/residual
 
 clean:
 	rm -rf build

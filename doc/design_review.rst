@@ -4,7 +4,7 @@ Design review table
 The design review of the architecture found nine faults before any cell was built, a second set of
 cases came later from a reading of the plan, and a third round added findings 10 to 14. When the loop
 study changed the loop cell, a fresh reviewer with only the requirements, the plan and the change hunted
-faults in it, which gave findings 15 to 22, the converter's topology change gave findings 23 to 28, and the divider-ratio study gave findings 29 to 38. Each finding below names what the project does about it and
+faults in it, which gave findings 15 to 22, the converter's topology change gave findings 23 to 28, the divider-ratio study gave findings 29 to 38, and the summed sense path gave findings 39 to 47. Each finding below names what the project does about it and
 the test or run that covers it. "Open" means that the part it concerns is not built yet; the matching row
 of ``signoff/pending`` says what will cover it.
 
@@ -364,9 +364,10 @@ findings 30 and 31 both kits stay at m = 1, and m = 0.5 stands in doc/sizing.md 
      - At m = 0.5 the SG13G2 sense diode conducts 6.4 nA at Vsg = 0 at ff and 85 C, more than the loop
        current at zero input (4.87 nA), and a copy at the diode's own drain voltage moves by 3.2 % per
        mV there and 16 % per mV at the crest.
-     - Both kits keep m = 1, where the sense diode already misses its check at ff (20 mV at 4.8 nA on
-       SG13G2). The sense diodes need a level shift or a much lower W/L before m can fall.
-     - ``parquad:sizing:<kit>:diode_p2_ff``.
+     - Both kits keep m = 1. The sense path was then redrawn with one diode for both loops (review of the
+       sense-path change below), which sits at 145 mV (SKY130) and 147 mV (SG13G2) at ff and 85 C at
+       m = 1. m = 0.5 was not sized again.
+     - ``parquad size`` (row "diode PS, ff"). m = 0.5: open.
    * - 31
      - With the gates of M3 and M4 on VSS, x sits at 81 mV at zero input and 36 mV at the triangle's
        crest at ff, where the conveyor's sg13_hv_nmos copy carries 0.94 and 0.70 of its current.
@@ -411,6 +412,90 @@ Checked and found to hold: the pole at x at 4.87 nA (378 kHz), Mf1 at 0.32 nA at
 within 0.25 %), the leakage into F at ff (0.8 % of the diode current), the sense path's headroom at ss
 (540 mV left against 262 mV), the start from an empty capacitor at every corner, and the note's yield
 arithmetic and eq. 17.
+
+Review of the sense-path change
+------------------------------
+
+The sense path was redrawn with one diode PS for both loops, whose copy PC reaches the summing diode
+through a cascode biased by a replica of the sum (doc/sense_path.md). A fresh reviewer got the
+requirements, the plan and a note of the change, without the repository, and hunted faults with short
+ngspice decks of its own sizes (the sense path, the replica, Ns and a bare loop stack, never the whole
+cell) and two Python models. Its decks and findings stayed outside the repository. We then checked each
+finding against the product's netlist as noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 39
+     - The replica branch has a second state with VCL at VDD and the copy's cascode off, since the
+       replica's sink copies what the copy delivers. A supply ramp from discharged nodes ended there at
+       ss and tt on SKY130 and at ss on SG13G2 in the reviewer's decks, while a DC operating point finds
+       the working state.
+     - Nsu, an nfet_01v8 0.42/5 um copy of the input stage's Iq / 16 bias diode, pulls 0.08 to 0.14 nA
+       out of VCL (one-off operating points at tt, ss and ff). The reviewer's decks reached 90 % of the
+       sum within 4 ms with 100 pA.
+     - The dynamics bench's start from an empty capacitor passes at every corner, but starts from an
+       operating point. A release of VCL from VDD in a bench: open,
+       ``parquad:review:replica_startup``.
+   * - 40
+     - An sg13_lv_nmos summing diode sits at 7.5 to 58 mV at 21 nA at ff and 85 C, and its copies read 1.4
+       to 7.6 times their share.
+     - The summing diode Ns, its copy Nf and the replica's sink stay sg13_hv_nmos units, as the sizing
+       drew them. The diode check holds Ns at 2 IB at ff and 85 C on both kits.
+     - ``parquad size`` (row "diode Ns, ff").
+   * - 41
+     - The junction leakage of the loops' cascode drains on S is drawn through the diode and copied as
+       signal (estimated +1.9 % at 20 nA peak for the reviewer's 91.7 um cascodes).
+     - The SKY130 netlist carries every junction with the area that Magic extracts, so the schematic
+       sees it. The squarer cell's sum at zero input reads -0.35 % of 2 IB at ff and 14 nA, and the
+       trim is centred on the converter's readings with it.
+     - ``squarer`` bench (``sum_zero_pct``), ``accuracy`` bench at ff.
+   * - 42
+     - The copy's drain follows the diode's only near the sense diode's density: a short, wide cascode
+       leaves the replica's cascode under 4 V_T at ff, and the copy reads up to 1.3 % high.
+     - PCk and PLk are pfet_01v8_lvt 20/10 um on SKY130 and sg13_lv_pmos 20/10 um on SG13G2, and PLk is
+       scaled with the replica's share. The sizing holds the copy's drain within V_T of the diode's
+       at tt, ss and ff (within 9 mV on both kits).
+     - ``parquad size`` (rows "copy drain, ...").
+   * - 43
+     - On SG13G2 at ss, 0 C and 1.14 V, a cascoded summing diode leaves the copy's cascode 9 mV over
+       4 V_T + 50 mV, and the replica's sink no room for a cascode.
+     - The replica's sink has no cascode on either kit (it only sets a gate voltage). On SG13G2 the
+       summing diode is planned plain, without the diode-connected cascode that SKY130 uses, which
+       leaves PCk 288 mV. The SG13G2 filter itself waits for its netlist.
+     - ``parquad size`` (rows "Vds ..., squarer").
+   * - 44
+     - Narrower M1C and M2C on SG13G2 give M2C only what M2 loses, which works only with a thick-oxide
+       lower device.
+     - The lower devices on SG13G2 are sg13_hv_nmos. The cascode ratio went to 0.004 (0.34/4 um), and
+       M2 keeps 204 mV at ss, 0 C and 1.14 V.
+     - ``parquad size`` (rows "Vds M2", "Vds M2C in, squarer").
+   * - 45
+     - At 10 nA peak the sense diode sits at 119 to 121 mV at ff and 85 C, under 4 V_T, and at 500 nA
+       peak it takes about 90 mV more from the loop at ss.
+     - The wide row is a stretch row and is reported, not held. The diode's check is held at the
+       specification's 20 nA peak.
+     - ``wide`` bench. Open.
+   * - 46
+     - The sense pole moves up when cold, so the sense node filters less of the 2 f term at ss.
+     - The sizing probes the sense and summing nodes at tt. Its predicted ripple is 0.31 to 0.33 % on
+       SKY130 and 0.68 to 0.86 % on SG13G2 against 1 %. The shift at ss is not modelled.
+     - ``dynamics`` bench (``ripple_pct``) at tt, ss and ff on SKY130. SG13G2: open.
+   * - 47
+     - With one diode for both loops the squarer bench has no separate I2 or I5.
+     - The squarer bench on the cell now reads the summed output and prints the mean-Isq deviation and
+       the sum's zero-input error. The ``loop`` bench keeps each loop's I2 and I4 on ``tl_loop``.
+     - ``squarer`` and ``loop`` benches.
+
+Checked and found to hold by the reviewer: the sense diode at 153 mV (SKY130) and 146 mV (SG13G2) at
+21 nA at ff and 85 C with its sizes, the SKY130 loop's headroom under the summed diode at ss, the replica
+loop's gain (below 0.02), two loops on one node, the gains of 4.9 for an error on the whole sum, and the
+replica's 31.5 nA of supply current.
 
 Departure from the plan
 -----------------------

@@ -6,8 +6,9 @@ from pathlib import Path
 from .netlist import TEMPLATES, device
 
 STEP_S = 1e-6
-# margin on the model's settling and start-up times for the bench lengths
-TIME_MARGIN = 1.5
+# Margin on the model's settling and start-up times for the bench lengths. The schematic with the summed
+# sense path settles up to about a quarter slower than the model after a step at ff.
+TIME_MARGIN = 2.5
 # The sizing's start points sit within about 2 % of the model's periodic state, but the schematic settles up
 # to 20 % away from the model at ss and ff, so every run first settles for tau ln(0.2 / 0.001).
 START_GAP = 0.2

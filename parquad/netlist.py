@@ -22,8 +22,9 @@ def device(kit, name, nets, item):
     """
     drain, gate, source, bulk = nets.split()
     segments = item.get("segments", 1)
-    if segments < 1 or segments != int(segments):
+    if isinstance(segments, bool) or not isinstance(segments, (int, float)) or segments < 1 or segments != int(segments):
         raise ValueError(f"{name}: a device needs a whole count of one or more segments, not {segments}")
+    segments = int(segments)
     ends = [source] + [f"{name}_s{index}" for index in range(1, segments)] + [drain]
     lines = []
     for index in range(segments):

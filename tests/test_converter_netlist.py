@@ -99,10 +99,36 @@ def test_every_mirror_copy_has_a_cascode_on_the_bias_of_its_diode(sizing):
         assert cascode["g"] == ("VCN" if name.startswith("N") else "VCP")
 
 
-def test_the_top_cell_joins_the_two_sense_copies(sizing):
+def instance_nets(text, name):
+    return next(line for line in text.splitlines() if line.startswith(name + " ")).split()[1:-1]
+
+
+def test_the_squarer_joins_both_loops_on_one_sense_node(sizing):
+    text = cell_text(sizing, "squarer")
+    assert instance_nets(text, "Xin")[2] == instance_nets(text, "Xout")[2] == "S"
+    devices = sizing["circuit"]["squarer"]["devices"]
+    assert (devices["PS"]["d"], devices["PS"]["g"]) == ("S", "S")
+    assert devices["PC"]["g"] == "S" and devices["PCk"]["d"] == "SUM"
+
+
+def test_the_top_cell_shares_sum_and_vcl_between_its_cells(sizing):
     text = cell_text(sizing, "rms_converter")
-    line = next(line for line in text.splitlines() if line.startswith("Xsquarer "))
-    assert line.split()[6:8] == ["SUM", "SUM"]
+    nets = {}
+    for name, child in (("Xinput", "input_stage"), ("Xsquarer", "squarer"), ("Xfilter", "lp_filter")):
+        found = instance_nets(text, name)
+        assert len(found) == len(circuit.PORTS[child]), name
+        nets[name] = dict(zip(circuit.PORTS[child], found))
+    assert nets["Xsquarer"]["SUM"] == nets["Xfilter"]["SUM"] == "SUM"
+    assert nets["Xinput"]["VCL"] == nets["Xsquarer"]["VCL"] == nets["Xfilter"]["VCL"] == "VCL"
+
+
+def test_the_squarer_cell_bench_writes_the_summed_output(sizing):
+    deck = benches.squarer(sizing, "test")
+    assert re.findall(r"^wrdata (\S+) ib isum$", deck, re.M) == [f"squarer_{k}.dat" for k in (1, 2, 3)]
+    dut = re.search(r"^Xdut (.*) squarer$", deck, re.M)[1].split()
+    assert len(dut) == len(circuit.PORTS["squarer"])
+    share = float(re.search(r"^Fl vcl 0 Vsum (\S+)$", deck, re.M)[1])
+    assert share == pytest.approx(sizing["converter"]["sense"]["replica_share"], rel=1e-5)
 
 
 def test_a_kit_without_a_circuit_gives_none():

@@ -237,3 +237,66 @@ def test_unit_geometry_holds_longest_length():
 def test_unit_geometry_holds_least_size():
     unit = converter.unit_geometry("sky130_fd_pr__nfet_01v8", kits.kit("sky130"), 0.01, 1.0)
     assert unit == {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15, "fingers": 1}
+
+
+# series units past the longest bin
+
+def series_unit(wanted, kit="sg13g2", model="sg13_lv_pmos", aspect=3.0, series=True):
+    """A unit of W/L aspect whose length would be wanted um, against SG13G2's 10 um bin by default."""
+    return converter.unit_geometry(model, kits.kit(kit), aspect * wanted**2, aspect, series=series)
+
+
+@pytest.mark.parametrize("wanted, segments, length", [(10.02, 2, 5.01), (12.0, 2, 6.0), (20.0, 2, 10.0),
+                                                      (20.02, 3, 6.68), (30.0, 3, 10.0)])
+def test_a_series_unit_keeps_its_aspect_and_area_as_segments(wanted, segments, length):
+    unit = series_unit(wanted)
+    assert unit["segments"] == segments and unit["l"] == length
+    assert unit["w"] / (unit["l"] * segments) == pytest.approx(3.0, rel=0.005)
+    assert converter.area_of(unit) == pytest.approx(3.0 * wanted**2, rel=0.005)
+
+
+def test_a_series_unit_within_the_bin_is_one_segment():
+    unit = series_unit(10.0)
+    assert unit == {"model": "sg13_lv_pmos", "w": 30.0, "l": 10.0, "fingers": 3}
+    assert converter.area_of(unit) == 300.0
+
+
+def test_a_sky130_series_unit_splits_just_past_20_um():
+    assert "segments" not in series_unit(20.0, "sky130", "sky130_fd_pr__pfet_01v8_lvt", 2.5)
+    unit = series_unit(20.02, "sky130", "sky130_fd_pr__pfet_01v8_lvt", 2.5)
+    assert unit["segments"] == 2 and unit["l"] == 10.01
+
+
+def test_a_plain_unit_still_clamps_its_length():
+    # 432 um2 at W/L 3 wants 12 um; held at 10 um, W grows to 43.2 um and W/L to 4.32
+    unit = series_unit(12.0, series=False)
+    assert unit == {"model": "sg13_lv_pmos", "w": 43.2, "l": 10.0, "fingers": 5}
+
+
+def test_a_series_unit_of_an_unknown_model_is_refused():
+    with pytest.raises(KeyError, match="sg13_hv_pfet"):
+        series_unit(12.0, model="sg13_hv_pfet")
+
+
+def test_a_series_unit_of_negative_area_is_refused():
+    with pytest.raises(ValueError):
+        converter.unit_geometry("sg13_lv_pmos", kits.kit("sg13g2"), -300.0, 3.0, series=True)
+
+
+# sense replica
+
+@pytest.mark.parametrize("summing, replica", [(5, 1), (15, 3), (1, 1), (2, 1), (3, 1), (7, 1), (8, 2)])
+def test_the_replica_takes_a_fifth_of_the_summing_units_and_at_least_one(summing, replica):
+    # a fifth of 7 is 1.4 and of 8 is 1.6, on either side of the rounding to 2
+    found = converter.sense_design({"sense_cascode": (20.0, 10.0)}, {"sum": summing})
+    assert found == {"cascode_w": 20.0, "cascode_l": 10.0, "replica_units": replica,
+                     "replica_share": pytest.approx(replica / summing, rel=1e-12)}
+
+
+def test_a_replica_without_summing_units_or_cascode_is_refused():
+    with pytest.raises(KeyError, match="sum"):
+        converter.sense_design({"sense_cascode": (20.0, 10.0)}, {"delivery": 1})
+    with pytest.raises(KeyError, match="sense_cascode"):
+        converter.sense_design({}, {"sum": 5})
+    with pytest.raises(ValueError, match="one or more units"):
+        converter.sense_design({"sense_cascode": (20.0, 10.0)}, {"sum": 0})

@@ -1,4 +1,4 @@
-"""The loop netlist and the squarer bench rendered from the committed sizing cases of both kits."""
+"""The loop netlist and the squarer bench rendered from the committed sizing cases of both kits, and single devices."""
 
 import copy
 import json
@@ -90,3 +90,55 @@ def test_bench_refuses_a_sweep_that_misses_zero(points):
     data["benches"]["squarer"]["points"] = points
     with pytest.raises(ValueError, match="odd number of points"):
         benches.loop(data, "case")
+
+
+# devices drawn as segments in series
+
+LONG = {"model": "sg13_lv_pmos", "w": 12.0, "l": 8.0, "fingers": 2, "segments": 3}
+
+
+def test_segments_chain_from_source_to_drain():
+    found = instances(netlist.device("sg13g2", "PS", "S S VDD VDD", LONG))
+    assert [name for name, _, _, _ in found] == ["XPS_0", "XPS_1", "XPS_2"]
+    assert [nets for _, nets, _, _ in found] == [["PS_s1", "S", "VDD", "VDD"], ["PS_s2", "S", "PS_s1", "VDD"],
+                                                 ["S", "S", "PS_s2", "VDD"]]
+    for _, _, model, parameters in found:
+        assert model == "sg13_lv_pmos"
+        assert parameters == {"w": "12.000u", "l": "8.000u", "ng": "2"}
+
+
+def test_sky130_segments_hold_their_fingers_in_parallel():
+    item = dict(LONG, model="sky130_fd_pr__pfet_01v8_lvt", segments=2)
+    found = instances(netlist.device("sky130", "PC", "PC_m S VDD VDD", item))
+    assert [name for name, _, _, _ in found] == ["XPC_0_0", "XPC_0_1", "XPC_1_0", "XPC_1_1"]
+    assert [nets[:3] for _, nets, _, _ in found] == [["PC_s1", "S", "VDD"]] * 2 + [["PC_m", "S", "PC_s1"]] * 2
+    assert {(parameters["w"], parameters["l"]) for _, _, _, parameters in found} == {("6.000", "8.000")}
+
+
+@pytest.mark.parametrize("item", [dict(LONG, segments=1),
+                                  {key: value for key, value in LONG.items() if key != "segments"}])
+def test_one_segment_is_the_plain_device(item):
+    found = instances(netlist.device("sg13g2", "PS", "S S VDD VDD", item))
+    assert [(name, nets) for name, nets, _, _ in found] == [("XPS", ["S", "S", "VDD", "VDD"])]
+
+
+@pytest.mark.parametrize("segments", [0, 1.5, -2])
+def test_a_segment_count_that_is_not_whole_and_positive_is_refused(segments):
+    with pytest.raises(ValueError, match="whole count of one or more segments"):
+        netlist.device("sg13g2", "PS", "S S VDD VDD", dict(LONG, segments=segments))
+
+
+def test_a_segment_count_given_as_text_is_refused():
+    with pytest.raises((TypeError, ValueError)):
+        netlist.device("sg13g2", "PS", "S S VDD VDD", dict(LONG, segments="3"))
+
+
+@pytest.mark.parametrize("count, extra", [(3, {"mult": "3", "m": "3"}), (1, {})])
+def test_an_array_puts_its_count_on_every_segment(count, extra):
+    entry = {"model": "sky130_fd_pr__nfet_01v8", "w": 5.0, "l": 20.0, "count": count, "segments": 2, "d": "VCL",
+             "g": "NSM", "s": "VSS", "b": "VSS"}
+    found = instances(netlist.array_line("sky130", "Nl", entry))
+    assert [(name, nets) for name, nets, _, _ in found] == [("XNl_0", ["Nl_s1", "NSM", "VSS", "VSS"]),
+                                                            ("XNl_1", ["VCL", "NSM", "Nl_s1", "VSS"])]
+    for _, _, _, parameters in found:
+        assert {key: parameters[key] for key in ("mult", "m") if key in parameters} == extra

@@ -422,17 +422,17 @@ BAD_SETS = {
     "wrong header": (with_sweep(2, text_of(ideal_rows(IBS[1]), header="v-sweep ib i1 i3")), "the header"),
     "garbled row": (
         with_sweep(2, replaced(ideal_rows(IBS[1]), 13, lambda w: " ".join([w[0], w[1], "7.0e-08x", w[3]]))),
-        "squarer_2.dat: line 13 is not four numbers",
+        "squarer_2.dat: line 13 is not 4 numbers",
     ),
     "three columns": (
         with_sweep(3, replaced(ideal_rows(IBS[2]), 13, lambda w: " ".join(w[:3]))),
-        "squarer_3.dat: line 13 is not four finite numbers",
+        "squarer_3.dat: line 13 is not 4 finite numbers",
     ),
     "five columns": (
         with_sweep(1, replaced(ideal_rows(IBS[0]), 13, lambda w: " ".join(w + ["0"]))),
-        "squarer_1.dat: line 13 is not four finite numbers",
+        "squarer_1.dat: line 13 is not 4 finite numbers",
     ),
-    "nan": (with_sweep(2, with_nan()), "squarer_2.dat: line 13 is not four finite numbers"),
+    "nan": (with_sweep(2, with_nan()), "squarer_2.dat: line 13 is not 4 finite numbers"),
     "header only": (with_sweep(1, HEADER + "\n"), "has 0 points; it needs 5 or more"),
     "three points": (with_sweep(2, ideal_rows(IBS[1], points=3)), "squarer_2.dat: the sweep has 3 points; it needs 5"),
     "IB not constant": (with_sweep(2, ib_drifting()), "squarer_2.dat: the IB column is not constant"),
@@ -517,4 +517,137 @@ def test_the_cell_refuses_a_loop_cell_sweep(tmp_path, capsys):
     write(tmp_path, [ideal_rows(ib) for ib in IBS])
     code, found, error = run(tmp_path, capsys, "cell")
     assert code == 1 and not found
-    assert "not a sweep scale, ib, i2 and i5" in error
+    assert "not a sweep scale, ib, i2, i5" in error
+
+
+# the squarer cell's summed output I2 + I5
+
+SUM_HEADER = "i-sweep ib isum"
+ISUM = 2
+
+
+def sum_rows(bias, points=POINTS, offset=0.0):
+    """Rows of Iin, IB and the exact sum sqrt(Iin^2 + 4 IB^2), raised by offset IB at every point."""
+    rows = []
+    for k in range(points):
+        current_in = bias * (-2.0 + 4.0 * k / (points - 1))
+        rows.append([current_in, bias, math.sqrt(current_in**2 + 4 * bias**2) + offset * bias])
+    return rows
+
+
+def summed(rows):
+    return squarer.sweep_figures([tuple(row) for row in rows], second="isum")
+
+
+def write_sums(folder, sweeps):
+    write(folder, [sweep if isinstance(sweep, str) or sweep is None else text_of(sweep, SUM_HEADER)
+                   for sweep in sweeps])
+
+
+def test_an_exact_sum_has_no_deviation():
+    found = summed(sum_rows(IB))
+    assert found["ib"] == IB and found["points"] == POINTS
+    assert found["isq_dev_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["sum_zero_pct"] == pytest.approx(0, abs=1e-9)
+
+    # The means keep the interpolation error of the ideal loop sweep, under the same bound.
+    for name, mean in (("sine_dev_pct", sine_mean_exact(IB)), ("tri_dev_pct", tri_mean_exact(IB))):
+        assert 0 < found[name] < 100 * 6.25e-4 * IB / mean, name
+    fine = summed(sum_rows(IB, points=401))
+    assert 0 < fine["sine_dev_pct"] < 100 * 6.25e-6 * IB / sine_mean_exact(IB)
+    assert 0 < fine["tri_dev_pct"] < 100 * 6.25e-6 * IB / tri_mean_exact(IB)
+
+
+@pytest.mark.parametrize("offset, zero, isq", [(0.02, 1.0, 2.414214), (-0.01, -0.5, 1.207107)])
+def test_an_offset_sum_gives_its_hand_values(offset, zero, isq):
+    # The sum c IB above sqrt(Iin^2 + 4 IB^2) is 100 c / 2 % of 2 IB at Iin = 0 and 100 c / (2 sqrt 2 - 2) %
+    # of the edge value everywhere. The means move by 100 c IB / mean_exact (8.680 % of the sine's for c = 0.02).
+    ideal = summed(sum_rows(IBS[1]))
+    found = summed(sum_rows(IBS[1], offset=offset))
+    assert found["sum_zero_pct"] == pytest.approx(zero, rel=1e-9)
+    assert found["isq_dev_pct"] == pytest.approx(isq, rel=1e-6)
+    assert found["sine_dev_pct"] - ideal["sine_dev_pct"] == pytest.approx(
+        100 * offset * IBS[1] / sine_mean_exact(IBS[1]), rel=1e-6)
+    assert found["tri_dev_pct"] - ideal["tri_dev_pct"] == pytest.approx(
+        100 * offset * IBS[1] / tri_mean_exact(IBS[1]), rel=1e-6)
+
+
+@pytest.mark.parametrize("share, expected", [(0.1001, 10.01), (0.0999, 9.99), (-0.1001, 10.01)])
+def test_sum_error_on_each_side_of_ten_percent(share, expected):
+    rows = sum_rows(IB)
+    rows[10][ISUM] += share * EDGE
+    assert summed(rows)["isq_dev_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_sum_mode_prints_its_own_names(tmp_path, capsys):
+    write_sums(tmp_path, [sum_rows(bias) for bias in IBS])
+    code, found, err = run(tmp_path, capsys, "sum")
+    assert code == 0 and err == ""
+    per_ib = [name + tag for tag in SUFFIXES for name in ("sine_dev_pct", "tri_dev_pct", "sum_zero_pct")]
+    over = ["isq_dev_pct", "sum_zero_pct", "mean_dev_min_pct", "mean_dev_max_pct", "mean_dev_spread_pct"]
+    assert list(found) == per_ib + over
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_sum_mode_picks_over_ib(order, tmp_path, capsys):
+    # offsets of -0.06, +0.02 and +0.04 IB: the sum at Iin = 0 is off by -3, +1 and +2 %, the worst being -3 %,
+    # and the greatest Isq error is 0.06 / (2 sqrt 2 - 2) = 7.242641 %; 401 points keep the interpolation
+    # error of the means under 0.002 %
+    offsets = ordered([-0.06, 0.02, 0.04], order)
+    write_sums(tmp_path, [sum_rows(bias, points=401, offset=offset) for bias, offset in zip(IBS, offsets)])
+    code, found, _ = run(tmp_path, capsys, "sum")
+    assert code == 0
+    for tag, offset in zip(SUFFIXES, offsets):
+        assert found["sum_zero_pct" + tag] == pytest.approx(50 * offset, rel=1e-5)
+    assert found["sum_zero_pct"] == pytest.approx(-3.0, rel=1e-5)
+    assert found["isq_dev_pct"] == pytest.approx(7.242641, rel=1e-5)
+
+    least = 100 * -0.06 / tri_mean_exact(1.0)
+    greatest = 100 * 0.04 / tri_mean_exact(1.0)
+    assert found["mean_dev_min_pct"] == pytest.approx(least, abs=0.002)
+    assert found["mean_dev_max_pct"] == pytest.approx(greatest, abs=0.002)
+    assert found["mean_dev_min_pct"] == found["tri_dev_pct" + SUFFIXES[offsets.index(-0.06)]]
+    assert found["mean_dev_max_pct"] == found["tri_dev_pct" + SUFFIXES[offsets.index(0.04)]]
+
+
+def sum_text(bias, line, words):
+    """The text of an exact summed sweep with one line (1 = the header) replaced."""
+    lines = text_of(sum_rows(bias), SUM_HEADER).splitlines()
+    lines[line - 1] = words(lines[line - 1].split())
+    return "\n".join(lines) + "\n"
+
+
+def with_sum(number, sweep):
+    sweeps = [sum_rows(bias) for bias in IBS]
+    sweeps[number - 1] = sweep
+    return sweeps
+
+
+BAD_SUMS = {
+    "loop cell file": (with_sum(2, text_of(ideal_rows(IBS[1]))),
+                       "squarer_2.dat: the header is 'i-sweep ib i2 i4', not a sweep scale, ib, isum"),
+    "old cell file": (with_sum(1, text_of(cell_rows(IBS[0]), "i-sweep ib i2 i5")), "not a sweep scale, ib, isum"),
+    "text number": (with_sum(3, sum_text(IBS[2], 13, lambda w: " ".join([w[0], w[1], "9.1e-08x"]))),
+                    "squarer_3.dat: line 13 is not 3 numbers"),
+    "four columns": (with_sum(2, sum_text(IBS[1], 13, lambda w: " ".join(w + ["0"]))),
+                     "squarer_2.dat: line 13 is not 3 finite numbers"),
+    "no sum": (with_sum(2, sum_text(IBS[1], 13, lambda w: " ".join(w[:2]))),
+               "squarer_2.dat: line 13 is not 3 finite numbers"),
+    "missing file": (with_sum(3, None), "squarer_3.dat: no sweep data"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_SUMS)
+def test_sum_mode_refuses_a_bad_file(case, tmp_path, capsys):
+    sweeps, phrase = BAD_SUMS[case]
+    write_sums(tmp_path, sweeps)
+    code, found, err = run(tmp_path, capsys, "sum")
+    assert code == 1 and found == {}
+    assert phrase in err
+
+
+def test_the_loop_mode_refuses_a_summed_file(tmp_path, capsys):
+    write_sums(tmp_path, [sum_rows(bias) for bias in IBS])
+    code, found, err = run(tmp_path, capsys)
+    assert code == 1 and found == {}
+    assert "not a sweep scale, ib, i2, i4" in err

@@ -234,10 +234,10 @@ def test_conveyor_cap_largest_area_when_all_pass():
 
 # supply current
 
-# total of 702.5 nA at Iq = 0 and 871.8 nA at 45 nA
-@pytest.mark.parametrize("iq, margin", [(0.0, 0.79e-6), (45e-9, 0.62e-6)])
+# total of 733.0 nA at Iq = 0 and 902.2 nA at 45 nA, with the sense replica at a fifth of the sum
+@pytest.mark.parametrize("iq, margin", [(0.0, 0.76e-6), (45e-9, 0.59e-6)])
 def test_supply_at_hand_sum(iq, margin):
-    m, n, gain, k = 1.0, 20, 1.08, 0.2
+    m, n, gain, k, replica = 1.0, 20, 1.08, 0.2, 0.2
     plain = model.Converter(m=m, n=n, gain=gain)
 
     # fixed point u = 4 m <sqrt(Iin^2 + 4 m^2 u^2) - 2 m u>
@@ -249,6 +249,7 @@ def test_supply_at_hand_sum(iq, margin):
     follower = mean_root(PEAK / 2, iq)
     branches = {
         "sense diodes and copies": 2 * mean_root(PEAK, 2 * ib),
+        "sense replica": replica * mean_root(PEAK, 2 * ib),
         "F array": iu / n + 2 * k * m * iu,
         "IB copies": 2 * ib,
         "output": gain * iu,
@@ -258,9 +259,27 @@ def test_supply_at_hand_sum(iq, margin):
     if iq == 0:
         assert follower == pytest.approx(PEAK / math.pi, rel=1e-12)
 
-    total = converter.supply_at(plain, PEAK, iq, 0.0, k)
+    total = converter.supply_at(plain, PEAK, iq, 0.0, k, replica)
     assert total == pytest.approx(expected, rel=1e-6)
     assert total <= 1.5e-6 - margin, f"{total * 1e9:.1f} nA leaves {(1.5e-6 - total) * 1e9:.1f} nA under 1.5 uA"
+
+
+@pytest.mark.parametrize("replica", [0.2, 1 / 3, 1.0])
+def test_supply_at_adds_the_sense_replica(replica):
+    # the replica carries its share of the loops' mean sum, 152.2 nA over a 100 nA peak sine
+    k = 0.2
+    plain = model.Converter(m=1.0, n=20, gain=1.08)
+    iu = model.fixed_point(plain, "sine", PEAK)
+    loop_sum = mean_root(PEAK, 2 * plain.m * iu)
+    assert loop_sum == pytest.approx(152.2e-9, rel=1e-3)
+    without = converter.supply_at(plain, PEAK, 45e-9, 0.0, k)
+    assert converter.supply_at(plain, PEAK, 45e-9, 0.0, k, replica) - without == pytest.approx(
+        replica * loop_sum, rel=1e-6)
+
+
+def test_supply_at_refuses_a_replica_given_as_text():
+    with pytest.raises((TypeError, ValueError)):
+        converter.supply_at(model.Converter(m=1.0, n=20), PEAK, 45e-9, 0.0, 0.2, "0.2")
 
 
 # trim rounding

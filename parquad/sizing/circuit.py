@@ -177,6 +177,8 @@ def lp_filter(table, groups, units, iq, trickle, k, mim, sense):
         for index in range(segments):
             devices[f"{name}_{index}"] = item(table["pmos"], width, length / segments, nodes[index + 1], "IBIAS",
                                               nodes[index], "VDD")
+    if not mim["area_um2"] >= 0:
+        raise ValueError(f"the MIM area must be 0 or more, not {mim['area_um2']}")
     side = math.sqrt(mim["area_um2"] / table["mim_units"])
     for index in range(table["mim_units"] if mim["area_um2"] > 0 else 0):
         devices[f"C{index}"] = {"model": mim["model"], "w": round(side, 2), "l": round(side, 2), "c0": "F", "c1": "VDD"}

@@ -139,6 +139,42 @@ def loop_deviation(kit, path=None, m=1.0):
     return {corner: {name: sorted(points) for name, points in shapes.items()} for corner, shapes in table.items()}, chosen
 
 
+def converter_residual(kit, path=None):
+    """{(corner, shape, peak in nA): ratio} of the schematic's reading over the model's, from the committed
+    table of make converter-residual. A kit without rows (no converter netlist yet) gets an empty table."""
+    path = path or kits.data_file("converter_residual.csv")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run make converter-residual")
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    reader = list(csv.DictReader(rows))
+    needed = {"kit", "corner", "shape", "peak_na", "reading_ratio"}
+    if not reader or set(reader[0]) != needed:
+        raise ValueError(f"{path}: the header is not {', '.join(sorted(needed))}")
+    table = {}
+    for row in reader:
+        if row["kit"] != kit:
+            continue
+        try:
+            ratio = float(row["reading_ratio"])
+            key = (row["corner"], row["shape"], int(row["peak_na"]))
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: a row of {kit} is not a number") from None
+        if not 0.5 < ratio < 2 or row["corner"] not in kits.CORNERS or row["shape"] not in model.SHAPES:
+            raise ValueError(f"{path}: the row {key} of {kit} is out of range")
+        table[key] = ratio
+    return table
+
+
+def residual_of(table, corner, shape, peak):
+    """The ratio for one case, 1 where the kit has no table; a kit with a table must hold every case."""
+    if not table:
+        return 1.0
+    key = (corner, shape, int(round(peak * 1e9)))
+    if key not in table:
+        raise ValueError(f"the converter residual has no row for {key}")
+    return table[key]
+
+
 def interpolate(points, ib):
     """Linear in ln IB between the measured loop currents, held flat outside them."""
     points = sorted(points)
@@ -574,17 +610,19 @@ def size(spec, sizing, rows, design=None):
 
     losses = {(corner, shape, peak): loss_of(corner, shape, peak) for corner in kits.CORNERS
               for shape in model.SHAPES for peak in amplitudes}
+    residual = converter_residual(spec.kit)
     untrimmed = []
     for (corner, shape, peak), loss in losses.items():
         converter = converter_at(design, 0.04, 1e-10, 1.0, iq, deviation[corner], shape, n)
-        untrimmed.append(1 - (1 - model.relative_error(converter, shape, peak)) * (1 - loss))
+        reading = (1 - model.relative_error(converter, shape, peak)) * (1 - loss)
+        untrimmed.append(1 - reading * residual_of(residual, corner, shape, peak))
     wanted = centre_gain(untrimmed)
     units["output"] = round(n * mf1_units * wanted)
     gain = units["output"] / (n * mf1_units)
     point["areas"]["Mout"] = units["output"] * point["unit_area"]["filter"]
     rows.add("1 + g", "centre of the untrimmed errors with pole loss over corners, shapes and amplitudes",
              {"least": (100 * min(untrimmed), "%"), "greatest": (100 * max(untrimmed), "%"),
-              "loop figures": (source, "")}, wanted, "")
+              "loop figures": (source, ""), "schematic residual": ("yes" if residual else "none", "")}, wanted, "")
     rows.add("output units", "round(N a (1 + g))", {"N a": (n * mf1_units, "units")}, units["output"], "",
              limit=("~", n * mf1_units * wanted), passed=abs(gain / wanted - 1) <= 0.5 / (n * mf1_units))
 
@@ -637,15 +675,16 @@ def size(spec, sizing, rows, design=None):
                             deviation[corner], shape, n, errors, nodes=nodes)
 
     # accuracy at every corner, shape and amplitude
-    errors = {}
+    errors, modelled = {}, {}
     for (corner, shape, peak), loss in losses.items():
         reading = (1 - model.relative_error(converter_for(corner, shape), shape, peak)) * (1 - loss)
-        errors[(corner, shape, peak)] = 1 - reading
+        modelled[(corner, shape, peak)] = 1 - reading
+        errors[(corner, shape, peak)] = 1 - reading * residual_of(residual, corner, shape, peak)
     for corner in kits.CORNERS:
         mine = {key: value for key, value in errors.items() if key[0] == corner}
         worst = max(mine, key=lambda key: abs(mine[key]))
         rows.add(f"relative error, {corner}", "eq. 28: " + equations.text(equations.EQ28)
-                 + " at the fixed point, with loop deviation, trickle and pole loss",
+                 + " at the fixed point, with loop deviation, trickle, pole loss and the schematic residual",
                  {"worst": (f"{worst[1]} {worst[2] * 1e9:g} nA", "")}, 100 * mine[worst], "%",
                  limit=("abs <=", 100 * spec.error_max))
         low_loss = losses[(corner, "triangle", low_peak)]
@@ -765,6 +804,8 @@ def size(spec, sizing, rows, design=None):
         "predictions": {
             "relative_error": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
                                in errors.items()},
+            "relative_error_model": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
+                                     in modelled.items()},
             "pole_loss": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value in losses.items()},
             "ripple": {f"{corner} {shape}": value for (corner, shape), value in ripples.items()},
             "capacitance_for_ripple_f": exact, "supply_current_a": supply_current,
@@ -808,6 +849,8 @@ def sense_nodes(spec, geometry, units, sense_path, conditions, ib, peak):
 
 def sense_design(design, units):
     """The copy's cascode, and the replica's sink as a whole count of summing-diode units."""
+    if not units["sum"] >= 1:
+        raise ValueError(f"the summing diode needs one or more units, not {units['sum']}")
     replica = max(1, round(REPLICA_SHARE * units["sum"]))
     width, length = design["sense_cascode"]
     return {"cascode_w": width, "cascode_l": length, "replica_units": replica,
@@ -893,6 +936,8 @@ def supply_at(converter, peak, iq, trickle, k, replica=0.0):
     """Mean supply current at a sine of the given peak: loops, sense diode and copy, the sense replica at its
     share of the sum, F array, IB copies, output, trickle branch and the conveyor's followers, copies and
     bias."""
+    if not 0 <= replica <= 1:
+        raise ValueError(f"the replica's share of the sum must lie from 0 to 1, not {replica!r}")
     iu = model.fixed_point(converter, "sine", peak)
     ib = converter.m * iu
     iin = model.wave("sine", peak, model.phases())

@@ -80,6 +80,10 @@ def present(entries):
 
 def drain_voltages(volts, cascoded=True):
     """|Vds| of each device of the sense path and of the loops' cascodes M2C under it."""
+    needed = {"vdd", "s", "pc_m", "sum", "pl_m", "vcl", "in_mid2", "out_mid2"} | ({"nsm"} if cascoded else set())
+    missing = sorted(needed - set(volts))
+    if missing:
+        raise ValueError(f"the operating point gave no voltage for {', '.join(missing)}")
     if not cascoded:
         volts = dict(volts, nsm=volts["sum"])
     found = {
@@ -101,6 +105,8 @@ def drain_voltages(volts, cascoded=True):
 
 def least_drain_voltages(runs, cascoded=True):
     """The least |Vds| of each device over the runs."""
+    if not runs:
+        raise ValueError("no operating point to read the drain voltages from")
     least = {}
     for volts in runs:
         for name, value in drain_voltages(volts, cascoded).items():
@@ -110,9 +116,12 @@ def least_drain_voltages(runs, cascoded=True):
 
 def copy_offset(runs):
     """The copy's drain against the diode's, the largest in magnitude over the runs, sign kept."""
-    offsets = [volts["pc_m"] - volts["s"] for volts in runs]
-    if not offsets:
+    if not runs:
         raise ValueError("no operating point to read the copy's drain from")
+    missing = [node for node in ("pc_m", "s") if any(node not in volts for volts in runs)]
+    if missing:
+        raise ValueError(f"an operating point gave no voltage for {', '.join(missing)}")
+    offsets = [volts["pc_m"] - volts["s"] for volts in runs]
     return max(offsets, key=abs)
 
 

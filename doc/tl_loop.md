@@ -9,13 +9,13 @@ The kits differ in the devices, not in the topology:
 | Device | SKY130 | SG13G2 |
 |---|---|---|
 | M1, M2 | nfet_01v8 16.12/4.71 um, 4 fingers | sg13_hv_nmos (thick oxide) 90.6/4.51 um, 10 fingers |
-| M1C, M2C | nfet_01v8 152.48/0.5 um, 16 fingers | sg13_lv_nmos (thin oxide) 4.84/4 um, 2 fingers |
+| M1C, M2C | nfet_01v8 152.48/0.5 um, 16 fingers | sg13_lv_nmos (thin oxide) 0.34/4 um, 2 fingers |
 | M3, M4 | pfet_01v8 185.04/1.43 um, 12 fingers | sg13_lv_pmos 25.12/2.5 um, 4 fingers |
-| Squarer bench sense diode | pfet_01v8_lvt 75/8 um | sg13_lv_pmos 40/1 um |
+| Squarer bench sense diode | pfet_01v8_lvt 25/20 um | sg13_lv_pmos 15/10 um, 2 fingers |
 
 These are the sizes that `parquad size specs/<kit>.toml` writes. The gate areas give each loop device 1 % of current mismatch from the kit's probed figure (8.70 % um for nfet_01v8, 16.2 for pfet_01v8, 20.2 for sg13_hv_nmos and 7.53 for sg13_lv_pmos), because the loop product reaches the output with gain 1. The aspect ratios come from a current density per square at the largest device current, (1 + sqrt 2) IB = 171 nA, and the cascodes from a width ratio to the lower device (exp(4.5) - 1 on SKY130, 0.06 on SG13G2).
 
-On SG13G2 the pair is thick-oxide because a thin-oxide nmos diode at 14 nA sits within a few millivolts of Vgs = 0 at ff and 85 C, while an sg13_hv_nmos diode sits well above it (0.225 V at 14 nA for a 193/4.8 um pair in the design review's probe). The cascodes are thin-oxide and narrow: their lower threshold puts the lower devices about 0.32 V above their sources at ss and 0 C, and their small width keeps down the gate current that tunnels from the sense node into A (38 pA at ff for a 16.1 um cascode in the design review's probe, against 0.21 nA for a 50 um one in a one-off ngspice probe outside the repository).
+On SG13G2 the pair is thick-oxide because a thin-oxide nmos diode at 14 nA sits within a few millivolts of Vgs = 0 at ff and 85 C, while an sg13_hv_nmos diode sits well above it (0.225 V at 14 nA for a 193/4.8 um pair in the design review's probe). The cascodes are thin-oxide and narrow: their lower threshold puts the lower devices about 0.2 V above their sources at ss and 0 C, and their small width keeps down the gate current that tunnels from the sense node into A (38 pA at ff for a 16.1 um cascode in the design review's probe, against 0.21 nA for a 50 um one in a one-off ngspice probe outside the repository).
 
 ## Ports
 
@@ -30,7 +30,7 @@ On SG13G2 the pair is thick-oxide because a thin-oxide nmos diode at 14 nA sits 
 
 ## Squarer bench
 
-The `squarer` bench sweeps Iin from -2 IB to +2 IB in 161 points at three loop currents, 14.14, 35.36 and 70.71 nA, the rms of 20, 50 and 100 nA peak sines. A diode of the sense device from the supply holds D2 where the squarer will hold it, and D3 and D4 return to VSS. For each IB the post script prints the mean of the squarer output over a sine of rms IB (crest factor sqrt 2) and over a triangle (crest factor sqrt 3) against the exact loop solutions, and each follower's zero-input error. `isq_dev_pct`, the figure of `squarer_agreement`, keeps its meaning: the largest deviation of I2 + I4 - 2 IB from the exact solutions up to |Iin| = 2 IB, referred to its value at 2 IB, now the worst of the three sweeps.
+The `squarer` bench sweeps Iin from -2 IB to +2 IB in 161 points at three loop currents, 14.14, 35.36 and 70.71 nA, the rms of 20, 50 and 100 nA peak sines. A diode from the supply holds D2 where the squarer will hold it: the squarer's summed sense diode carries I2 + I5, so the bench's diode is the sense device at half its W/L on I2 alone (doc/sense_path.md). D3 and D4 return to VSS. For each IB the post script prints the mean of the squarer output over a sine of rms IB (crest factor sqrt 2) and over a triangle (crest factor sqrt 3) against the exact loop solutions, and each follower's zero-input error. `isq_dev_pct`, the figure of `squarer_agreement`, keeps its meaning: the largest deviation of I2 + I4 - 2 IB from the exact solutions up to |Iin| = 2 IB, referred to its value at 2 IB, now the worst of the three sweeps.
 
 Two things in the deck matter for what it reads. The deck lowers gmin to 1e-15 S: ngspice puts gmin across every junction of every instance, and with a cell of 40 or more fingers that adds up to a fraction of a nA, which reads as a loop error of several percent at 14 nA. And the SKY130 netlist writes every finger as its own instance with the junction area and perimeter that Magic extracts (0.29 um of diffusion on each side), so that the schematic carries the junction leakage of the layout. Without it an earlier candidate with 1,768 um cascodes read a zero-input error of +0.08 % at ff on the schematic and -0.66 % on its extracted layout.
 
@@ -40,15 +40,15 @@ Two things in the deck matter for what it reads. The deck lowers gmin to 1e-15 S
 
 | Kit | Netlist | Mean-Isq deviation over corners and IB | Spread | Centre for the trim | Worst I2 at Iin = 0 |
 |---|---|---|---|---|---|
-| SKY130 | schematic | -7.27 to -3.23 % | 4.04 % | -5.25 % | -0.187 % (ff, 14 nA) |
-| SKY130 | extracted | -7.27 to -3.23 % | 4.04 % | -5.25 % | -0.187 % (ff, 14 nA) |
-| SG13G2 | schematic | -2.68 to -0.40 % | 2.29 % | -1.54 % | +0.063 % |
+| SKY130 | schematic | -7.58 to -3.41 % | 4.18 % | -5.50 % | -0.202 % (ff, 14 nA) |
+| SKY130 | extracted | -7.58 to -3.41 % | 4.18 % | -5.50 % | -0.202 % (ff, 14 nA) |
+| SG13G2 | schematic | -3.90 to -0.51 % | 3.39 % | -2.20 % | -0.082 % |
 
-The output reads about half the mean-Isq deviation, so a trim centred on each kit's spread (-5.25 % on SKY130, -1.54 % on SG13G2) leaves about plus or minus 1.0 % of output on SKY130 and plus or minus 0.6 % on SG13G2 as the loop's share of the 5 % error budget. The deviation grows with IB on both kits (SKY130 at ss: -5.0 % at 14 nA, -7.3 % at 70.7 nA), which is why the bench sweeps three loop currents. `squarer_agreement` reads 7.12 % at tt on the extracted SKY130 cell (`signoff run signoff/rms_sky130.toml`) and 3.33 % at tt on the SG13G2 schematic (`signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` in the same `make loop-table` run). On the extracted SKY130 cell at ff and 14 nA the zero-input error of I4 reaches -0.85 %: the junction leakage of M4's drain into the well is counted in I4, while I2, which the converter senses, holds -0.19 %.
+The output reads about half the mean-Isq deviation, so a trim centred on each kit's spread (-5.50 % on SKY130, -2.20 % on SG13G2) leaves about plus or minus 1.0 % of output on SKY130 and plus or minus 0.8 % on SG13G2 as the loop's share of the 5 % error budget. The deviation grows with IB on both kits (SKY130 at ss: -5.3 % at 14 nA, -7.6 % at 70.7 nA), which is why the bench sweeps three loop currents. The loop bench's `isq_dev_pct` reads 7.16 % at tt on the extracted SKY130 cell and 3.30 % on the SG13G2 schematic (both in the same `make loop-table` run). On SKY130 the `squarer_agreement` row now runs on the squarer cell with its summed sense path and reads 4.82 % on its schematic (doc/sense_path.md). On the extracted SKY130 cell at ff and 14 nA the zero-input error of I4 reaches -0.87 %: the junction leakage of M4's drain into the well is counted in I4, while I2, which the converter senses, holds -0.20 %.
 
 ## The topology study
 
-`make study` (`python -m parquad.study.loop`) sizes each candidate through the loop sizing with some choices changed, runs the product's bench on the schematic at tt, ss and ff and at three crossings (ss and tt at 85 C, ff at 0 C), and writes doc/tl_loop_study.md with the spread, `isq_dev_pct` at tt, the zero-input errors, the headroom at ss, 0 C and low supply, the capacitance at X at ff from an AC probe of M2 and M4, and the voltage of X at ff and 14 nA. The candidates below are from that run.
+`make study` (`python -m parquad.study.loop`) sizes each candidate through the loop sizing with some choices changed, runs the product's bench on the schematic at tt, ss and ff and at three crossings (ss and tt at 85 C, ff at 0 C), and writes doc/tl_loop_study.md with the spread, `isq_dev_pct` at tt, the zero-input errors, the headroom at ss, 0 C and low supply, the capacitance at X at ff from an AC probe of M2 and M4, and the voltage of X at ff and 14 nA. The candidates below are from the run before the sense-path change. doc/tl_loop_study.md holds the rerun with the summed sense path's bench diode and SG13G2's narrower cascodes, where the SKY130 cell spreads over 4.18 % and the SG13G2 cell over 3.39 %, while SG13G2's candidate with a pmos W/L of 5 now spreads over 3.04 % (its `isq_dev_pct` at tt is 6.70 %, against 3.30 %).
 
 | Candidate | Spread | isq_dev_pct at tt | Worst I2 at Iin = 0 (crossings) | Why not chosen |
 |---|---|---|---|---|
@@ -83,13 +83,15 @@ Two limits of the study stay open. The capacitance at X is from the schematic, a
 | Device | SKY130 (1.71 V) | SG13G2 (1.14 V) |
 |---|---|---|
 | IB source (supply to A) | 238 mV | 197 mV |
-| M1C | 566 mV | 288 mV |
-| M2C | 306 mV | 192 mV |
+| M1C | 566 mV | 392 mV |
+| M2C | 199 mV | 202 mV |
 | M1 with M1C | 659 mV | 615 mV |
-| M2 with M2C | 399 mV | 514 mV |
+| M2 with M2C | 292 mV | 419 mV |
 | M3 | 813 mV | 328 mV |
-| M4 | 793 mV | 312 mV |
-| M1, M2 | 94 mV, 90 mV (3.98 and 3.82 V_T) | 327 mV, 322 mV |
+| M4 | 792 mV | 312 mV |
+| M1, M2 | 94 mV, 89 mV (3.98 and 3.78 V_T) | 223 mV, 204 mV |
+
+The bench's diode on I2 alone is more pessimistic than the squarer's summed diode, which leaves M2C 196 mV (SKY130) and 172 mV (SG13G2) at the same point (doc/sense_path.md).
 
 ## Layout
 

@@ -2,18 +2,18 @@
 
 | Candidate | Topology | Sizes (um) | Mean-Isq deviation | Spread | isq_dev_pct at tt | Zero-input error, I2 (I4) | IB source at ss | Lower nmos at ss | C at X, ff | X at ff | I2 zero error at crossings | Sizing misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130 first cell | self-cascoded diode | M1 24.28/7.1, M1C 91.7/0.5, M3 393.38/1.52 | -7.43 to -1.98 % | 5.45 % | 8.81 % | -0.44 % (-0.38 %) | 278 mV | 69 mV | 0.72 pF | 513 mV | -0.54 % | none |
-| sky130 first cell, cascodes x10 | self-cascoded diode | M1 24.28/7.1, M1C 884.7/0.5, M3 393.38/1.52 | -6.61 to -2.87 % | 3.74 % | 9.01 % | -0.66 % (-5.49 %) | 280 mV | 128 mV | 0.72 pF | 511 mV | -0.69 % | none |
-| sky130 cascodes for 6.25 V_T | self-cascoded diode | M1 16.12/4.71, M1C 885.6/0.5, M3 185.04/1.43 | -6.93 to -0.12 % | 6.81 % | 7.16 % | -0.27 % (-5.47 %) | 239 mV | 135 mV | 0.35 pF | 538 mV | -0.31 % | none |
-| sky130 nmos density 25 nA, cascodes for 6.25 V_T | self-cascoded diode | M1 22.84/3.34, M1C 1769.32/0.5, M3 261.36/1.01 | -6.00 to +4.92 % | 10.91 % | 7.82 % | -0.41 % (-10.95 %) | 304 mV | 136 mV | 0.37 pF | 496 mV | -0.44 % | none |
-| sky130 nmos density 200 nA | self-cascoded diode | M1 8.06/9.42, M1C 208.56/1, M3 185.04/1.43 | -7.69 to -4.16 % | 3.53 % | 10.90 % | -0.29 % (-1.26 %) | 195 mV | 128 mV | 0.37 pF | 540 mV | -0.31 % | none |
-| sky130 chosen, pmos density 0.66 nA | self-cascoded diode | M1 16.12/4.71, M1C 152.48/0.5, M3 261.36/1.01 | -6.56 to -2.36 % | 4.20 % | 9.50 % | -0.32 % (-0.84 %) | 282 mV | 90 mV | 0.38 pF | 501 mV | -0.38 % | none |
-| sky130 chosen | self-cascoded diode | M1 16.12/4.71, M1C 152.48/0.5, M3 185.04/1.43 | -7.27 to -3.23 % | 4.04 % | 7.12 % | -0.19 % (-0.86 %) | 238 mV | 90 mV | 0.35 pF | 540 mV | -0.25 % | none |
-| sky130 chosen, level-shifted diode | level_shifted | M1 16.12/4.71, M1C 152.48/0.5, M3 185.04/1.43, MF 10/1, MB 2/4 | -8.43 to -4.17 % | 4.26 % | 7.33 % | -0.29 % (-0.97 %) | -471 mV | 90 mV | 0.35 pF | 540 mV | -0.36 % | variant not sized |
-| sg13g2 thin-oxide nmos | self-cascoded diode | M1 59.7/2.97, M1C 5200/0.5, M3 50.22/5 | +8.43 to +6671.60 % | 6663.17 % | 88.89 % | +768.51 % (+632.37 %) | 659 mV | 88 mV | 0.18 pF | 154 mV | +248.37 % | Vds M1C |
-| sg13g2 thin-oxide nmos, level-shifted diode | level_shifted | M1 59.7/2.97, M1C 5200/0.5, M3 50.22/5, MF 0.3/0.13, MB 1/5 | -3.82 to +5612.69 % | 5616.52 % | 14.97 % | +647.80 % (+497.87 %) | 178 mV | 104 mV | 0.16 pF | 142 mV | +39.55 % | variant not sized |
-| sg13g2 thick-oxide nmos and cascodes | self-cascoded diode | M1 90.6/4.51, M1C 2442.78/0.45, M3 25.12/2.5 | -3.15 to -0.03 % | 3.13 % | 3.24 % | +0.05 % (+0.04 %) | 196 mV | 107 mV | 0.07 pF | 88 mV | +0.04 % | none |
-| sg13g2 wider thin-oxide cascodes, nmos density 4.25 nA | self-cascoded diode | M1 128.24/3.19, M1C 16.1/4, M3 25.12/2.5 | -2.02 to +1.02 % | 3.05 % | 3.79 % | +0.49 % (+0.30 %) | 213 mV | 364 mV | 0.09 pF | 88 mV | -0.16 % | none |
-| sg13g2 chosen | self-cascoded diode | M1 90.6/4.51, M1C 4.84/4, M3 25.12/2.5 | -2.68 to -0.40 % | 2.29 % | 3.33 % | +0.06 % (+0.06 %) | 197 mV | 322 mV | 0.07 pF | 88 mV | -0.17 % | none |
-| sg13g2 chosen, pmos W/L 5 | self-cascoded diode | M1 90.6/4.51, M1C 4.84/4, M3 25.12/5 | -3.78 to -0.69 % | 3.09 % | 6.73 % | -0.02 % (+0.03 %) | 173 mV | 324 mV | 0.08 pF | 111 mV | -0.20 % | none |
-| sg13g2 chosen, pmos W/L 2.5 | self-cascoded diode | M1 90.6/4.51, M1C 4.84/4, M3 12.56/5 | -5.68 to -1.00 % | 4.69 % | 12.52 % | +0.05 % (+0.04 %) | 145 mV | 327 mV | 0.07 pF | 137 mV | -0.11 % | none |
+| sky130 first cell | self-cascoded diode | M1 24.28/7.1, M1C 91.7/0.5, M3 393.38/1.52 | -8.04 to -2.31 % | 5.73 % | 8.88 % | -0.47 % (-0.41 %) | 278 mV | 69 mV | 0.72 pF | 513 mV | -0.58 % | none |
+| sky130 first cell, cascodes x10 | self-cascoded diode | M1 24.28/7.1, M1C 884.7/0.5, M3 393.38/1.52 | -6.74 to -2.92 % | 3.82 % | 9.03 % | -0.67 % (-5.50 %) | 280 mV | 127 mV | 0.72 pF | 511 mV | -0.70 % | none |
+| sky130 cascodes for 6.25 V_T | self-cascoded diode | M1 16.12/4.71, M1C 885.6/0.5, M3 185.04/1.43 | -7.07 to -0.17 % | 6.90 % | 7.18 % | -0.28 % (-5.48 %) | 239 mV | 134 mV | 0.35 pF | 538 mV | -0.31 % | none |
+| sky130 nmos density 25 nA, cascodes for 6.25 V_T | self-cascoded diode | M1 22.84/3.34, M1C 1769.32/0.5, M3 261.36/1.01 | -6.13 to +4.86 % | 11.00 % | 7.83 % | -0.41 % (-10.95 %) | 304 mV | 135 mV | 0.37 pF | 496 mV | -0.45 % | none |
+| sky130 nmos density 200 nA | self-cascoded diode | M1 8.06/9.42, M1C 208.56/1, M3 185.04/1.43 | -7.81 to -4.23 % | 3.58 % | 10.91 % | -0.29 % (-1.27 %) | 195 mV | 127 mV | 0.37 pF | 540 mV | -0.32 % | none |
+| sky130 chosen, pmos density 0.66 nA | self-cascoded diode | M1 16.12/4.71, M1C 152.48/0.5, M3 261.36/1.01 | -6.87 to -2.54 % | 4.33 % | 9.54 % | -0.33 % (-0.86 %) | 282 mV | 89 mV | 0.38 pF | 501 mV | -0.40 % | none |
+| sky130 chosen | self-cascoded diode | M1 16.12/4.71, M1C 152.48/0.5, M3 185.04/1.43 | -7.58 to -3.41 % | 4.18 % | 7.16 % | -0.20 % (-0.88 %) | 238 mV | 89 mV | 0.35 pF | 540 mV | -0.27 % | none |
+| sky130 chosen, level-shifted diode | level_shifted | M1 16.12/4.71, M1C 152.48/0.5, M3 185.04/1.43, MF 10/1, MB 2/4 | -8.75 to -4.30 % | 4.45 % | 7.37 % | -0.31 % (-0.98 %) | -471 mV | 89 mV | 0.35 pF | 540 mV | -0.38 % | variant not sized |
+| sg13g2 thin-oxide nmos | self-cascoded diode | M1 59.7/2.97, M1C 5200/0.5, M3 50.22/5 | +6.50 to +5684.24 % | 5677.74 % | 78.90 % | +656.05 % (+564.31 %) | 659 mV | 88 mV | 0.17 pF | 149 mV | +227.79 % | Vds M1C |
+| sg13g2 thin-oxide nmos, level-shifted diode | level_shifted | M1 59.7/2.97, M1C 5200/0.5, M3 50.22/5, MF 0.3/0.13, MB 1/5 | -5.63 to +3078.72 % | 3084.35 % | 10.93 % | +358.08 % (+236.00 %) | 178 mV | 100 mV | 0.13 pF | 123 mV | +26.51 % | variant not sized |
+| sg13g2 thick-oxide nmos and cascodes | self-cascoded diode | M1 90.6/4.51, M1C 2442.78/0.45, M3 25.12/2.5 | -3.24 to -0.13 % | 3.11 % | 3.26 % | -0.06 % (-0.06 %) | 196 mV | 105 mV | 0.07 pF | 88 mV | -0.04 % | none |
+| sg13g2 wider thin-oxide cascodes, nmos density 4.25 nA | self-cascoded diode | M1 128.24/3.19, M1C 16.1/4, M3 25.12/2.5 | -2.08 to -0.28 % | 1.81 % | 3.79 % | +0.31 % (+0.21 %) | 213 mV | 359 mV | 0.09 pF | 88 mV | -0.17 % | Vds M2C |
+| sg13g2 chosen | self-cascoded diode | M1 90.6/4.51, M1C 0.34/4, M3 25.12/2.5 | -3.90 to -0.51 % | 3.39 % | 3.30 % | -0.08 % (-0.02 %) | 197 mV | 204 mV | 0.07 pF | 88 mV | -0.16 % | none |
+| sg13g2 chosen, pmos W/L 5 | self-cascoded diode | M1 90.6/4.51, M1C 0.34/4, M3 25.12/5 | -3.84 to -0.80 % | 3.04 % | 6.70 % | -0.12 % (-0.03 %) | 173 mV | 207 mV | 0.08 pF | 111 mV | -0.19 % | none |
+| sg13g2 chosen, pmos W/L 2.5 | self-cascoded diode | M1 90.6/4.51, M1C 0.34/4, M3 12.56/5 | -5.74 to -1.33 % | 4.41 % | 12.49 % | -0.07 % (-0.02 %) | 145 mV | 210 mV | 0.07 pF | 137 mV | -0.11 % | none |
