@@ -481,7 +481,7 @@ def test_signoff_dir_is_the_default_folder(tmp_path, capsys, monkeypatch):
     assert "mean_dev_spread_pct = " in capsys.readouterr().out
 
 
-# the squarer cell: I5 of the outward loop in place of the loop cell's I4
+# a file with I5 beside I2, as the squarer cell wrote before its sense diodes were summed
 
 def cell_rows(bias, points=POINTS, d2=0.0, d5=0.0):
     """Rows of Iin, IB, I2 from eq. 8 and I5 from eq. 14, each shifted by its own share of IB."""
@@ -491,33 +491,6 @@ def cell_rows(bias, points=POINTS, d2=0.0, d5=0.0):
         root = math.sqrt(current_in**2 + 4 * bias**2) / 2
         rows.append([current_in, bias, -current_in / 2 + root + d2 * bias, current_in / 2 + root + d5 * bias])
     return rows
-
-
-def test_the_cell_reads_an_exact_squarer_as_no_deviation(tmp_path, capsys):
-    write(tmp_path, [text_of(cell_rows(ib), "i-sweep ib i2 i5") for ib in IBS])
-    code, found, _ = run(tmp_path, capsys, "cell")
-    assert code == 0
-    assert found["isq_dev_pct"] == pytest.approx(0, abs=1e-9)
-    assert found["i5_dev_pct"] == pytest.approx(0, abs=1e-9)
-    assert "i4_dev_pct" not in found
-
-
-@pytest.mark.parametrize("d2, d5", [(0.01, 0.0), (0.0, 0.01)])
-def test_the_cell_names_each_loops_zero_input_error(tmp_path, capsys, d2, d5):
-    # a 1 % offset on one loop shows in its own zero-input figure only, and in Isq at 2 IB / (2 sqrt 2 - 2) IB
-    write(tmp_path, [text_of(cell_rows(ib, d2=d2, d5=d5), "i-sweep ib i2 i5") for ib in IBS])
-    code, found, _ = run(tmp_path, capsys, "cell")
-    assert code == 0
-    assert found["i2_zero_pct"] == pytest.approx(100 * d2, abs=1e-9)
-    assert found["i5_zero_pct"] == pytest.approx(100 * d5, abs=1e-9)
-    assert found["isq_dev_pct"] == pytest.approx(1 / (2 * math.sqrt(2) - 2), rel=1e-5)
-
-
-def test_the_cell_refuses_a_loop_cell_sweep(tmp_path, capsys):
-    write(tmp_path, [ideal_rows(ib) for ib in IBS])
-    code, found, error = run(tmp_path, capsys, "cell")
-    assert code == 1 and not found
-    assert "not a sweep scale, ib, i2, i5" in error
 
 
 # the squarer cell's summed output I2 + I5

@@ -2,9 +2,10 @@
 """Squarer figures of tl_loop from its DC sweeps at three loop currents, against eq. 8 and eq. 14.
 
 The deck writes each sweep of Iin from -2 IB to +2 IB to squarer_1.dat ... squarer_3.dat in rising IB, as
-columns Iin, IB, I2 and I4. Each sweep gives the loop's deviations from the exact solutions, its zero-input
-errors and the mean of the converter's squarer output over a sine and a triangle of rms IB. Only the standard
-library is used, because signoff runs this with whatever python3 is first on PATH.
+columns Iin, IB, I2 and I4, or for the squarer cell ("sum") Iin, IB and the summed I2 + I5. Each sweep gives
+the deviations from the exact solutions, the zero-input errors and the mean of the converter's squarer output
+over a sine and a triangle of rms IB. Only the standard library is used, because signoff runs this with
+whatever python3 is first on PATH.
 """
 
 import bisect
@@ -26,8 +27,8 @@ class BenchError(RuntimeError):
 
 
 def read(path, second="i4"):
-    """Rows of (iin, ib, i2, i4 or i5) from ngspice's wrdata with a single scale and vector names, or of
-    (iin, ib, isum) for the squarer cell's summed output."""
+    """Rows of (iin, ib, i2, i4) from ngspice's wrdata with a single scale and vector names, or of (iin, ib, isum)
+    for the squarer cell's summed output."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no sweep data; the deck did not write it")
@@ -103,8 +104,8 @@ def pick(values, how):
 
 
 def sweep_figures(rows, second="i4"):
-    """Figures of one sweep from its rows of (iin, ib, i2, i4), of (iin, ib, i2, i5), or of the squarer cell's
-    (iin, ib, isum) with second = "isum".
+    """Figures of one sweep from its rows of (iin, ib, i2, i4), or of the squarer cell's (iin, ib, isum) with
+    second = "isum".
 
     Returns ib (A) and points, then i2_dev_pct, i4_dev_pct, isq_dev_pct (magnitudes), i2_zero_pct,
     i4_zero_pct, sine_dev_pct and tri_dev_pct (signed). The summed output gives isq_dev_pct, sum_zero_pct
@@ -139,12 +140,10 @@ def sweep_figures(rows, second="i4"):
     square_edge = exact_square(2 * bias, bias)  # (2 sqrt 2 - 2) IB
     if second == "isum":
         return summed_figures(rows, bias, zero, currents, square_edge)
-    cell = second == "i5"
     i2_dev, i4_dev, isq_dev = [], [], []
     for current_in, _, i2, i4 in rows:
         expected2 = eq8(current_in, bias)
-        # eq. 14 for the outward loop's I5; the loop cell's I4 is Iin + I2
-        expected4 = eq8(-current_in, bias) if cell else current_in + expected2
+        expected4 = current_in + expected2
         square = i2 + i4 - 2 * bias
         i2_dev.append(100 * (i2 - expected2) / expected2)
         i4_dev.append(100 * (i4 - expected4) / expected4)
@@ -161,12 +160,16 @@ def sweep_figures(rows, second="i4"):
 
     # The converter sums I2 of the inward loop and I5 of the outward loop. The loop cell's I5 is its I2 at
     # -Iin, and the sweep is symmetric with a point at 0, so row k and the k-th row from the end carry +Iin
-    # and -Iin. The squarer cell gives I5 itself.
-    if cell:
-        sums = [row[2] + row[3] - 2 * bias for row in rows]
-    else:
-        outward = [row[2] for row in reversed(rows)]
-        sums = [row[2] + mirror - 2 * bias for row, mirror in zip(rows, outward)]
+    # and -Iin.
+    outward = [row[2] for row in reversed(rows)]
+    sums = [row[2] + mirror - 2 * bias for row, mirror in zip(rows, outward)]
+    return {**found, **wave_deviations(currents, sums, bias)}
+
+
+def wave_deviations(currents, sums, bias):
+    """sine_dev_pct and tri_dev_pct: the mean of the squarer output over each waveform of rms IB against the
+    exact loops."""
+    found = {}
     for shape, crest in WAVES.items():
         wave = waveform(shape, crest * bias)
         simulated = math.fsum(interpolate(currents, sums, x) for x in wave) / len(wave)
@@ -182,12 +185,7 @@ def summed_figures(rows, bias, zero, currents, square_edge):
                   for (current_in, *_), square in zip(rows, sums)]
     found = {"ib": bias, "points": len(rows), "isq_dev_pct": pick(deviations, "magnitude"),
              "sum_zero_pct": 100 * (zero[2] - 2 * bias) / (2 * bias)}
-    for shape, crest in WAVES.items():
-        wave = waveform(shape, crest * bias)
-        simulated = math.fsum(interpolate(currents, sums, x) for x in wave) / len(wave)
-        exact = math.fsum(exact_square(x, bias) for x in wave) / len(wave)
-        found[f"{shape}_dev_pct"] = 100 * (simulated - exact) / exact
-    return found
+    return {**found, **wave_deviations(currents, sums, bias)}
 
 
 def suffix(bias):
@@ -263,11 +261,10 @@ def bench_figures(folder, count=SWEEPS, second="i4"):
 
 def main(argv=None):
     arguments = list(argv if argv is not None else sys.argv[1:])
-    # "cell": sweeps with I5 of the outward loop in place of the loop cell's I4; "sum": the squarer cell's
-    # summed output I2 + I5
+    # "sum": the squarer cell's summed output I2 + I5
     second = "i4"
-    if arguments and arguments[0] in ("cell", "sum"):
-        second = "i5" if arguments[0] == "cell" else "isum"
+    if arguments and arguments[0] == "sum":
+        second = "isum"
         arguments = arguments[1:]
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
