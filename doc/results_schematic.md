@@ -29,7 +29,7 @@ Groups of equal units are one kit instance with `m` and `mult` set to the count.
 
 ## How the benches run
 
-All figures below come from `signoff run signoff/rms_sky130.toml -j 5` on the commit of the summed sense path (2 minutes and 5 s of wall time, 8.8 minutes of CPU time), which runs every bench at schematic level because the converter has no layout yet. Its step at ff settled 0.223 % between its last two windows, past the bench's 0.2 %, so the benches' settling margin on the model grew from 1.5 to 2.5 times and the ff dynamics row comes from `signoff sim signoff/rms_sky130.toml dynamics --corner ff --schematic` after that change. The squarer cell at ss and ff comes from `signoff sim signoff/rms_sky130.toml squarer --corner C --schematic`, because its row is held at tt only. Each transient starts from the sizing's operating point for its corner and amplitude, settles for tau ln(200), and then prints a figure only if the mean output of its last two windows (each at least tau / 2 and a whole number of periods) agrees within 0.2 %. The first runs (`signoff sim` per bench), sized only for the model's start error, left the 20 nA cases at ss and ff and nine of the 40 mismatch runs unsettled, because the schematic settles up to 20 % away from the model's state.
+All figures below come from `signoff run signoff/rms_sky130.toml -j 5` on the working tree just before commit 89f9a84, whose netlists that commit builds unchanged (2 minutes and 5 s of wall time, 8.8 minutes of CPU time), which runs every bench at schematic level because the converter has no layout yet. Its step at ff settled 0.223 % between its last two windows, past the bench's 0.2 %, so the benches' settling margin on the model grew from 1.5 to 2.5 times and the ff dynamics row comes from `signoff sim signoff/rms_sky130.toml dynamics --corner ff --schematic` after that change. The `signoff run` inside `.ci/run` on 89f9a84 gave the same verdict for every row. The squarer cell at ss and ff comes from `signoff sim signoff/rms_sky130.toml squarer --corner C --schematic`, because its row is held at tt only. Each transient starts from the sizing's operating point for its corner and amplitude, settles for tau ln(200), and then prints a figure only if the mean output of its last two windows (each at least tau / 2 and a whole number of periods) agrees within 0.2 %. The first runs (`signoff sim` per bench), sized only for the model's start error, left the 20 nA cases at ss and ff and nine of the 40 mismatch runs unsettled, because the schematic settles up to 20 % away from the model's state.
 
 The input is driven through the mux's 1.5 pF from the sizing. The reference rms is that of the applied current, read from the same run.
 

@@ -40,7 +40,7 @@ The closed-loop model's readings sat 1.0 to 1.7 % above the SKY130 schematic's a
 
 ## Results on the SKY130 schematic
 
-All figures are from `signoff run signoff/rms_sky130.toml -j 5` on the commit that adds this note, except the ff dynamics row, which is from `signoff sim signoff/rms_sky130.toml dynamics --corner ff --schematic` after the bench lengths grew (the first run's step at ff settled 0.223 % between its last two windows, past the bench's 0.2 %).
+All figures are from `signoff run signoff/rms_sky130.toml -j 5` on the working tree just before commit 89f9a84, whose netlists that commit builds unchanged, except the ff dynamics row, which is from `signoff sim signoff/rms_sky130.toml dynamics --corner ff --schematic` after the bench lengths grew (the first run's step at ff settled 0.223 % between its last two windows, past the bench's 0.2 %).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
