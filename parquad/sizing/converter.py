@@ -9,7 +9,7 @@ slope factors of the devices as they are used."""
 
 import csv
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -445,208 +445,398 @@ def conveyor_cap(loss_of, hold):
     return low
 
 
+@dataclass
+class Context:
+    """What the steps of one converter sizing share. The fields above the first label are known at the start,
+    and each step fills in the group under its label for the steps after it."""
+
+    spec: object
+    sizing: dict
+    rows: object
+    design: dict
+    table: dict
+    loop_design: dict
+    n: int
+    m: float
+    k: float
+    conditions: dict
+    amplitudes: list
+    low_peak: float
+    high_peak: float
+    largest_rms: float
+    deviation: dict
+    source: str
+    devices_loop: dict
+
+    # divider and units
+    mf1_units: int = None
+    units: dict = None
+
+    # loop slope factors and x
+    ib_low: float = None
+    loop_xi: dict = None
+    xi_vt_ff: float = None
+    c_x: float = None
+
+    # first trim
+    first_gain: float = None
+
+    # mirror nodes
+    models: dict = None
+    aspects: dict = None
+    per_area: dict = None
+
+    # gate budget
+    figures: dict = None
+    devices: list = None
+    gate_limit: float = None
+    fixed_caps: dict = None
+    mc_shape: str = "sine"
+    mc_peak: float = None
+
+    # conveyor study
+    iq: float = None
+    point: dict = None
+
+    # drawn groups
+    geometry: dict = None
+    drawn_unit: dict = None
+    filter_unit: dict = None
+    xi_filter: dict = None
+    leak_filter: dict = None
+
+    # final trim
+    losses: dict = None
+    residual: object = None
+    gain: float = None
+
+    # sense and summing nodes
+    xi_vt: float = None
+    iu_high: float = None
+    sense_path: dict = None
+    nodes: list = None
+
+    # capacitor
+    c_eq17: float = None
+    capacitance: float = None
+    f_gates: float = None
+    mim_area: float = None
+
+    @classmethod
+    def start(cls, spec, sizing, rows, design=None):
+        if design is None:
+            if spec.kit not in DESIGN:
+                raise ValueError(f"no converter design for kit {spec.kit!r}")
+            design = DESIGN[spec.kit]
+        table = kits.kit(spec.kit)
+        loop_design = loop.DESIGN[spec.kit]
+        n, m = design["n"], design["m"]
+        k = 4 * m / n
+        conditions = corners(spec)
+        amplitudes = peaks(spec)
+        low_peak, high_peak = spec.input_peak_a
+        largest_rms = high_peak / model.crest("sine")
+        deviation, source = loop_deviation(spec.kit, m=m)
+        devices_loop = sizing["cells"]["tl_loop"]["devices"]
+        return cls(spec=spec, sizing=sizing, rows=rows, design=design, table=table, loop_design=loop_design, n=n,
+                   m=m, k=k, conditions=conditions, amplitudes=amplitudes, low_peak=low_peak, high_peak=high_peak,
+                   largest_rms=largest_rms, deviation=deviation, source=source, devices_loop=devices_loop)
+
+    def loss_at(self, iq, unit_area, shape="triangle", peak=None, ib=None, xi_vt=None):
+        """Pole loss with the conveyor's units at unit_area, by default of the lowest input's triangle at ff."""
+        peak = self.low_peak if peak is None else peak
+        ib = self.ib_low if ib is None else ib
+        xi_vt = self.xi_vt_ff if xi_vt is None else xi_vt
+        nodes = pole_nodes(self.design["mux_farad"], self.c_x, self.per_area, unit_area)
+        return poles.output_loss(shape, peak, self.spec.f_min_hz, ib, iq, xi_vt, nodes)
+
+    def point_at(self, iq, cap):
+        """The least-variance gate budget with every conveyor group capped at cap, at the first trim."""
+        typical = converter_at(self.design, 0.04, 1e-10, self.first_gain, iq, self.deviation["tt"], self.mc_shape,
+                               self.n)
+        per_device = device_gains(self.devices, term_gains(typical, self.mc_shape, self.mc_peak))
+        mean = model.relative_error(typical, self.mc_shape, self.mc_peak)
+        caps = {**self.fixed_caps, **{group: cap for group in CONVEYOR_GROUPS}}
+        chosen = budget(self.spec, self.devices, per_device, self.devices_loop, self.figures, self.models, mean,
+                        caps=caps, gate_area=self.gate_limit)
+        return {**chosen, "per_device": per_device, "mean": mean}
+
+    def loss_of(self, corner, shape, peak):
+        """Pole loss of the drawn units at the chosen bias and the loop current of that corner and input."""
+        celsius = self.conditions[corner][0]
+        converter = converter_at(self.design, 0.04, 1e-10, self.first_gain, self.iq, self.deviation[corner], shape,
+                                 self.n)
+        ib = self.m * model.fixed_point(converter, shape, peak)
+        return self.loss_at(self.iq, self.drawn_unit, shape=shape, peak=peak, ib=ib,
+                            xi_vt=self.loop_xi[corner] * thermal_voltage(celsius))
+
+    def capacitance_at(self, corner):
+        return self.mim_area * self.design["mim"]["farad_um2"] * self.design["mim"]["corner"][corner] + self.f_gates
+
+    def converter_for(self, corner, shape, errors=None):
+        celsius = self.conditions[corner][0]
+        return converter_at(self.design, self.xi_filter[corner] * thermal_voltage(celsius),
+                            self.capacitance_at(corner), self.gain, self.iq, self.deviation[corner], shape, self.n,
+                            errors, nodes=self.nodes)
+
+
 def size(spec, sizing, rows, design=None):
     """Extend the loop's sizing with the converter: sizes, capacitor, trim, predictions and bench start points."""
-    if design is None:
-        if spec.kit not in DESIGN:
-            raise ValueError(f"no converter design for kit {spec.kit!r}")
-        design = DESIGN[spec.kit]
-    table = kits.kit(spec.kit)
-    loop_design = loop.DESIGN[spec.kit]
-    n, m = design["n"], design["m"]
-    k = 4 * m / n
-    conditions = corners(spec)
-    amplitudes = peaks(spec)
-    low_peak, high_peak = spec.input_peak_a
-    largest_rms = high_peak / model.crest("sine")
-    deviation, source = loop_deviation(spec.kit, m=m)
-    devices_loop = sizing["cells"]["tl_loop"]["devices"]
+    context = Context.start(spec, sizing, rows, design)
+    size_divider(context)
+    size_loop_node(context)
+    first_trim(context)
+    mirror_capacitance(context)
 
-    # divider, filter scaling and units
+    gate_budget(context)
+    study, context.point = conveyor_study(context)
+    context.iq = context.point["iq"]
+    trade = area_trade(context)
+    ratios = ratio_study(context)
+
+    draw_groups(context)
+    final_trim(context)
+    summing_nodes(context)
+    filter_capacitor(context)
+
+    predicted = predictions(context)
+    starts, wide_starts = bench_points(context)
+    record(context, study, trade, ratios, predicted, starts, wide_starts)
+    return sizing
+
+
+def size_divider(context):
+    """Divider ratio, filter scaling and unit counts, with the untrimmed error of the exact loops."""
+    design, rows, n, m = context.design, context.rows, context.n, context.m
     mf1_units = math.ceil(design["trim_units"] / n)
     units = converter_units(m, n, mf1_units)
     delivery, summing = units["delivery"], units["sum"]
+    context.mf1_units, context.units = mf1_units, units
     rows.add("m", "I_B = m I_u", {}, m, "")
     rows.add("N", "I_Mf1 = I_u / N", {}, n, "")
-    rows.add("k", "k = 4 m / N, as Nf : Ns", {"Nf": (delivery, "units"), "Ns": (summing, "units")}, k, "")
+    rows.add("k", "k = 4 m / N, as Nf : Ns", {"Nf": (delivery, "units"), "Ns": (summing, "units")}, context.k, "")
     rows.add("F array units", "Mf1 : subtraction : each IB copy = a : 2 k m N a : m N a",
              {"a": (mf1_units, "")}, f"{units['mf1']} : {units['subtraction']} : {units['ib']}", "")
 
     # exact loops without trim
     plain = model.Converter(m=m, n=n)
     for shape in model.SHAPES:
-        error = model.relative_error(plain, shape, high_peak)
-        rows.add(f"error, exact loops, {shape}", "eq. 28 at the fixed point of I_u = 4 m <I_sq(m I_u)>, eq. 8 and eq. 14",
-                 {"I_pk": (high_peak, "A"), "m": (m, "")}, 100 * error, "%")
+        error = model.relative_error(plain, shape, context.high_peak)
+        rows.add(f"error, exact loops, {shape}",
+                 "eq. 28 at the fixed point of I_u = 4 m <I_sq(m I_u)>, eq. 8 and eq. 14",
+                 {"I_pk": (context.high_peak, "A"), "m": (m, "")}, 100 * error, "%")
 
-    # loop slope factors and the capacitance at x, at the lowest input
-    ib_low = model.fixed_point(plain, "triangle", low_peak) * m
+
+def size_loop_node(context):
+    """Slope factors of the loop at the lowest input at every corner, and the capacitance and pole at x at ff."""
+    rows, m = context.rows, context.m
+    ib_low = model.fixed_point(model.Converter(m=m, n=context.n), "triangle", context.low_peak) * m
     loop_xi = {}
-    for corner, (celsius, supply) in conditions.items():
-        found = loop_slopes(spec, devices_loop, corner, celsius, supply, ib_low)
+    for corner, (celsius, supply) in context.conditions.items():
+        found = loop_slopes(context.spec, context.devices_loop, corner, celsius, supply, ib_low)
         loop_xi[corner] = (found["M2"]["xi"] + found["M4"]["xi"]) / 2
         rows.add(f"xi loop, {corner}", equations.text(equations.SLOPE) + ", mean of M2 and M4 as used",
                  {"I_B": (ib_low, "A"), "T": (celsius, "C")}, loop_xi[corner], "")
-    ff_celsius, ff_supply = conditions["ff"]
+
+    ff_celsius, ff_supply = context.conditions["ff"]
     xi_vt_ff = loop_xi["ff"] * thermal_voltage(ff_celsius)
-    c_x, x_volts = x_capacitance(spec, sizing, "ff", ff_celsius, ff_supply, ib_low)
+    c_x, x_volts = x_capacitance(context.spec, context.sizing, "ff", ff_celsius, ff_supply, ib_low)
     rows.add("C_x", "AC probe of M2 and M4 at x, ff", {"I_B": (ib_low, "A"), "V_x": (x_volts, "V")}, c_x * 1e12, "pF")
     rows.add("x pole", "I_B / (xi V_T 2 pi C_x)", {}, poles.node_pole(ib_low, xi_vt_ff, c_x) / 1e3, "kHz")
+    context.ib_low, context.loop_xi, context.xi_vt_ff, context.c_x = ib_low, loop_xi, xi_vt_ff, c_x
 
-    # trim at the centre of the spread over corners, shapes and amplitudes, before the poles
+
+def first_trim(context):
+    """Trim at the centre of the spread over corners, shapes and amplitudes, before the poles."""
+    n, mf1_units = context.n, context.mf1_units
     untrimmed = []
     for corner in kits.CORNERS:
         for shape in model.SHAPES:
-            converter = converter_at(design, 0.04, 1e-10, 1.0, REFERENCE_IQ, deviation[corner], shape, n)
-            untrimmed += [model.relative_error(converter, shape, peak) for peak in amplitudes]
-    first_gain = units_gain(centre_gain(untrimmed), n, mf1_units)
-    units["output"] = round(first_gain * n * mf1_units)
+            converter = converter_at(context.design, 0.04, 1e-10, 1.0, REFERENCE_IQ, context.deviation[corner],
+                                     shape, n)
+            untrimmed += [model.relative_error(converter, shape, peak) for peak in context.amplitudes]
+    context.first_gain = units_gain(centre_gain(untrimmed), n, mf1_units)
+    context.units["output"] = round(context.first_gain * n * mf1_units)
 
-    # capacitance per area of the mirror nodes, at ff
-    models = role_models(table, loop_design, design)
-    currents = largest_currents(high_peak, largest_rms, REFERENCE_IQ, n, mf1_units, units, m)
+
+def mirror_capacitance(context):
+    """Device models and aspect ratios of the groups, and the capacitance per area of each mirror node at ff."""
+    design, loop_design, units = context.design, context.loop_design, context.units
+    models = role_models(context.table, loop_design, design)
+    currents = largest_currents(context.high_peak, context.largest_rms, REFERENCE_IQ, context.n, context.mf1_units,
+                                units, context.m)
     aspects = group_aspects(design, loop_design, currents)
     probe_groups = {group: (models[group], aspects[group], REFERENCE_IQ) for group in CONVEYOR_GROUPS}
     probe_groups["sense"] = (models["sense"], aspects["sense"], REFERENCE_IQ)
-    probe_groups["delivery"] = (models["delivery"], aspects["delivery"], 2 * ib_low / units["sum"])
-    per_area = node_capacitance_per_area(spec, table, "ff", ff_celsius, ff_supply, probe_groups)
+    probe_groups["delivery"] = (models["delivery"], aspects["delivery"], 2 * context.ib_low / units["sum"])
+    ff_celsius, ff_supply = context.conditions["ff"]
+    per_area = node_capacitance_per_area(context.spec, context.table, "ff", ff_celsius, ff_supply, probe_groups)
     for group, value in per_area.items():
-        rows.add(f"C node / um2, {group}", f"AC probe, {NODE_DEVICES[group]} gates of 100 um2 units, ff", {},
-                 value * 1e15, "fF/um2")
+        context.rows.add(f"C node / um2, {group}", f"AC probe, {NODE_DEVICES[group]} gates of 100 um2 units, ff", {},
+                         value * 1e15, "fF/um2")
+    context.models, context.aspects, context.per_area = models, aspects, per_area
 
-    # study over the conveyor bias: the pole hold caps the conveyor's units, the rest share the gate area
-    figures = mismatch.read(spec.kit)
-    devices = device_list(n, units)
+
+def gate_budget(context):
+    """Mismatch figures, the matched devices and the gate area that the mirrors share."""
+    spec, design = context.spec, context.design
+    context.figures = mismatch.read(spec.kit)
+    context.devices = device_list(context.n, context.units)
     # a little of the area is kept for the output units that the final trim adds
-    gate_limit = spec.area_max_um2 / AREA_ROUTING / design["layout_factor"] * (1 - AREA_SPARE)
-    mc_shape, mc_peak = "sine", spec.mismatch_peak_a
-
-    def loss_at(iq, unit_area, shape="triangle", peak=low_peak, ib=ib_low, xi_vt=xi_vt_ff):
-        nodes = pole_nodes(design["mux_farad"], c_x, per_area, unit_area)
-        return poles.output_loss(shape, peak, spec.f_min_hz, ib, iq, xi_vt, nodes)
+    context.gate_limit = spec.area_max_um2 / AREA_ROUTING / design["layout_factor"] * (1 - AREA_SPARE)
+    context.mc_peak = spec.mismatch_peak_a
 
     # On SG13G2 the thin-oxide sense devices' gate current at ff and 85 C grows with their area and is taken
     # from the sum, so their area is capped.
-    fixed_caps = {"sense": design["sense_area_cap_um2"]} if "sense_area_cap_um2" in design else {}
+    context.fixed_caps = {"sense": design["sense_area_cap_um2"]} if "sense_area_cap_um2" in design else {}
 
-    def point_at(iq, cap):
-        typical = converter_at(design, 0.04, 1e-10, first_gain, iq, deviation["tt"], mc_shape, n)
-        per_device = device_gains(devices, term_gains(typical, mc_shape, mc_peak))
-        mean = model.relative_error(typical, mc_shape, mc_peak)
-        caps = {**fixed_caps, **{group: cap for group in CONVEYOR_GROUPS}}
-        chosen = budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=caps,
-                        gate_area=gate_limit)
-        return {**chosen, "per_device": per_device, "mean": mean}
 
+def conveyor_study(context):
+    """Sweep the conveyor bias. The pole hold caps the conveyor's units and the other mirrors share the rest of
+    the gate area. Returns the study's entries and the entry with the highest P(36 of 40)."""
+    design = context.design
     study = []
     for iq in IQ_STUDY:
-        cap = conveyor_cap(lambda area: loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
+        cap = conveyor_cap(lambda area: context.loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
                            POLE_HOLD * (1 - POLE_SPARE))
-        entry = {"iq": iq, "cap": cap, "input_loss": loss_at(iq, {group: 0.0 for group in CONVEYOR_GROUPS})}
+        entry = {"iq": iq, "cap": cap,
+                 "input_loss": context.loss_at(iq, {group: 0.0 for group in CONVEYOR_GROUPS})}
         if cap is not None:
-            entry.update(point_at(iq, cap))
+            entry.update(context.point_at(iq, cap))
         study.append(entry)
     feasible = [entry for entry in study if entry["cap"] is not None]
     if not feasible:
         raise ValueError(f"no conveyor bias of {', '.join(f'{iq * 1e9:g}' for iq in IQ_STUDY)} nA meets the pole hold")
-    best = max(feasible, key=lambda entry: entry["p_pass"])
-    iq, cap = best["iq"], best["cap"]
-    rows.add("Iq", "the study's bias with the highest P(36 of 40) inside the pole hold",
-             {"C_in": (design["mux_farad"] * 1e12, "pF"), "hold": (100 * POLE_HOLD, "%")}, iq, "A")
-    rows.add("conveyor unit cap", "largest unit area with pole loss <= hold, 20 nA peak triangle, ff", {},
-             cap, "um2")
 
-    # area trade at the chosen bias: larger conveyor units cost pole loss and buy yield
+    best = max(feasible, key=lambda entry: entry["p_pass"])
+    context.rows.add("Iq", "the study's bias with the highest P(36 of 40) inside the pole hold",
+                     {"C_in": (design["mux_farad"] * 1e12, "pF"), "hold": (100 * POLE_HOLD, "%")}, best["iq"], "A")
+    context.rows.add("conveyor unit cap", "largest unit area with pole loss <= hold, 20 nA peak triangle, ff", {},
+                     best["cap"], "um2")
+    return study, best
+
+
+def area_trade(context):
+    """Larger conveyor units at the chosen bias cost pole loss and buy yield."""
+    best, iq = context.point, context.iq
     trade = []
     for scale in AREA_STUDY:
-        area = cap * scale
-        point = best if scale == 1.0 else point_at(iq, area)
-        trade.append({"scale": scale, "unit_area": area, "loss": loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
+        area = best["cap"] * scale
+        point = best if scale == 1.0 else context.point_at(iq, area)
+        trade.append({"scale": scale, "unit_area": area,
+                      "loss": context.loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
                       "sigma": point["sigma"], "p_run": point["p_run"], "p_pass": point["p_pass"]})
+    return trade
 
-    # divider ratio at the chosen bias, each with its own conveyor cap and the loop's deviation measured there
+
+def ratio_study(context):
+    """Each divider ratio at the chosen bias, with its own conveyor cap and the loop deviation measured there."""
+    spec, design, n, iq = context.spec, context.design, context.n, context.iq
+    mc_shape, mc_peak = context.mc_shape, context.mc_peak
     ratios = []
     for ratio in M_STUDY:
-        ratio_devices = device_list(n, dict(converter_units(ratio, n, mf1_units), output=units["output"]))
+        ratio_devices = device_list(n, dict(converter_units(ratio, n, context.mf1_units),
+                                            output=context.units["output"]))
         measured = loop_deviation(spec.kit, m=ratio)[0]
         spread = [model.relative_error(converter_at(design, 0.04, 1e-10, 1.0, iq, measured[corner], shape, n, m=ratio),
                                        shape, peak)
-                  for corner in kits.CORNERS for shape in model.SHAPES for peak in amplitudes]
+                  for corner in kits.CORNERS for shape in model.SHAPES for peak in context.amplitudes]
         plain_ratio = converter_at(design, 0.04, 1e-10, 1.0, iq, measured["tt"], mc_shape, n, m=ratio)
         typical = converter_at(design, 0.04, 1e-10, centre_gain(spread), iq, measured["tt"], mc_shape, n, m=ratio)
         ratio_gains = device_gains(ratio_devices, term_gains(typical, mc_shape, mc_peak))
         ratio_mean = model.relative_error(typical, mc_shape, mc_peak)
-        low_ib = ratio * model.fixed_point(plain_ratio, "triangle", low_peak)
-        ratio_cap = conveyor_cap(lambda area: loss_at(iq, {group: area for group in CONVEYOR_GROUPS}, ib=low_ib),
-                                 POLE_HOLD * (1 - POLE_SPARE))
+        low_ib = ratio * model.fixed_point(plain_ratio, "triangle", context.low_peak)
+        ratio_cap = conveyor_cap(
+            lambda area: context.loss_at(iq, {group: area for group in CONVEYOR_GROUPS}, ib=low_ib),
+            POLE_HOLD * (1 - POLE_SPARE))
         entry = {"m": ratio, "spread": max(spread) - min(spread), "ib_low": low_ib, "cap": ratio_cap}
         if ratio_cap is not None:
-            chosen = budget(spec, ratio_devices, ratio_gains, devices_loop, figures, models, ratio_mean,
-                            caps={**fixed_caps, **{group: ratio_cap for group in CONVEYOR_GROUPS}},
-                            gate_area=gate_limit)
-            entry.update(loss=loss_at(iq, chosen["unit_area"], ib=low_ib), sigma=chosen["sigma"],
+            chosen = budget(spec, ratio_devices, ratio_gains, context.devices_loop, context.figures, context.models,
+                            ratio_mean, caps={**context.fixed_caps, **{group: ratio_cap for group in CONVEYOR_GROUPS}},
+                            gate_area=context.gate_limit)
+            entry.update(loss=context.loss_at(iq, chosen["unit_area"], ib=low_ib), sigma=chosen["sigma"],
                          p_run=chosen["p_run"], p_pass=chosen["p_pass"])
         ratios.append(entry)
+    return ratios
 
-    # final trim with the poles at every corner
-    per_device, point = best["per_device"], best
-    geometry = {group: unit_geometry(models[group], table, point["unit_area"][group], aspects[group],
-                                     series=group == "sense") for group in point["unit_area"]}
-    drawn_unit = {group: area_of(unit) for group, unit in geometry.items()}
+
+def draw_groups(context):
+    """Geometry of every group at the chosen point, and the slope factor and leakage of one F-array unit."""
+    spec, n, point = context.spec, context.n, context.point
+    geometry = {group: unit_geometry(context.models[group], context.table, point["unit_area"][group],
+                                     context.aspects[group], series=group == "sense")
+                for group in point["unit_area"]}
     filter_unit = geometry["filter"]
     xi_filter, leak_filter = {}, {}
-    for corner, (celsius, supply) in conditions.items():
-        iu = model.fixed_point(converter_at(design, 0.04, 1e-10, first_gain, iq, deviation[corner], "sine", n),
-                               "sine", high_peak)
+    for corner, (celsius, supply) in context.conditions.items():
+        converter = converter_at(context.design, 0.04, 1e-10, context.first_gain, context.iq,
+                                 context.deviation[corner], "sine", n)
+        iu = model.fixed_point(converter, "sine", context.high_peak)
         found = slope.slope_factors(spec.kit, corner, celsius, supply, [dict(
-            name="Mf1", polarity=-1, current=iu / (n * mf1_units), vds=0.3, bulk="source", **filter_unit)])["Mf1"]
+            name="Mf1", polarity=-1, current=iu / (n * context.mf1_units), vds=0.3, bulk="source",
+            **filter_unit)])["Mf1"]
         xi_filter[corner], leak_filter[corner] = found["xi"], found["i_zero"]
+    context.geometry, context.filter_unit = geometry, filter_unit
+    context.drawn_unit = {group: area_of(unit) for group, unit in geometry.items()}
+    context.xi_filter, context.leak_filter = xi_filter, leak_filter
 
-    def loss_of(corner, shape, peak):
-        celsius = conditions[corner][0]
-        ib = m * model.fixed_point(converter_at(design, 0.04, 1e-10, first_gain, iq, deviation[corner], shape, n),
-                                   shape, peak)
-        return loss_at(iq, drawn_unit, shape=shape, peak=peak, ib=ib, xi_vt=loop_xi[corner] * thermal_voltage(celsius))
 
-    losses = {(corner, shape, peak): loss_of(corner, shape, peak) for corner in kits.CORNERS
-              for shape in model.SHAPES for peak in amplitudes}
-    residual = converter_residual(spec.kit)
+def final_trim(context):
+    """Output units at the centre of the untrimmed errors with pole loss over corners, shapes and amplitudes."""
+    n, mf1_units, units, point = context.n, context.mf1_units, context.units, context.point
+    losses = {(corner, shape, peak): context.loss_of(corner, shape, peak) for corner in kits.CORNERS
+              for shape in model.SHAPES for peak in context.amplitudes}
+    residual = converter_residual(context.spec.kit)
     untrimmed = []
     for (corner, shape, peak), loss in losses.items():
-        converter = converter_at(design, 0.04, 1e-10, 1.0, iq, deviation[corner], shape, n)
+        converter = converter_at(context.design, 0.04, 1e-10, 1.0, context.iq, context.deviation[corner], shape, n)
         reading = (1 - model.relative_error(converter, shape, peak)) * (1 - loss)
         untrimmed.append(1 - reading * residual_of(residual, corner, shape, peak))
+
     wanted = centre_gain(untrimmed)
     units["output"] = round(n * mf1_units * wanted)
     gain = units["output"] / (n * mf1_units)
     point["areas"]["Mout"] = units["output"] * point["unit_area"]["filter"]
-    rows.add("1 + g", "centre of the untrimmed errors with pole loss over corners, shapes and amplitudes",
-             {"least": (100 * min(untrimmed), "%"), "greatest": (100 * max(untrimmed), "%"),
-              "loop figures": (source, ""), "schematic residual": ("yes" if residual else "none", "")}, wanted, "")
-    rows.add("output units", "round(N a (1 + g))", {"N a": (n * mf1_units, "units")}, units["output"], "",
-             limit=("~", n * mf1_units * wanted), passed=abs(gain / wanted - 1) <= 0.5 / (n * mf1_units))
+    context.rows.add("1 + g", "centre of the untrimmed errors with pole loss over corners, shapes and amplitudes",
+                     {"least": (100 * min(untrimmed), "%"), "greatest": (100 * max(untrimmed), "%"),
+                      "loop figures": (context.source, ""), "schematic residual": ("yes" if residual else "none", "")},
+                     wanted, "")
+    context.rows.add("output units", "round(N a (1 + g))", {"N a": (n * mf1_units, "units")}, units["output"], "",
+                     limit=("~", n * mf1_units * wanted), passed=abs(gain / wanted - 1) <= 0.5 / (n * mf1_units))
+    context.losses, context.residual, context.gain = losses, residual, gain
 
-    # sense and summing nodes between the loops and F, for the ripple
-    tt_celsius, tt_supply = conditions["tt"]
-    xi_vt = xi_filter["tt"] * thermal_voltage(tt_celsius)
-    iu_high = model.fixed_point(converter_at(design, xi_vt, 1e-10, first_gain, iq, deviation["tt"], "sine", n),
-                                "sine", high_peak)
-    sense_path = sense_design(design, units)
-    nodes = sense_nodes(spec, geometry, units, sense_path, conditions, m * iu_high, high_peak)
+
+def summing_nodes(context):
+    """Sense and summing nodes between the loops and F, for the ripple."""
+    tt_celsius = context.conditions["tt"][0]
+    xi_vt = context.xi_filter["tt"] * thermal_voltage(tt_celsius)
+    converter = converter_at(context.design, xi_vt, 1e-10, context.first_gain, context.iq, context.deviation["tt"],
+                             "sine", context.n)
+    iu_high = model.fixed_point(converter, "sine", context.high_peak)
+    sense_path = sense_design(context.design, context.units)
+    nodes = sense_nodes(context.spec, context.geometry, context.units, sense_path, context.conditions,
+                        context.m * iu_high, context.high_peak)
     for name, (farad, node_xi_vt) in zip(("S", "Ns"), nodes):
-        rows.add(f"C node {name}", "AC probe of the sized diode and its copies at tt, 100 nA peak",
-                 {"xi V_T": (node_xi_vt * 1e3, "mV")}, farad * 1e12, "pF")
+        context.rows.add(f"C node {name}", "AC probe of the sized diode and its copies at tt, 100 nA peak",
+                         {"xi V_T": (node_xi_vt * 1e3, "mV")}, farad * 1e12, "pF")
+    context.xi_vt, context.iu_high, context.sense_path, context.nodes = xi_vt, iu_high, sense_path, nodes
 
-    # capacitor: eq. 17 as printed, scaled by the closed loop's capacitance for 1 % over the fc / f rule's
+
+def filter_capacitor(context):
+    """Eq. 17 as printed, scaled by the closed loop's capacitance for 1 % over the fc / f rule's, and the MIM."""
+    spec, design, rows, n, xi_vt = context.spec, context.design, context.rows, context.n, context.xi_vt
+    largest_rms, iu_high = context.largest_rms, context.iu_high
+    tt_celsius = context.conditions["tt"][0]
     c_eq17, rule = capacitor(largest_rms, xi_vt, spec.f_min_hz, spec.ripple_pp, n, 1.0)
     c_fc = largest_rms / (n * xi_vt * 2 * math.pi * spec.f_min_hz * spec.ripple_pp)
-    wanted = max(model.capacitance_for(converter_at(design, xi_vt, c_fc, first_gain, iq, deviation["tt"], shape, n,
-                                                    nodes=nodes), shape, high_peak, spec.f_min_hz, spec.ripple_pp)
+    wanted = max(model.capacitance_for(converter_at(design, xi_vt, c_fc, context.first_gain, context.iq,
+                                                    context.deviation["tt"], shape, n, nodes=context.nodes),
+                                       shape, context.high_peak, spec.f_min_hz, spec.ripple_pp)
                  for shape in model.SHAPES)
     scale = wanted / c_fc
     capacitance = rule * scale * design["margin"]
-    rows.add("xi Mf1, tt", equations.text(equations.SLOPE) + ", one unit of the F array as used", {"T": (tt_celsius, "C")},
-             xi_filter["tt"], "")
+    rows.add("xi Mf1, tt", equations.text(equations.SLOPE) + ", one unit of the F array as used",
+             {"T": (tt_celsius, "C")}, context.xi_filter["tt"], "")
     rows.add("C_eq17", "eq. 17: " + equations.text(equations.EQ17),
              {"I_rms,max": (largest_rms, "A"), "xi V_T": (xi_vt * 1e3, "mV"), "f_min": (spec.f_min_hz, "Hz")},
              c_eq17 * 1e12, "pF")
@@ -655,8 +845,10 @@ def size(spec, sizing, rows, design=None):
              scale, "")
     rows.add("C", equations.text(equations.CAPACITOR) + " x rho", {"r_pp": (spec.ripple_pp, ""), "N": (n, ""),
              "rho": (scale, ""), "margin": (design["margin"], "")}, capacitance * 1e12, "pF")
+
     # The F array's gates may already give more than C, and then no MIM is drawn.
-    f_gates = gate_capacitance(spec, table, geometry, units, conditions, n, mf1_units, largest_rms)
+    f_gates = gate_capacitance(spec, context.table, context.geometry, context.units, context.conditions, n,
+                               context.mf1_units, largest_rms)
     mim_area = max(capacitance - f_gates, 0.0) / design["mim"]["farad_um2"]
     rows.add("C gates on F", "AC probe of the F array and Nf at tt", {}, f_gates * 1e12, "pF")
     rows.add("MIM area", "max(C - C gates, 0) / C_area", {"C_area": (design["mim"]["farad_um2"] * 1e15, "fF/um2")},
@@ -665,21 +857,48 @@ def size(spec, sizing, rows, design=None):
     rows.add("C on F", "max(C, C gates), tt", {}, capacitance * 1e12, "pF")
     rows.add("w_c", "eq. 16: " + equations.text(equations.EQ16_FILTER) + ", with I_out / N in the filter",
              {"I_out": (iu_high, "A"), "N": (n, "")}, iu_high / n / (xi_vt * capacitance), "rad/s")
+    context.c_eq17, context.capacitance, context.f_gates, context.mim_area = c_eq17, capacitance, f_gates, mim_area
 
-    def capacitance_at(corner):
-        return mim_area * design["mim"]["farad_um2"] * design["mim"]["corner"][corner] + f_gates
 
-    def converter_for(corner, shape, errors=None):
-        celsius = conditions[corner][0]
-        return converter_at(design, xi_filter[corner] * thermal_voltage(celsius), capacitance_at(corner), gain, iq,
-                            deviation[corner], shape, n, errors, nodes=nodes)
+def predictions(context):
+    """Predictions and checks at tt, ss and ff, returned in the record's order."""
+    errors, modelled = predict_accuracy(context)
+    predict_zero_input(context)
+    monte_carlo = predict_mismatch(context, errors)
+    ripples, exact = predict_ripple(context)
+    timing = predict_timing(context)
 
-    # accuracy at every corner, shape and amplitude
+    spec, sizing, rows, iq = context.spec, context.sizing, context.rows, context.iq
+    judged = diode_table(spec, context.table, context.geometry, context.units, context.devices_loop,
+                         context.loop_design, iq, context.ib_low, context.low_peak, context.high_peak,
+                         context.conditions, rows)
+    sense_found = sense.check(spec, sizing, context.geometry, context.sense_path, context.units, context.conditions,
+                              context.ib_low, context.m * context.largest_rms, rows)
+    supply_current = predict_supply(context)
+    gate_area, area = predict_area(context)
+
+    return {
+        "relative_error": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
+                           in errors.items()},
+        "relative_error_model": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
+                                 in modelled.items()},
+        "pole_loss": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
+                      in context.losses.items()},
+        "ripple": {f"{corner} {shape}": value for (corner, shape), value in ripples.items()},
+        "capacitance_for_ripple_f": exact, "supply_current_a": supply_current, "mismatch": monte_carlo,
+        "timing": timing, "diodes": judged, "area_um2": area, "gate_area_um2": gate_area,
+        "sense_path": sense_found,
+    }
+
+
+def predict_accuracy(context):
+    """Relative error at every corner, shape and amplitude, as modelled and with the schematic residual."""
+    spec, rows, losses = context.spec, context.rows, context.losses
     errors, modelled = {}, {}
     for (corner, shape, peak), loss in losses.items():
-        reading = (1 - model.relative_error(converter_for(corner, shape), shape, peak)) * (1 - loss)
+        reading = (1 - model.relative_error(context.converter_for(corner, shape), shape, peak)) * (1 - loss)
         modelled[(corner, shape, peak)] = 1 - reading
-        errors[(corner, shape, peak)] = 1 - reading * residual_of(residual, corner, shape, peak)
+        errors[(corner, shape, peak)] = 1 - reading * residual_of(context.residual, corner, shape, peak)
     for corner in kits.CORNERS:
         mine = {key: value for key, value in errors.items() if key[0] == corner}
         worst = max(mine, key=lambda key: abs(mine[key]))
@@ -687,17 +906,24 @@ def size(spec, sizing, rows, design=None):
                  + " at the fixed point, with loop deviation, trickle, pole loss and the schematic residual",
                  {"worst": (f"{worst[1]} {worst[2] * 1e9:g} nA", "")}, 100 * mine[worst], "%",
                  limit=("abs <=", 100 * spec.error_max))
-        low_loss = losses[(corner, "triangle", low_peak)]
+        low_loss = losses[(corner, "triangle", context.low_peak)]
         rows.add(f"pole loss, {corner}", "20 nA peak triangle, mux capacitance at the input", {}, 100 * low_loss, "%",
                  limit=("<=", 100 * POLE_HOLD))
+    return errors, modelled
 
-    # zero-input loop errors
+
+def predict_zero_input(context):
     for corner in kits.CORNERS:
-        worst = max(deviation[corner]["zero"], key=lambda point: abs(point[1]))
-        rows.add(f"loop zero-input error, {corner}", "I2(0) / IB - 1 of the sensed current, squarer bench", {"I_B": (worst[0], "A")},
-                 worst[1], "%", limit=("abs <=", ZERO_HOLD_PCT))
+        worst = max(context.deviation[corner]["zero"], key=lambda point: abs(point[1]))
+        context.rows.add(f"loop zero-input error, {corner}", "I2(0) / IB - 1 of the sensed current, squarer bench",
+                         {"I_B": (worst[0], "A")}, worst[1], "%", limit=("abs <=", ZERO_HOLD_PCT))
 
-    # Monte Carlo at 50 nA peak
+
+def predict_mismatch(context, errors):
+    """Monte Carlo yield at the mismatch peak, linear and over drawn samples."""
+    spec, rows, point = context.spec, context.rows, context.point
+    mc_shape, mc_peak = context.mc_shape, context.mc_peak
+    per_device = point["per_device"]
     mean = errors[("tt", mc_shape, mc_peak)]
     within = statistics.within(spec.mismatch_error, mean, point["sigma"])
     runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
@@ -711,39 +937,51 @@ def size(spec, sizing, rows, design=None):
     rows.add("mean(err)", "eq. 28 at 50 nA peak sine, tt, after the trim", {}, 100 * mean, "%")
     rows.add("p(run)", "P(abs(err) <= 8 %)", {}, within, "", limit=(">=", spec.mismatch_yield))
     rows.add("P(36 of 40)", "binomial tail of p(run)", {}, p_pass, "", limit=(">=", loop.MC_CONFIDENCE))
-    loss = losses[("tt", mc_shape, mc_peak)]
-    drawn = 1 - (1 - drawn_errors(converter_for("tt", mc_shape), devices, point["areas"], point["figures"], mc_shape,
-                                  mc_peak)) * (1 - loss)
+
+    loss = context.losses[("tt", mc_shape, mc_peak)]
+    drawn = 1 - (1 - drawn_errors(context.converter_for("tt", mc_shape), context.devices, point["areas"],
+                                  point["figures"], mc_shape, mc_peak)) * (1 - loss)
     drawn_run = float(np.mean(np.abs(drawn) <= spec.mismatch_error))
     rows.add("p(run), drawn", "count of abs(err) <= 8 % over drawn samples of the closed-loop model, a score",
              {"samples": (DRAWN_SAMPLES, ""), "seed": (DRAWN_SEED, ""), "mean": (100 * float(np.mean(drawn)), "%"),
               "sigma": (100 * float(np.std(drawn)), "%")}, drawn_run, "")
+    return {"sigma": point["sigma"], "mean": mean, "p_run": within, "p_pass": p_pass, "p_run_drawn": drawn_run}
 
-    # ripple, capacitor for 1 % and time constants
+
+def predict_ripple(context):
+    """Ripple at every corner, and the capacitance for exactly the ripple limit at tt."""
+    spec, rows, high_peak = context.spec, context.rows, context.high_peak
     ripples = {}
     for corner in kits.CORNERS:
         for shape in model.SHAPES:
-            ripples[(corner, shape)] = model.ripple(converter_for(corner, shape), shape, high_peak, spec.f_min_hz)
+            ripples[(corner, shape)] = model.ripple(context.converter_for(corner, shape), shape, high_peak,
+                                                    spec.f_min_hz)
         worst = max(model.SHAPES, key=lambda shape: ripples[(corner, shape)])
         rows.add(f"ripple, {corner}", "peak-to-peak over mean of the closed loop's periodic state, 100 nA peak",
-                 {"C": (capacitance_at(corner) * 1e12, "pF"), "worst": (worst, "")}, 100 * ripples[(corner, worst)],
-                 "%", limit=("<=", 100 * spec.ripple_pp))
+                 {"C": (context.capacitance_at(corner) * 1e12, "pF"), "worst": (worst, "")},
+                 100 * ripples[(corner, worst)], "%", limit=("<=", 100 * spec.ripple_pp))
     exact = {}
     for shape in model.SHAPES:
-        exact[shape] = model.capacitance_for(converter_for("tt", shape), shape, high_peak, spec.f_min_hz,
+        exact[shape] = model.capacitance_for(context.converter_for("tt", shape), shape, high_peak, spec.f_min_hz,
                                              spec.ripple_pp)
         rows.add(f"C for 1 %, {shape}", "closed loop at its own I_rms, tt", {}, exact[shape] * 1e12, "pF")
-    rows.add("C margin", "C / largest C for 1 %", {}, capacitance / max(exact.values()), "")
+    rows.add("C margin", "C / largest C for 1 %", {}, context.capacitance / max(exact.values()), "")
+    return ripples, exact
 
+
+def predict_timing(context):
+    """Time constant, settling both ways and start-up from an empty capacitor at every corner."""
+    rows, n, low_peak, high_peak = context.rows, context.n, context.low_peak, context.high_peak
+    converter_for = context.converter_for
     timing = {}
     for corner in kits.CORNERS:
-        celsius = conditions[corner][0]
-        tau_low = n * xi_filter[corner] * thermal_voltage(celsius) * capacitance_at(corner) / (
+        celsius = context.conditions[corner][0]
+        tau_low = n * context.xi_filter[corner] * thermal_voltage(celsius) * context.capacitance_at(corner) / (
             2 * model.rms("triangle", low_peak))
         converter = converter_for(corner, "sine")
         up = model.settle(converter, "sine", model.fixed_point(converter, "sine", low_peak), high_peak, SETTLE_BAND)
         down = model.settle(converter, "sine", model.fixed_point(converter, "sine", high_peak), low_peak, SETTLE_BAND)
-        start = max(n * mf1_units * leak_filter[corner], 1e-18)
+        start = max(n * context.mf1_units * context.leak_filter[corner], 1e-18)
         startups = {shape: model.settle(converter_for(corner, shape), shape, start, low_peak, SETTLE_BAND, limit=2.0)
                     for shape in model.SHAPES}
         slowest = max(startups, key=startups.get)
@@ -757,34 +995,41 @@ def size(spec, sizing, rows, design=None):
         rows.add(f"settle down, {corner}", "100 to 20 nA peak sine, within 1 %", {}, down * 1e3, "ms")
         rows.add(f"start-up, {corner}", "empty capacitor, 20 nA peak, within 1 %, slower waveform",
                  {"I_u(0)": (start, "A"), "slower": (slowest, "")}, startup * 1e3, "ms")
+    return timing
 
-    # diodes at ff and 85 C
-    judged = diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_low, low_peak, high_peak,
-                         conditions, rows)
 
-    # the summed sense path: every device's drain voltage at ss and the copy's drain at every corner
-    sense_found = sense.check(spec, sizing, geometry, sense_path, units, conditions, ib_low, m * largest_rms, rows)
-
-    # supply current and headroom
-    supply_current = {corner: supply_at(converter_for(corner, "sine"), high_peak, iq, design["trickle_a"], k,
-                                        sense_path["replica_share"])
+def predict_supply(context):
+    """Supply current at every corner, and the headroom of Nf's cascode at ss."""
+    spec, design = context.spec, context.design
+    supply_current = {corner: supply_at(context.converter_for(corner, "sine"), context.high_peak, context.iq,
+                                        design["trickle_a"], context.k, context.sense_path["replica_share"])
                       for corner in kits.CORNERS}
     for corner, value in supply_current.items():
-        rows.add(f"supply current, {corner}", "sum of the branch means, 100 nA peak sine", {}, value * 1e6, "uA",
-                 limit=("<=", spec.supply_current_max_a * 1e6))
-    filter_headroom(spec, table, geometry, units, n, mf1_units, high_peak, conditions, rows)
+        context.rows.add(f"supply current, {corner}", "sum of the branch means, 100 nA peak sine", {}, value * 1e6,
+                         "uA", limit=("<=", spec.supply_current_max_a * 1e6))
+    filter_headroom(spec, context.table, context.geometry, context.units, context.n, context.mf1_units,
+                    context.high_peak, context.conditions, context.rows)
+    return supply_current
 
-    # area
-    gate_area = sum(point["areas"].values())
-    area = max(mim_area, design["layout_factor"] * gate_area) * AREA_ROUTING
-    rows.add("gate area", "sum of W L", {}, gate_area, "um2")
-    rows.add("area", "max(MIM area, layout factor x gate area) x routing",
-             {"layout factor": (design["layout_factor"], ""), "routing": (AREA_ROUTING, "")}, area, "um2",
-             limit=("<=", spec.area_max_um2))
 
-    # bench start points
-    starts = bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, amplitudes)
-    wide_starts = bench_starts(spec, converter_for, conditions, filter_unit, n, mf1_units, WIDE_PEAKS)
+def predict_area(context):
+    design = context.design
+    gate_area = sum(context.point["areas"].values())
+    area = max(context.mim_area, design["layout_factor"] * gate_area) * AREA_ROUTING
+    context.rows.add("gate area", "sum of W L", {}, gate_area, "um2")
+    context.rows.add("area", "max(MIM area, layout factor x gate area) x routing",
+                     {"layout factor": (design["layout_factor"], ""), "routing": (AREA_ROUTING, "")}, area, "um2",
+                     limit=("<=", context.spec.area_max_um2))
+    return gate_area, area
+
+
+def bench_points(context):
+    """Bench start points at the sizing's amplitudes and at the wide bench's."""
+    spec, rows = context.spec, context.rows
+    starts = bench_starts(spec, context.converter_for, context.conditions, context.filter_unit, context.n,
+                          context.mf1_units, context.amplitudes)
+    wide_starts = bench_starts(spec, context.converter_for, context.conditions, context.filter_unit, context.n,
+                               context.mf1_units, WIDE_PEAKS)
     points = [(corner, item) for corner, items in starts.items() for item in items]
     corner, item = max(points, key=lambda pair: abs(pair[1]["start_error"]))
     rows.add("bench start", "I_u at a DC input of I_rms over I_u of the periodic state, less 1",
@@ -792,35 +1037,30 @@ def size(spec, sizing, rows, design=None):
     longest = max(item["run_s"] for _, item in points)
     rows.add("longest bench run", "settle to 0.1 % from the start point, then two windows of tau / 2 or more", {},
              longest * 1e3, "ms")
+    return starts, wide_starts
 
+
+def record(context, study, trade, ratios, predicted, starts, wide_starts):
+    """Write the converter, its benches and its circuit into the sizing."""
+    sizing, design, point = context.sizing, context.design, context.point
+    per_device = point["per_device"]
     sizing["converter"] = {
-        "m": m, "n": n, "k": k, "units": units, "gain": gain, "iq_a": iq, "trickle_a": design["trickle_a"],
-        "capacitance_f": capacitance, "c_eq17_f": c_eq17, "mim": {"model": design["mim"]["model"],
-                                                                  "area_um2": mim_area},
-        "gates_on_f_f": f_gates, "c_x_f": c_x, "mux_f": design["mux_farad"], "sense": sense_path,
-        "groups": {group: {**unit, "unit_area_um2": point["unit_area"][group]} for group, unit in geometry.items()},
+        "m": context.m, "n": context.n, "k": context.k, "units": context.units, "gain": context.gain,
+        "iq_a": context.iq, "trickle_a": design["trickle_a"], "capacitance_f": context.capacitance,
+        "c_eq17_f": context.c_eq17, "mim": {"model": design["mim"]["model"], "area_um2": context.mim_area},
+        "gates_on_f_f": context.f_gates, "c_x_f": context.c_x, "mux_f": design["mux_farad"],
+        "sense": context.sense_path,
+        "groups": {group: {**unit, "unit_area_um2": point["unit_area"][group]}
+                   for group, unit in context.geometry.items()},
         "devices": {name: {"group": role, "units": count, "gain": per_device[name], "area_um2": point["areas"][name]}
-                    for name, role, count, _ in devices},
-        "predictions": {
-            "relative_error": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
-                               in errors.items()},
-            "relative_error_model": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value
-                                     in modelled.items()},
-            "pole_loss": {f"{corner} {shape} {peak * 1e9:g}": value for (corner, shape, peak), value in losses.items()},
-            "ripple": {f"{corner} {shape}": value for (corner, shape), value in ripples.items()},
-            "capacitance_for_ripple_f": exact, "supply_current_a": supply_current,
-            "mismatch": {"sigma": point["sigma"], "mean": mean, "p_run": within, "p_pass": p_pass,
-                         "p_run_drawn": drawn_run},
-            "timing": timing, "diodes": judged, "area_um2": area, "gate_area_um2": gate_area,
-            "sense_path": sense_found,
-        },
+                    for name, role, count, _ in context.devices},
+        "predictions": predicted,
         "study": {"iq": [{key: entry.get(key) for key in ("iq", "cap", "input_loss", "sigma", "p_run", "p_pass")}
                          for entry in study], "area": trade, "m": ratios},
     }
     sizing.setdefault("benches", {})["converter"] = starts
     sizing["benches"]["wide"] = wide_starts
-    sizing["circuit"] = circuit.build(spec.kit, sizing["converter"], sizing["cells"]["tl_loop"]["ports"])
-    return sizing
+    sizing["circuit"] = circuit.build(context.spec.kit, sizing["converter"], sizing["cells"]["tl_loop"]["ports"])
 
 
 def sense_nodes(spec, geometry, units, sense_path, conditions, ib, peak):
