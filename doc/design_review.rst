@@ -497,6 +497,84 @@ Checked and found to hold by the reviewer: the sense diode at 153 mV (SKY130) an
 loop's gain (below 0.02), two loops on one node, the gains of 4.9 for an error on the whole sum, and the
 replica's 31.5 nA of supply current.
 
+Review of the divider ratio and the smaller SKY130 loop
+-------------------------------------------------------
+
+At m = 1 no input conveyor closes the Monte Carlo row: with no conveyor error at all, the loop devices,
+the sense copies and the subtraction already give 4.2 % (SKY130) and 4.6 % (SG13G2) of output sigma at
+50 nA peak, against about 3.8 % for 36 of 40 runs (doc/sizing.md). The change moved both kits to m = 0.5,
+gave the SKY130 loop a quarter of its gate area so that x leaves the pole hold to the conveyor, and split
+the conveyor's pmos and nmos units. A fresh reviewer got the requirements, the plan and a note of the
+change, without the repository, and hunted faults with its own ngspice decks and Python models. Its decks
+and findings stayed outside the repository. The reviewer used an assumed SG13G2 loop (the plan gives no
+sizes), took the conveyor copies as ideal sources except one sink copy, and read the loop sizes from the
+note, which gave M3 and M4 as 46.24/1.43 um; the sizing then moved them to a W/L of about 65 at L = 1.01
+um (finding 51). We checked each finding against the sizing and the SKY130 netlist as noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 48
+     - On SG13G2 at ff and 85 C node x sits at 40 to 132 mV at a 20 nA peak triangle, against 346 mV
+       for the conveyor's cascoded sink copy, and the starved sink alone moves mean Isq by about 5 %.
+     - Confirmed by the sizing's own probe: x at 44.6 mV at IB = 4.9 nA. SG13G2 has no converter
+       netlist yet. The reviewer's fix (a replica servo that lifts the gates of M3 and M4 at ff) or an
+       input arrangement without a sink into x is left to the SG13G2 converter.
+     - Open, ``parquad:review:sg13g2_x_floor``.
+   * - 49
+     - sg13_lv_nmos conveyor diodes sit at 23 to 118 mV at ff and 85 C.
+     - The sizing draws the conveyor's nmos mirrors as sg13_hv_nmos units, which the diode check holds
+       at 240 mV at 17 nA (rows "diode Nbp, ff" and "diode Nfn, ff").
+     - ``parquad size``.
+   * - 50
+     - The plan's rule of m Delta / I_rms for a conveyor offset undercounts it at m = 0.5 (0.73 per
+       Delta / I_rms in the reviewer's model), and the chosen point stays under the 98 % confidence.
+     - The sizing takes every gain by perturbing its closed-loop model, not from the rule (1.25 for Pxn
+       and Pyp, 0.75 for Nxp and Nyn per relative error at 50 nA peak on SKY130), so the prediction
+       carries the reviewer's correction. P(36 of 40) is predicted at 0.90 (SKY130) and 0.82 (SG13G2)
+       against 0.98.
+     - ``parquad size``, tests/test_mismatch_sum.py. Open, ``parquad:sizing:*:p_36_of_40``.
+   * - 51
+     - With M3 and M4 at 46.24/1.43 um, x rises to 0.80 to 0.90 V at ss, 0 C and 1.71 V, and the IB
+       copy keeps only 0.22 V.
+     - M3 and M4 kept their 66 um2 at a higher W/L (65.34/1.01 um, pmos density 1.72 nA per square at
+       the greatest loop current). The loop's headroom run gives the IB source 262 mV and M2C 225 mV
+       at ss. SKY130 keeps its plain self-cascoded M1, as built since the loop study. The lower devices
+       stay at 4.2 to 4.4 V_T.
+     - ``parquad size`` (rows "Vds ..."). The 5 V_T rule: open, ``parquad:review:lower_vds``.
+   * - 52
+     - PS carries up to 111 to 117 nA at m = 0.5, not about 77 nA.
+     - The sizing's sense-path check runs at the real I2 + I5 of 100 nA peak and holds M2C at 168 mV
+       at ss, and PS's W/L fell to 1.4 so that it keeps 133 mV at its least current at ff.
+     - ``parquad size`` (rows "Vds ..., squarer", "diode PS, ff").
+   * - 53
+     - The squarer bench sweeps +-2 IB at 14, 35 and 70 nA, while the loops run at 4.8 to 30 nA and
+       swing to 4.2 IB.
+     - The ratio study sweeps the loop cell to +-4 IB at the loop currents of m = 0.5 at tt, ss and ff,
+       and the sizing's trim and error prediction read it. The sizing's "input span" row holds the
+       greatest input to that sweep. The squarer bench keeps the specification's row.
+     - ``make ratio-study``, ``parquad size``.
+   * - 54
+     - The exact loops leave +-0.96 % between sine and triangle, and the trickle's error doubles.
+     - Both are in the sizing's closed-loop model. The SKY130 schematic's worst errors are 1.73 % (tt),
+       3.13 % (ss) and 3.26 % (ff), and the triangle reads about 2 % lower than the sine at each corner.
+     - ``accuracy`` bench on the SKY130 schematic (doc/results_schematic.md).
+   * - 55
+     - Start-up from an empty capacitor takes about twice as long.
+     - The dynamics bench takes its start-up run length from the model's start-up time at each corner
+       (10 to 18 ms on SKY130), and CI's time was measured with it.
+     - ``dynamics`` bench.
+
+Checked and found to hold by the reviewer: SKY130 x at 0.50 to 0.60 V at ff with the sink copy at
+0.998 to 1.001, the zero-input error at +0.17 % of IB at 4.9 nA, a loop residual of +-1.6 % after one
+trim, the squarer row at 2.9 to 4.7 % at tt, no ringing at x, A or the class-AB input with 1.5 pF, the
+loop-product and sense gains, and about 0.69 uA of supply current.
+
 Departure from the plan
 -----------------------
 

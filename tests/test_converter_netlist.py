@@ -57,7 +57,9 @@ def test_a_unit_array_carries_its_count_as_m_and_mult(sizing):
 def test_the_output_and_ib_copies_give_the_trimmed_gain(sizing):
     units = sizing["converter"]["units"]
     devices = sizing["circuit"]["lp_filter"]["devices"]
-    assert devices["Mout"]["count"] / devices["Mib_in"]["count"] == pytest.approx(sizing["converter"]["gain"], abs=0.005)
+    # the IB copies carry m N a units and the output N a (1 + g)
+    gain, m = sizing["converter"]["gain"], sizing["converter"]["m"]
+    assert devices["Mout"]["count"] / devices["Mib_in"]["count"] * m == pytest.approx(gain, abs=0.005)
     assert devices["Mib_in"]["count"] == devices["Mib_out"]["count"] == units["ib"]
 
 

@@ -64,7 +64,8 @@ def test_m3_headroom_against_a_lone_diode():
     spec = specs.read("specs/sky130.toml")
     sizing, _ = loop.size(spec)
     device = sizing["cells"]["tl_loop"]["devices"]["M3"]
-    bias = max(sizing["benches"]["squarer"]["ib_a"])
+    # the headroom run takes the loop's greatest IB, m I_rms,max
+    bias = sizing["loop"]["ib_max_a"]
     deck = "\n".join(["* lone pfet diode at IB", *kits.model_lines("sky130", "ss"), f".temp {spec.temp_range_c[0]}",
                       ".option gmin=1e-15", f"Ib 0 s {bias}",
                       *[f"X1_{k} 0 0 s s {device['model']} w={device['w'] / device['fingers']} l={device['l']}"
@@ -72,3 +73,23 @@ def test_m3_headroom_against_a_lone_diode():
                       ".control", "op", "print v(s)", ".endc", ".end", ""])
     lone = spice.last(spice.run("sky130", deck), "v(s)")
     assert sizing["headroom_v"]["M3"] == pytest.approx(lone, abs=0.002)
+
+
+def span_row(monkeypatch, span):
+    monkeypatch.setitem(loop.MEASURED_SPAN, 0.5, span)
+    spec = specs.read("specs/sky130.toml")
+    _, rows = loop.size(spec, {**loop.DESIGN["sky130"], "m": 0.5})
+    return next(row for row in rows.rows if row["name"] == "input span")
+
+
+def test_input_span_just_inside_and_just_past(monkeypatch):
+    # 100 nA peak at IB = 0.5 x 100 nA / sqrt 2 is 2.828 IB
+    edge = 100e-9 / (0.5 * 100e-9 / 2**0.5)
+    assert span_row(monkeypatch, edge * 1.001)["passed"] is True
+    assert span_row(monkeypatch, edge * 0.999)["passed"] is False
+
+
+def test_a_ratio_without_a_measured_loop_is_refused():
+    spec = specs.read("specs/sky130.toml")
+    with pytest.raises(ValueError, match="no measured loop deviation at m = 0.75"):
+        loop.size(spec, {**loop.DESIGN["sky130"], "m": 0.75})

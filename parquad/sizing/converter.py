@@ -16,6 +16,7 @@ import numpy as np
 from .. import kits, netlist, spice
 from ..probes import mismatch
 from . import circuit, equations, loop, model, poles, sense, slope, statistics
+from ..layout import units as units_layout
 from .loop import thermal_voltage
 
 TYPICAL_C = 27.0
@@ -24,7 +25,6 @@ TYPICAL_C = 27.0
 # unit count sets the output trim's step, 1 / (N a).
 DESIGN = {
     "sky130": {
-        "m": 1.0,
         "n": 20,
         "margin": 1.25,
         "trickle_a": 0.1e-9,
@@ -39,7 +39,9 @@ DESIGN = {
         "layout_factor": 2.0,
         # one sense diode for both loops, held at 4 V_T or more at ff and 85 C by its low W/L
         "sense_role": "pmos_lvt",
-        "sense_aspect": 2.5,
+        "sense_aspect": 1.4,
+        # groups drawn as equal segments in series once their length passes the longest model bin
+        "series_groups": ("sense",),
         # The copy's cascode and its replica sit at a low W/L as well, so that the diode-connected replica
         # stays at 4 V_T or more at ff and its drain tracks the copy's.
         "sense_cascode": (20.0, 10.0),
@@ -47,9 +49,6 @@ DESIGN = {
                                                                                       "ff": 0.89}},
     },
     "sg13g2": {
-        # m = 0.5 predicts a far better Monte Carlo row, but its review found the sense diodes and x too
-        # close to leakage at ff at the lower loop currents (doc/sizing.md).
-        "m": 1.0,
         "n": 30,
         "margin": 1.25,
         "trickle_a": 0.1e-9,
@@ -63,8 +62,11 @@ DESIGN = {
         "conveyor_loss": 0.004,
         "layout_factor": 2.0,
         "sense_role": "pmos",
-        "sense_aspect": 3.0,
-        "sense_area_cap_um2": 500.0,
+        "sense_aspect": 2.0,
+        # Ns carries 2 IB or more, 9.7 nA at m = 0.5, and must sit 4 V_T above Vgs = 0 at ff and 85 C
+        "delivery_density_a": 1.6e-9,
+        "series_groups": ("sense", "delivery"),
+        "sense_area_cap_um2": 300.0,
         "sense_cascode": (20.0, 10.0),
         "mim": {"model": "cap_cmim", "farad_um2": 1.5e-15, "corner": {"tt": 1.0, "ss": 1.1, "ff": 0.9}},
     },
@@ -371,6 +373,14 @@ def allocate_area(groups, area, caps=None):
 
 
 CONVEYOR_GROUPS = ("conveyor_top", "conveyor_bottom", "conveyor_flip_n", "conveyor_flip_p")
+PMOS_GROUPS = ("conveyor_top", "conveyor_flip_p")
+CONVEYOR_DEVICES = ("Ptn", "Pxn", "Pyn", "Nfn", "Nyn", "Nbp", "Nxp", "Nyp", "Pfp", "Pyp")
+# biases of the ideally held input node, which no longer sets a floor under Iq
+HELD_IQ_STUDY = (10e-9, 20e-9, 30e-9)
+# rounds of drawing the units and sharing the area again
+FACTOR_ROUNDS = 2
+# bias of one mirror-node buffer, so that four of them take about the 0.4 uA left under the supply row
+BUFFER_A = 100e-9
 # devices on each mirror node: the diode and its copies
 NODE_DEVICES = {"conveyor_top": 3, "conveyor_bottom": 3, "conveyor_flip_n": 2, "conveyor_flip_p": 2, "sense": 2,
                 "delivery": 2}
@@ -490,6 +500,7 @@ class Context:
     figures: dict = None
     devices: list = None
     gate_limit: float = None
+    factors: dict = None
     fixed_caps: dict = None
     mc_shape: str = "sine"
     mc_peak: float = None
@@ -497,6 +508,7 @@ class Context:
     # conveyor study
     iq: float = None
     point: dict = None
+    study: list = None
 
     # drawn groups
     geometry: dict = None
@@ -530,6 +542,8 @@ class Context:
             design = DESIGN[spec.kit]
         table = kits.kit(spec.kit)
         loop_design = loop.DESIGN[spec.kit]
+        # the divider ratio is the loop's, which sets the loop's currents
+        design = {"m": loop_design.get("m", 1.0), **design}
         n, m = design["n"], design["m"]
         k = 4 * m / n
         conditions = corners(spec)
@@ -542,24 +556,29 @@ class Context:
                    m=m, k=k, conditions=conditions, amplitudes=amplitudes, low_peak=low_peak, high_peak=high_peak,
                    largest_rms=largest_rms, deviation=deviation, source=source, devices_loop=devices_loop)
 
-    def loss_at(self, iq, unit_area, shape="triangle", peak=None, ib=None, xi_vt=None):
+    def loss_at(self, iq, unit_area, shape="triangle", peak=None, ib=None, xi_vt=None, input_farad=None):
         """Pole loss with the conveyor's units at unit_area, by default of the lowest input's triangle at ff."""
         peak = self.low_peak if peak is None else peak
         ib = self.ib_low if ib is None else ib
         xi_vt = self.xi_vt_ff if xi_vt is None else xi_vt
-        nodes = pole_nodes(self.design["mux_farad"], self.c_x, self.per_area, unit_area)
+        input_farad = self.design["mux_farad"] if input_farad is None else input_farad
+        nodes = pole_nodes(input_farad, self.c_x, self.per_area, conveyor_areas(unit_area))
         return poles.output_loss(shape, peak, self.spec.f_min_hz, ib, iq, xi_vt, nodes)
 
-    def point_at(self, iq, cap):
-        """The least-variance gate budget with every conveyor group capped at cap, at the first trim."""
+    def point_at(self, iq, cap, input_farad=None):
+        """The least-variance gate budget with the conveyor groups capped (one area, or an area per group), at
+        the first trim."""
         typical = converter_at(self.design, 0.04, 1e-10, self.first_gain, iq, self.deviation["tt"], self.mc_shape,
                                self.n)
         per_device = device_gains(self.devices, term_gains(typical, self.mc_shape, self.mc_peak))
         mean = model.relative_error(typical, self.mc_shape, self.mc_peak)
-        caps = {**self.fixed_caps, **{group: cap for group in CONVEYOR_GROUPS}}
+        caps = {**self.fixed_caps, **conveyor_areas(cap)}
         chosen = budget(self.spec, self.devices, per_device, self.devices_loop, self.figures, self.models, mean,
-                        caps=caps, gate_area=self.gate_limit)
-        return {**chosen, "per_device": per_device, "mean": mean}
+                        caps=caps, gate_area=self.gate_limit, factors=self.factors)
+        supply = supply_at(typical, self.high_peak, iq, self.design["trickle_a"], self.k, REPLICA_SHARE)
+        return {**chosen, "per_device": per_device, "mean": mean, "supply_a": supply,
+                "conveyor_sigma": math.sqrt(sum(share for name, share in chosen["shares"].items()
+                                                if name in CONVEYOR_DEVICES))}
 
     def loss_of(self, corner, shape, peak):
         """Pole loss of the drawn units at the chosen bias and the loop current of that corner and input."""
@@ -590,7 +609,9 @@ def size(spec, sizing, rows, design=None):
 
     gate_budget(context)
     study, context.point = conveyor_study(context)
-    context.iq = context.point["iq"]
+    context.study, context.iq = study, context.point["iq"]
+    candidates = conveyor_candidates(context)
+    refine_factors(context)
     trade = area_trade(context)
     ratios = ratio_study(context)
 
@@ -601,7 +622,7 @@ def size(spec, sizing, rows, design=None):
 
     predicted = predictions(context)
     starts, wide_starts = bench_points(context)
-    record(context, study, trade, ratios, predicted, starts, wide_starts)
+    record(context, study, trade, ratios, predicted, starts, wide_starts, candidates)
     return sizing
 
 
@@ -683,37 +704,176 @@ def gate_budget(context):
     context.figures = mismatch.read(spec.kit)
     context.devices = device_list(context.n, context.units)
     # a little of the area is kept for the output units that the final trim adds
-    context.gate_limit = spec.area_max_um2 / AREA_ROUTING / design["layout_factor"] * (1 - AREA_SPARE)
+    context.gate_limit = spec.area_max_um2 / AREA_ROUTING * (1 - AREA_SPARE)
     context.mc_peak = spec.mismatch_peak_a
 
     # On SG13G2 the thin-oxide sense devices' gate current at ff and 85 C grows with their area and is taken
     # from the sum, so their area is capped.
     context.fixed_caps = {"sense": design["sense_area_cap_um2"]} if "sense_area_cap_um2" in design else {}
 
+    # drawn factors at the units of a first budget, which starts from the design's factor
+    context.factors = {group: design["layout_factor"] for group in (*NODE_DEVICES, "filter", "loop")}
+    for _ in range(FACTOR_ROUNDS):
+        point = context.point_at(REFERENCE_IQ, PROBE_UM2)
+        context.factors = drawn_factors(context, point["unit_area"])
+
+
+def group_geometry(context, unit_area):
+    return {group: unit_geometry(context.models[group], context.table, area, context.aspects[group],
+                                 series=group in context.design["series_groups"])
+            for group, area in unit_area.items()}
+
+
+def drawn_factors(context, unit_area):
+    """Drawn area over gate area of one common-centroid array of each group at these unit areas, and of the
+    loop's three pairs."""
+    geometry = group_geometry(context, unit_area)
+    factors = {}
+    for group, unit in geometry.items():
+        members = [(name, count) for name, role, count, _ in context.devices if role == group]
+        factors[group] = units_layout.draw_unit_array(context.spec.kit, unit, members).factor
+    drawn = gate = 0.0
+    for pair in (("M1", "M2"), ("M1C", "M2C"), ("M3", "M4")):
+        unit = pick(context.devices_loop[pair[0]])
+        found = units_layout.draw_unit_array(context.spec.kit, contacted(context.spec.kit, unit),
+                                             [(name, 1) for name in pair])
+        drawn += found.factor * found.gate_area
+        gate += 2 * unit["w"] * unit["l"]
+    factors["loop"] = drawn / gate
+    return factors
+
+
+def contacted(kit, unit):
+    """A finger too narrow for a contact column (the SG13G2 loop's cascodes at 0.17 um) is drawn at the
+    narrowest contacted finger, so that its array gives an upper bound of its area."""
+    if kit != "sg13g2":
+        return unit
+    rules = units_layout.SG13G2_RULES
+    least = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+    if unit["w"] / unit["fingers"] >= least:
+        return unit
+    return dict(unit, w=round(least * unit["fingers"], 3))
+
+
+def refine_factors(context):
+    """Draw the chosen point's units, take their factors and share the area again at the same conveyor
+    units, so that the allocation spends what the drawn arrays take."""
+    best = context.point
+    for _ in range(FACTOR_ROUNDS):
+        context.factors = drawn_factors(context, best["unit_area"])
+        point = context.point_at(best["iq"], best["caps"])
+        best = {**best, **point}
+    context.factors = drawn_factors(context, best["unit_area"])
+    context.point = best
+    for group, factor in sorted(context.factors.items()):
+        context.rows.add(f"layout factor, {group}", "drawn box over gate area of a common-centroid unit array "
+                         "with dummies and guard ring", {}, factor, "")
+
+
+def conveyor_areas(areas):
+    """{group: area} of the conveyor's groups from one area, or from a {group: area} that may name more."""
+    if isinstance(areas, dict):
+        return {group: areas[group] for group in CONVEYOR_GROUPS}
+    return {group: areas for group in CONVEYOR_GROUPS}
+
+
+def split_areas(nmos_area, ratio):
+    """The pmos groups at ratio times the nmos groups' unit area."""
+    return {group: nmos_area * (ratio if group in PMOS_GROUPS else 1.0) for group in CONVEYOR_GROUPS}
+
+
+def split_ratio(point, per_area, figures, models, devices):
+    """pmos over nmos unit area that gives the least variance for the capacitance on the mirror nodes:
+    a group's area goes as sqrt(K / C), with K the sum of (gain A)^2 over its devices and C its node's
+    capacitance per um2."""
+    weight = {"p": [0.0, 0.0], "n": [0.0, 0.0]}
+    for name, role, _, _ in devices:
+        if role in CONVEYOR_GROUPS:
+            side = "p" if role in PMOS_GROUPS else "n"
+            weight[side][0] += (point["per_device"][name] * figures[models[role]][0]) ** 2
+    for group in CONVEYOR_GROUPS:
+        weight["p" if group in PMOS_GROUPS else "n"][1] += per_area[group]
+    if min(value for pair in weight.values() for value in pair) <= 0:
+        raise ValueError("the conveyor's split needs a positive gain and node capacitance on both sides")
+    return math.sqrt((weight["p"][0] / weight["p"][1]) / (weight["n"][0] / weight["n"][1]))
+
+
+def conveyor_point(context, iq, ratio, input_farad=None, hold=None):
+    """The largest split units within the pole hold at this bias, and the budget they give, or None."""
+    hold = POLE_HOLD * (1 - POLE_SPARE) if hold is None else hold
+    cap = conveyor_cap(lambda area: context.loss_at(iq, split_areas(area, ratio), input_farad=input_farad), hold)
+    if cap is None:
+        return None
+    areas = split_areas(cap, ratio)
+    point = context.point_at(iq, areas)
+    return {**point, "iq": iq, "ratio": ratio, "cap": cap, "caps": areas,
+            "loss": context.loss_at(iq, areas, input_farad=input_farad)}
+
 
 def conveyor_study(context):
-    """Sweep the conveyor bias. The pole hold caps the conveyor's units and the other mirrors share the rest of
-    the gate area. Returns the study's entries and the entry with the highest P(36 of 40)."""
+    """Sweep the conveyor bias with equal units and with the pmos and nmos units split in their least-variance
+    ratio. The pole hold caps the conveyor's units and the other mirrors share the rest of the gate area.
+    Returns the study's entries and the entry with the highest P(36 of 40)."""
     design = context.design
     study = []
     for iq in IQ_STUDY:
-        cap = conveyor_cap(lambda area: context.loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
-                           POLE_HOLD * (1 - POLE_SPARE))
-        entry = {"iq": iq, "cap": cap,
-                 "input_loss": context.loss_at(iq, {group: 0.0 for group in CONVEYOR_GROUPS})}
-        if cap is not None:
-            entry.update(context.point_at(iq, cap))
+        entry = {"iq": iq, "input_loss": context.loss_at(iq, 0.0)}
+        equal = conveyor_point(context, iq, 1.0)
+        entry["cap"] = None if equal is None else equal["cap"]
+        if equal is not None:
+            ratio = split_ratio(equal, context.per_area, context.figures, context.models, context.devices)
+            split = conveyor_point(context, iq, ratio)
+            entry.update(equal=equal, split=split)
+            entry.update(max((point for point in (equal, split) if point is not None),
+                             key=lambda point: (point["p_pass"], point["p_run"])))
         study.append(entry)
-    feasible = [entry for entry in study if entry["cap"] is not None]
+    limit = context.spec.supply_current_max_a
+    held = [entry for entry in study if entry["cap"] is not None]
+    feasible = [entry for entry in held if entry["supply_a"] <= limit]
     if not feasible:
-        raise ValueError(f"no conveyor bias of {', '.join(f'{iq * 1e9:g}' for iq in IQ_STUDY)} nA meets the pole hold")
+        biases = ", ".join(f"{iq * 1e9:g}" for iq in IQ_STUDY)
+        if not held:
+            raise ValueError(f"no conveyor bias of {biases} nA meets the pole hold")
+        least = min(entry["supply_a"] for entry in held)
+        raise ValueError(f"no conveyor bias of {biases} nA that meets the pole hold stays within the supply-current "
+                         f"row: the least draws {least * 1e6:.3g} uA against {limit * 1e6:.3g} uA")
 
-    best = max(feasible, key=lambda entry: entry["p_pass"])
+    best = max(feasible, key=lambda entry: (entry["p_pass"], entry["p_run"]))
     context.rows.add("Iq", "the study's bias with the highest P(36 of 40) inside the pole hold",
                      {"C_in": (design["mux_farad"] * 1e12, "pF"), "hold": (100 * POLE_HOLD, "%")}, best["iq"], "A")
-    context.rows.add("conveyor unit cap", "largest unit area with pole loss <= hold, 20 nA peak triangle, ff", {},
+    context.rows.add("conveyor pmos : nmos unit area", "sqrt((K_p / C_p) / (K_n / C_n)), or 1 where equal units give more",
+                     {}, best["ratio"], "")
+    context.rows.add("conveyor unit cap", "largest nmos unit area with pole loss <= hold, 20 nA peak triangle, ff", {},
                      best["cap"], "um2")
     return study, best
+
+
+def conveyor_candidates(context):
+    """The conveyor candidates beside the chosen one, each at its best bias: equal units, split units, the
+    input node held ideally by local feedback (no input pole, a bound), and buffered mirror nodes (the
+    buffer's bias sets the node pole, an estimate). Each gives its sigma, pole loss, supply current and area."""
+    candidates = []
+    best = context.point
+    for name, key in (("class-AB copies, equal units", "equal"), ("class-AB copies, split units", "split")):
+        found = [entry[key] for entry in context.study if entry.get(key)]
+        if found:
+            candidates.append({"name": name, "drawn": True,
+                               **max(found, key=lambda point: (point["p_pass"], point["p_run"]))})
+    held = [conveyor_point(context, iq, best["ratio"], input_farad=0.0) for iq in HELD_IQ_STUDY]
+    held = [point for point in held if point is not None]
+    if held:
+        candidates.append({"name": "input node held by local feedback (ideal)", "drawn": False,
+                           **max(held, key=lambda point: (point["p_pass"], point["p_run"]))})
+    # A buffer at bias I_b on each node makes its pole I_b / (xi V_T C), as if the node carried I_b. Its
+    # units can grow by I_b / Iq at the same pole, for 4 I_b more supply current.
+    scale = BUFFER_A / best["iq"]
+    areas = {group: area * scale for group, area in best["caps"].items()}
+    buffered = context.point_at(best["iq"], areas)
+    buffered.update(iq=best["iq"], ratio=best["ratio"], cap=best["cap"] * scale, caps=areas, loss=best["loss"])
+    buffered["supply_a"] += len(CONVEYOR_GROUPS) * BUFFER_A
+    candidates.append({"name": f"buffered mirror nodes, {BUFFER_A * 1e9:g} nA each (estimate)", "drawn": False,
+                       **buffered})
+    return candidates
 
 
 def area_trade(context):
@@ -721,10 +881,9 @@ def area_trade(context):
     best, iq = context.point, context.iq
     trade = []
     for scale in AREA_STUDY:
-        area = best["cap"] * scale
-        point = best if scale == 1.0 else context.point_at(iq, area)
-        trade.append({"scale": scale, "unit_area": area,
-                      "loss": context.loss_at(iq, {group: area for group in CONVEYOR_GROUPS}),
+        areas = {group: area * scale for group, area in best["caps"].items()}
+        point = best if scale == 1.0 else context.point_at(iq, areas)
+        trade.append({"scale": scale, "unit_area": best["cap"] * scale, "loss": context.loss_at(iq, areas),
                       "sigma": point["sigma"], "p_run": point["p_run"], "p_pass": point["p_pass"]})
     return trade
 
@@ -753,7 +912,7 @@ def ratio_study(context):
         if ratio_cap is not None:
             chosen = budget(spec, ratio_devices, ratio_gains, context.devices_loop, context.figures, context.models,
                             ratio_mean, caps={**context.fixed_caps, **{group: ratio_cap for group in CONVEYOR_GROUPS}},
-                            gate_area=context.gate_limit)
+                            gate_area=context.gate_limit, factors=context.factors)
             entry.update(loss=context.loss_at(iq, chosen["unit_area"], ib=low_ib), sigma=chosen["sigma"],
                          p_run=chosen["p_run"], p_pass=chosen["p_pass"])
         ratios.append(entry)
@@ -763,9 +922,7 @@ def ratio_study(context):
 def draw_groups(context):
     """Geometry of every group at the chosen point, and the slope factor and leakage of one F-array unit."""
     spec, n, point = context.spec, context.n, context.point
-    geometry = {group: unit_geometry(context.models[group], context.table, point["unit_area"][group],
-                                     context.aspects[group], series=group == "sense")
-                for group in point["unit_area"]}
+    geometry = group_geometry(context, point["unit_area"])
     filter_unit = geometry["filter"]
     xi_filter, leak_filter = {}, {}
     for corner, (celsius, supply) in context.conditions.items():
@@ -797,6 +954,7 @@ def final_trim(context):
     units["output"] = round(n * mf1_units * wanted)
     gain = units["output"] / (n * mf1_units)
     point["areas"]["Mout"] = units["output"] * point["unit_area"]["filter"]
+    context.devices = device_list(n, units)
     context.rows.add("1 + g", "centre of the untrimmed errors with pole loss over corners, shapes and amplitudes",
                      {"least": (100 * min(untrimmed), "%"), "greatest": (100 * max(untrimmed), "%"),
                       "loop figures": (context.source, ""), "schematic residual": ("yes" if residual else "none", "")},
@@ -924,6 +1082,8 @@ def predict_mismatch(context, errors):
     spec, rows, point = context.spec, context.rows, context.point
     mc_shape, mc_peak = context.mc_shape, context.mc_peak
     per_device = point["per_device"]
+    # the final trim changed the output's units, so the shares are taken again at the drawn areas
+    point["sigma"], point["shares"] = sigma_output(context.devices, per_device, point["areas"], point["figures"])
     mean = errors[("tt", mc_shape, mc_peak)]
     within = statistics.within(spec.mismatch_error, mean, point["sigma"])
     runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
@@ -1013,12 +1173,16 @@ def predict_supply(context):
 
 
 def predict_area(context):
-    design = context.design
-    gate_area = sum(context.point["areas"].values())
-    area = max(context.mim_area, design["layout_factor"] * gate_area) * AREA_ROUTING
+    """Gate area, and the block area as each group's gate area times its drawn factor, with routing."""
+    point, factors = context.point, context.factors
+    gate_area = sum(point["areas"].values())
+    roles = {name: role for name, role, _, _ in context.devices}
+    drawn = sum(area * factors[roles[name]] for name, area in point["areas"].items())
+    area = max(context.mim_area, drawn) * AREA_ROUTING
     context.rows.add("gate area", "sum of W L", {}, gate_area, "um2")
-    context.rows.add("area", "max(MIM area, layout factor x gate area) x routing",
-                     {"layout factor": (design["layout_factor"], ""), "routing": (AREA_ROUTING, "")}, area, "um2",
+    context.rows.add("drawn area", "sum of W L x the group's layout factor", {"mean factor": (drawn / gate_area, "")},
+                     drawn, "um2")
+    context.rows.add("area", "max(MIM area, drawn area) x routing", {"routing": (AREA_ROUTING, "")}, area, "um2",
                      limit=("<=", context.spec.area_max_um2))
     return gate_area, area
 
@@ -1040,7 +1204,7 @@ def bench_points(context):
     return starts, wide_starts
 
 
-def record(context, study, trade, ratios, predicted, starts, wide_starts):
+def record(context, study, trade, ratios, predicted, starts, wide_starts, candidates=()):
     """Write the converter, its benches and its circuit into the sizing."""
     sizing, design, point = context.sizing, context.design, context.point
     per_device = point["per_device"]
@@ -1049,14 +1213,22 @@ def record(context, study, trade, ratios, predicted, starts, wide_starts):
         "iq_a": context.iq, "trickle_a": design["trickle_a"], "capacitance_f": context.capacitance,
         "c_eq17_f": context.c_eq17, "mim": {"model": design["mim"]["model"], "area_um2": context.mim_area},
         "gates_on_f_f": context.f_gates, "c_x_f": context.c_x, "mux_f": design["mux_farad"],
+        "layout_factors": context.factors,
         "sense": context.sense_path,
         "groups": {group: {**unit, "unit_area_um2": point["unit_area"][group]}
                    for group, unit in context.geometry.items()},
         "devices": {name: {"group": role, "units": count, "gain": per_device[name], "area_um2": point["areas"][name]}
                     for name, role, count, _ in context.devices},
         "predictions": predicted,
-        "study": {"iq": [{key: entry.get(key) for key in ("iq", "cap", "input_loss", "sigma", "p_run", "p_pass")}
-                         for entry in study], "area": trade, "m": ratios},
+        "study": {"iq": [{key: entry.get(key) for key in ("iq", "cap", "ratio", "input_loss", "loss", "sigma",
+                                                          "conveyor_sigma", "p_run", "p_pass", "supply_a")}
+                         for entry in study], "area": trade, "m": ratios,
+                  "conveyor": [{"name": item["name"], "drawn": item["drawn"],
+                                **{key: item[key] for key in ("iq", "ratio", "caps", "loss", "sigma", "conveyor_sigma",
+                                                              "p_run", "p_pass", "supply_a", "gate_area", "mean")},
+                                "shares": {name: math.sqrt(share) for name, share in
+                                           sorted(item["shares"].items(), key=lambda pair: -pair[1])}}
+                               for item in candidates]},
     }
     sizing.setdefault("benches", {})["converter"] = starts
     sizing["benches"]["wide"] = wide_starts
@@ -1268,7 +1440,7 @@ def largest_currents(peak, largest_rms, iq, n, mf1_units, units, m):
 
 def group_aspects(design, loop_design, currents):
     return {"sense": design["sense_aspect"], "filter": currents["filter"] / design["filter_density_a"],
-            "delivery": currents["delivery"] / design["nmos_density_a"],
+            "delivery": currents["delivery"] / design.get("delivery_density_a", design["nmos_density_a"]),
             "conveyor_top": currents["conveyor"] / design["pmos_density_a"],
             "conveyor_flip_p": currents["conveyor"] / design["pmos_density_a"],
             "conveyor_bottom": currents["conveyor"] / design["nmos_density_a"],
@@ -1281,12 +1453,16 @@ def role_models(table, loop_design, design):
             "conveyor_top": pmos, "conveyor_flip_p": pmos, "conveyor_bottom": nmos, "conveyor_flip_n": nmos}
 
 
-def budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=None, gate_area=None):
-    """Device areas that meet the Monte Carlo target with the least gate area, and what they give.
+def budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=None, gate_area=None, factors=None):
+    """Device areas that meet the Monte Carlo target with the least drawn area, and what they give.
+
+    factors gives each group's drawn area over its gate area (the loop's under "loop"), 1 where absent, and
+    gate_area is then the drawn area that the groups share.
 
     Where the target needs more than gate_area, or the capped groups leave it no room, the areas give the
     least sigma that gate_area allows instead.
     """
+    factors = factors or {}
     figure_of, fixed_area = {}, {}
     for name, role, count, _ in devices:
         item = devices_loop[name.split("_")[0]] if role == "loop" else None
@@ -1305,15 +1481,16 @@ def budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=
         if role != "loop":
             part = (per_device[name] * figure_of[name] / 100) ** 2 / count
             old = groups.get(role, (0.0, 0.0))
-            groups[role] = (old[0] + part, old[1] + count)
+            groups[role] = (old[0] + part, old[1] + count * factors.get(role, 1.0))
     try:
         unit_area = allocate(groups, target**2 - loop_variance, caps)
     except ValueError:
         unit_area = None
     if gate_area is not None:
         spent = None if unit_area is None else sum(groups[group][1] * area for group, area in unit_area.items())
-        if spent is None or spent > gate_area - sum(fixed_area.values()):
-            unit_area = allocate_area(groups, gate_area - sum(fixed_area.values()), caps)
+        loop_drawn = sum(fixed_area.values()) * factors.get("loop", 1.0)
+        if spent is None or spent > gate_area - loop_drawn:
+            unit_area = allocate_area(groups, gate_area - loop_drawn, caps)
     if unit_area is None:
         raise ValueError("no variance is left for the mirrors once the loops and the capped groups take theirs")
     areas = dict(fixed_area)

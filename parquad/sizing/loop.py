@@ -21,9 +21,13 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # and little gate current tunnels from the sense node into A.
 DESIGN = {
     "sky130": {
+        # At m = 0.5 a loop product reaches the output with gain m^2, so each device takes 2 % and the loop
+        # puts a quarter of the m = 1 capacitance on x, which the pole hold needs at the lower loop current.
+        "m": 0.5,
+        "device_sigma": 0.02,
         "nmos_role": "nmos",
-        "nmos_density_a": 50e-9,
-        "pmos_density_a": 1.32e-9,
+        "nmos_density_a": 32.6e-9,
+        "pmos_density_a": 1.72e-9,
         "pmos_length_min_um": 1.0,
         "cascode_vds_vt": 4.5,
         "cascode_length_um": 0.5,
@@ -32,9 +36,10 @@ DESIGN = {
         "sense": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 25.0, "l": 20.0, "fingers": 1},
     },
     "sg13g2": {
+        "m": 0.5,
         "nmos_role": "nmos_thick",
-        "nmos_density_a": 8.5e-9,
-        "pmos_density_a": 17e-9,
+        "nmos_density_a": 5.54e-9,
+        "pmos_density_a": 11.08e-9,
         "pmos_length_min_um": 2.5,
         "cascode_role": "nmos",
         # narrow enough to leave M2C the headroom that the summed sense diode takes at ss
@@ -48,9 +53,11 @@ DESIGN = {
 # shared by both kits
 MC_CONFIDENCE = 0.98
 MC_MEAN_ALLOWANCE = 0.01
-# Share of the output sigma given to each loop device: the loop product reaches the output with gain 1 at m = 1,
-# while the sense and subtracted copies (gains 2 and 4) take the larger devices.
+# Share of the output sigma given to each loop device: the loop product reaches the output with gain m^2,
+# while the sense and subtracted copies take the larger devices.
 LOOP_DEVICE_SIGMA = 0.01
+# The loop's deviation is measured to +-2 IB by the squarer bench (m = 1) and to +-4 IB by the ratio study.
+MEASURED_SPAN = {1.0: 2.0, 0.5: 4.0}
 HEADROOM_EXTRA_V = 0.05
 SWEEP_POINTS = 161
 
@@ -107,14 +114,22 @@ def size(spec, design=None):
     rows = report.Report()
 
     # bias and largest device current
+    m = design.get("m", 1.0)
+    if m not in MEASURED_SPAN:
+        raise ValueError(f"no measured loop deviation at m = {m}; the loop is measured at m = "
+                         f"{', '.join(f'{ratio:g}' for ratio in MEASURED_SPAN)}")
     peak = spec.input_peak_a[1]
-    bias = peak / math.sqrt(2)
-    rows.add("IB", "I_B = m I_rms,max = I_pk,max / sqrt(2)", {"I_pk,max": (peak, "A"), "m": (1, "")}, bias, "A")
-    largest = equations.i2(-2 * bias, bias)
-    rows.add("I2,max", "I_2(I_in = -2 I_B), " + equations.text(equations.EQ8), {"I_B": (bias, "A")}, largest, "A")
-    inside = equations.within_input_limit(peak, bias)
-    rows.add("input limit", "-2 I_B <= I_in <= 2 I_B", {"I_in": (peak, "A"), "I_B": (bias, "A")}, peak, "A",
-             limit=("<=", 2 * bias), passed=inside)
+    bias = m * peak / math.sqrt(2)
+    rows.add("IB", "I_B = m I_rms,max = m I_pk,max / sqrt(2)", {"I_pk,max": (peak, "A"), "m": (m, "")}, bias, "A")
+    largest = equations.i2(-peak, bias)
+    rows.add("I2,max", "I_2(I_in = -I_pk,max), " + equations.text(equations.EQ8), {"I_B": (bias, "A")}, largest, "A")
+    # Eq. 11 bounds the series form. The exact loops hold beyond it, so the crest is held to the span over
+    # which the loop's deviation was measured instead.
+    span = MEASURED_SPAN[m]
+    inside = peak <= span * bias * (1 + 1e-9)
+    rows.add("input span", "|I_in| <= span I_B, the measured sweep of the loop's deviation",
+             {"I_in": (peak, "A"), "I_B": (bias, "A"), "span": (span, "I_B")}, peak, "A", limit=("<=", span * bias),
+             passed=inside)
 
     # matching budget
     runs, need = spec.mismatch_runs, math.ceil(spec.mismatch_yield * spec.mismatch_runs - 1e-9)
@@ -126,9 +141,10 @@ def size(spec, design=None):
              {"limit": (spec.mismatch_error, ""), "mean": (MC_MEAN_ALLOWANCE, "")}, sigma_out, "")
     sigma_device = design.get("device_sigma", LOOP_DEVICE_SIGMA)
     rows.add("sigma(I)/I", "loop device's share of the budget", {}, sigma_device, "")
-    contribution = 2 * sigma_device
-    rows.add("sigma(err), loop", "four loop devices at gain 1: 2 sigma(I)/I", {"sigma(I)/I": (sigma_device, "")},
-             contribution, "", limit=("<=", sigma_out), passed=contribution <= sigma_out)
+    contribution = 2 * m**2 * sigma_device
+    rows.add("sigma(err), loop", "four loop devices at gain m^2: 2 m^2 sigma(I)/I",
+             {"sigma(I)/I": (sigma_device, ""), "m": (m, "")}, contribution, "", limit=("<=", sigma_out),
+             passed=contribution <= sigma_out)
 
     figures = mismatch.read(spec.kit)
     devices = {}
@@ -182,8 +198,9 @@ def size(spec, design=None):
             "wells": {"S": ["M3", "M4"]},
         }},
         "benches": {"squarer": {"ib_a": bench_currents(spec), "points": SWEEP_POINTS, "sense": dict(design["sense"])}},
+        "loop": {"m": m, "ib_max_a": bias},
     }
-    headroom(spec, sizing, rows)
+    headroom(spec, sizing, rows, bias)
     sizing["report"] = rows.as_list()
     return sizing, rows
 
@@ -211,10 +228,10 @@ def loop_deck(spec, sizing, corner, celsius, supply, inputs, bias=None):
     return "\n".join(lines)
 
 
-def headroom(spec, sizing, rows):
+def headroom(spec, sizing, rows, bias):
     celsius, supply, peak = spec.temp_range_c[0], spec.supply_low_v, spec.input_peak_a[1]
     inputs = [-peak, 0.0, peak]
-    found = spice.run(spec.kit, loop_deck(spec, sizing, "ss", celsius, supply, inputs))
+    found = spice.run(spec.kit, loop_deck(spec, sizing, "ss", celsius, supply, inputs, bias))
     least = {}
     for index in range(len(inputs)):
         volts = {node: spice.last(found, f"n{node}{index}") for node in NODES}

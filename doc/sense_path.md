@@ -4,11 +4,13 @@ Both loops of the squarer now hang from one sense diode. The D2 ports of the inw
 
 | Device | Role | SKY130 | SG13G2 (sized, not netlisted yet) |
 |---|---|---|---|
-| PS, PC | sense diode and its copy | pfet_01v8_lvt 123.04/16.41 um, 3 segments in series (W/L 2.5) | sg13_lv_pmos at W/L 3, held to 500 um2 |
+| PS, PC | sense diode and its copy | pfet_01v8_lvt 72.5/17.27 um, 3 segments in series (W/L 1.4) | sg13_lv_pmos 24.51/6.13 um, 2 segments (W/L 2), held to 300 um2 |
 | PCk, PLk | copy's cascode and its replica | pfet_01v8_lvt 20/10 um, PLk at the replica's share | sg13_lv_pmos 20/10 um |
 | PL | replica diode | the sense unit at the replica's share | the same |
-| Nl | replica's sink, no cascode | one of Ns's five units | three of fifteen units |
+| Nl | replica's sink, no cascode | two of Ns's ten units | three of fifteen units |
 | Nsu | start-up pull-down on VCL | nfet_01v8 0.42/5 um from the Iq / 16 bias | open |
+
+This note was written at m = 1, and its figures below are from then. At m = 0.5 (doc/sizing.md) the least current of PS falls to 2 IB = 9.7 nA, so its W/L fell to 1.4 on SKY130 and 2 on SG13G2, which keeps it at 133 and 132 mV at ff and 85 C. The SG13G2 sense devices are held to 300 um2, where their gate current is 0.49 % of the diode's least current. The sense study (doc/sense_study.md, `make sense-study`) still runs the squarer cell at the bench's loop currents of m = 1, up to 70.7 nA, where the chosen SKY130 diode at W/L 1.4 leaves M2C 14 mV short at ss. At m = 0.5 the loops carry at most 35 nA, and the sizing's check at the converter's own currents holds M2C at 168 mV.
 
 The sum I2 + I5 is sqrt(Iin^2 + 4 IB^2) at every instant, so the diode carries between 2 IB and about 2.45 IB over a sine period, and its least current at 20 nA peak is 2 IB, about 21 nA, instead of the 0.46 IB (4.8 nA) that each of the old separate diodes carried. At ff and 85 C that lifts the diode from a Vsg of 28 mV to 145 mV on SKY130 and from 20 mV to 148 mV on SG13G2, above 4 V_T (123 mV), at a W/L of 2.5 and 3 instead of 9 and 40. The narrow range over a period also lets the replica hold the copy's drain: within 9 mV of the diode's on both kits at tt, ss and ff, at 20 and 100 nA peak.
 

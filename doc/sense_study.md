@@ -4,19 +4,19 @@
 
 | Candidate | Kit | Sense diode (um) | Least Vsg, ff, 85 C | Least Vsg, ff hot low | Copy / diode, ff | Least Vds margin, ss | Mean-Isq deviation (spread) | Zero-input error | Sense path current | Converter supply current | Predicted sigma, 50 nA peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| separate diodes | sky130 | 168.48/17.98 (W/L 9.4) | 38 mV (miss) | 38 mV (miss) | 1.272 | +162 mV (M2C in, Iin -99 nA) | 86.39 % (-13.91 to +72.48 %) | +8.10 % | 347.9 nA | 0.969 uA | 8.31 % |
-| separate diodes, lower W/L | sky130 | 48.92/15.49 x 4 in series (W/L 0.79) | 143 mV (pass) | 143 mV (pass) | 1.012 | +33 mV (M2C in, Iin -99 nA) | 9.90 % (-8.84 to +1.06 %) | +0.36 % | 348.3 nA | 0.969 uA | 8.31 % |
-| separate diodes, bias of beta IB | sky130 | 168.48/17.98 (W/L 9.4) | 85 mV (miss) | 85 mV (miss) | 1.043 | +137 mV (M2C out, Iin -99 nA) | 101.04 % (-60.01 to +41.03 %) | -5.12 % | 629.2 nA | 1.250 uA | 8.34 % |
-| separate diodes, bias from IBIAS | sky130 | 168.48/17.98 (W/L 9.4) | 113 mV (miss) | 113 mV (miss) | 1.015 | +152 mV (M2C in, Iin -99 nA) | 49.11 % (-29.79 to +19.31 %) | +2.70 % | 467.3 nA | 1.088 uA | 8.33 % |
-| level-shifted diode | sky130 | 168.48/17.98 (W/L 9.4) | 642 mV (pass) | 641 mV (pass) | 1.086 | +76 mV (P5ck, Iin -99 nA) | 37.51 % (+34.91 to +72.42 %) | +8.22 % | 396.3 nA | 1.017 uA | 8.21 % |
-| separate diodes, m = 2 | sky130 | 168.48/17.98 (W/L 9.4) | 64 mV (miss) | 64 mV (miss) | 1.087 | +101 mV (M2C out, Iin +99 nA) | 61.70 % (-43.31 to +18.38 %) | +2.60 % | 614.6 nA | 1.235 uA | 8.31 % |
-| summed diode (chosen) | sky130 | 123.04/16.41 x 3 in series (W/L 2.5) | 159 mV (pass) | 159 mV (pass) | 0.998 | +52 mV (M2C out, Iin -99 nA) | 4.10 % (-7.71 to -3.61 %) | -0.35 % | 344.8 nA | 0.966 uA | 8.31 % |
-| separate diodes | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 25 mV (miss) | 25 mV (miss) | 1.759 | +91 mV (P2c, Iin -99 nA) | 439.37 % (-111.00 to +328.37 %) | +39.24 % | 349.4 nA | 0.890 uA | 6.53 % |
-| separate diodes, lower W/L | sg13g2 | 33.16/7.54 x 4 in series, 4 fingers (W/L 1.1) | 138 mV (pass) | 138 mV (pass) | 1.012 | +47 mV (M2C in, Iin +99 nA) | 9.77 % (-9.50 to +0.27 %) | -0.64 % | 349.2 nA | 0.890 uA | 6.53 % |
-| separate diodes, bias of beta IB | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 54 mV (miss) | 54 mV (miss) | 1.154 | +81 mV (P5c, Iin +99 nA) | 620.08 % (-420.36 to +199.71 %) | -41.19 % | 631.7 nA | 1.172 uA | 6.84 % |
-| separate diodes, bias from IBIAS | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 72 mV (miss) | 72 mV (miss) | 1.023 | +86 mV (P2c, Iin -99 nA) | 253.12 % (-225.80 to +27.32 %) | -19.70 % | 469.2 nA | 1.010 uA | 6.76 % |
-| level-shifted diode | sg13g2 | 199.8/5, 20 fingers (W/L 40) | not swept | not swept | not swept | -95 mV (P2, Iin +100 nA), does not fit at 1.14 V | not swept | not swept | not swept | not swept | 6.53 % |
-| separate diodes, m = 2 | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 40 mV (miss) | 40 mV (miss) | 1.325 | +82 mV (P2c, Iin -99 nA) | 340.76 % (-254.44 to +86.32 %) | -20.59 % | 616.3 nA | 1.157 uA | 6.53 % |
-| summed diode (chosen) | sg13g2 | 38.76/6.46 x 2 in series, 4 fingers (W/L 3) | 157 mV (pass) | 157 mV (pass) | 0.999 | +28 mV (M2C out, Iin -99 nA) | 3.35 % (-4.55 to -1.20 %) | -0.17 % | 346.0 nA | 0.886 uA | 6.84 % |
+| separate diodes | sky130 | 168.48/17.98 (W/L 9.4) | 38 mV (miss) | 38 mV (miss) | 1.279 | +131 mV (M2C in, Iin -99 nA) | 88.04 % (-13.99 to +74.05 %) | +8.30 % | 347.8 nA | 0.671 uA | 4.60 % |
+| separate diodes, lower W/L | sky130 | 48.92/15.49 x 4 in series (W/L 0.79) | 142 mV (pass) | 142 mV (pass) | 1.012 | +2 mV (M2C in, Iin -99 nA) | 11.11 % (-8.59 to +2.52 %) | +0.57 % | 348.2 nA | 0.671 uA | 4.60 % |
+| separate diodes, bias of beta IB | sky130 | 168.48/17.98 (W/L 9.4) | 84 mV (miss) | 84 mV (miss) | 1.043 | +107 mV (M2C out, Iin -99 nA) | 102.60 % (-60.14 to +42.46 %) | +5.29 % | 629.1 nA | 0.952 uA | 4.61 % |
+| separate diodes, bias from IBIAS | sky130 | 168.48/17.98 (W/L 9.4) | 113 mV (miss) | 113 mV (miss) | 1.015 | +121 mV (M2C in, Iin -99 nA) | 50.63 % (-29.89 to +20.74 %) | +2.91 % | 467.2 nA | 0.790 uA | 4.64 % |
+| level-shifted diode | sky130 | 168.48/17.98 (W/L 9.4) | 641 mV (pass) | 641 mV (pass) | 1.087 | +75 mV (P5ck, Iin -99 nA) | 37.07 % (+34.88 to +71.94 %) | +8.21 % | 396.2 nA | 0.719 uA | 4.41 % |
+| separate diodes, m = 2 | sky130 | 168.48/17.98 (W/L 9.4) | 64 mV (miss) | 64 mV (miss) | 1.090 | +69 mV (M2C out, Iin +99 nA) | 62.63 % (-43.69 to +18.95 %) | +2.70 % | 614.6 nA | 0.938 uA | 4.60 % |
+| summed diode (chosen) | sky130 | 72.5/17.27 x 3 in series (W/L 1.4) | 193 mV (pass) | 193 mV (pass) | 0.999 | -14 mV (M2C out, Iin -99 nA) | 4.76 % (-7.56 to -2.80 %) | -0.13 % | 344.7 nA | 0.668 uA | 4.27 % |
+| separate diodes | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 25 mV (miss) | 25 mV (miss) | 1.759 | +91 mV (P2c, Iin -99 nA) | 439.37 % (-111.00 to +328.37 %) | +39.24 % | 349.4 nA | 0.672 uA | 3.67 % |
+| separate diodes, lower W/L | sg13g2 | 33.16/7.54 x 4 in series, 4 fingers (W/L 1.1) | 138 mV (pass) | 138 mV (pass) | 1.012 | +47 mV (M2C in, Iin +99 nA) | 9.77 % (-9.50 to +0.27 %) | -0.64 % | 349.2 nA | 0.672 uA | 3.67 % |
+| separate diodes, bias of beta IB | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 54 mV (miss) | 54 mV (miss) | 1.154 | +81 mV (P5c, Iin +99 nA) | 620.08 % (-420.36 to +199.71 %) | -41.19 % | 631.7 nA | 0.954 uA | 3.81 % |
+| separate diodes, bias from IBIAS | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 72 mV (miss) | 72 mV (miss) | 1.023 | +86 mV (P2c, Iin -99 nA) | 253.12 % (-225.80 to +27.32 %) | -19.70 % | 469.2 nA | 0.792 uA | 4.07 % |
+| level-shifted diode | sg13g2 | 199.8/5, 20 fingers (W/L 40) | not swept | not swept | not swept | -95 mV (P2, Iin +100 nA), does not fit at 1.14 V | not swept | not swept | not swept | not swept | 3.67 % |
+| separate diodes, m = 2 | sg13g2 | 199.8/5, 20 fingers (W/L 40) | 40 mV (miss) | 40 mV (miss) | 1.325 | +82 mV (P2c, Iin -99 nA) | 340.76 % (-254.44 to +86.32 %) | -20.59 % | 616.3 nA | 0.939 uA | 3.67 % |
+| summed diode (chosen) | sg13g2 | 24.51/6.13 x 2 in series, 3 fingers (W/L 2) | 173 mV (pass) | 173 mV (pass) | 0.999 | +14 mV (M2C out, Iin -99 nA) | 2.18 % (-3.29 to -1.11 %) | -0.13 % | 346.0 nA | 0.668 uA | 3.68 % |
 
 Each row runs the sizing's two tl_loop cells with its sense path in one DC-sweep deck per corner, as in the product's squarer bench, at tt (27 C, nominal supply), ss (0 C, low supply), ff (85 C, high supply) and ff hot low (85 C, low supply). The least Vsg of the sense diodes is taken on the lowest loop current's sweep within |Iin| <= sqrt(3) IB and judged against 4 V_T (123 mV at 85 C), and the copy-over-diode ratio is read at that point at ff. The Vds margin is the least Vds - (4 V_T + 50 mV) over the sense path's devices and both loops' M2C at ss on the greatest loop current's sweep within |Iin| <= 100 nA. The mean-Isq spread and the worst zero-input error of the sensed sum cover tt, ss, ff and the three loop currents. The sense path current is its mean over a 100 nA peak sine at tt, and the converter's supply current is the sizing's prediction at tt with the chosen path's current swapped for the candidate's. The sigma swaps the chosen path's terms in the sizing's sigma for the candidate's: 2.45 for each separate diode and copy, and for added sinks 2 I_sink / I_rms for each D2 sink and 4 I_sink / I_rms for the taken-off copy, each sink drawn as an nmos of the sense unit's area. Ideal sources stand in for the replica's 35 nA, the added sinks and the 20 nA bias of the level shift's 10/1 nmos followers, and carry no Vds check. The m = 2 row keeps every other current and mismatch term at m = 1. The lower W/L is the highest, to two figures, at which parquad.sizing.slope.diode_checks puts a diode of the old area at 4 V_T or more at 4.83 nA, ff, 85 C and high supply. Run `python -m parquad.study.sense` (`make sense-study`) to renew this file.

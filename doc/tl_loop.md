@@ -8,12 +8,12 @@ The kits differ in the devices, not in the topology:
 
 | Device | SKY130 | SG13G2 |
 |---|---|---|
-| M1, M2 | nfet_01v8 16.12/4.71 um, 4 fingers | sg13_hv_nmos (thick oxide) 90.6/4.51 um, 10 fingers |
-| M1C, M2C | nfet_01v8 152.48/0.5 um, 16 fingers | sg13_lv_nmos (thin oxide) 0.34/4 um, 2 fingers |
-| M3, M4 | pfet_01v8 185.04/1.43 um, 12 fingers | sg13_lv_pmos 25.12/2.5 um, 4 fingers |
+| M1, M2 | nfet_01v8 8.06/2.36 um, 2 fingers | sg13_hv_nmos (thick oxide) 90.6/4.51 um, 10 fingers |
+| M1C, M2C | nfet_01v8 152.16/0.5 um, 16 fingers | sg13_lv_nmos (thin oxide) 0.34/4 um, 2 fingers |
+| M3, M4 | pfet_01v8 65.34/1.01 um, 6 fingers | sg13_lv_pmos 25.12/2.5 um, 4 fingers |
 | Squarer bench sense diode | pfet_01v8_lvt 25/20 um | sg13_lv_pmos 15/10 um, 2 fingers |
 
-These are the sizes that `parquad size specs/<kit>.toml` writes. The gate areas give each loop device 1 % of current mismatch from the kit's probed figure (8.70 % um for nfet_01v8, 16.2 for pfet_01v8, 20.2 for sg13_hv_nmos and 7.53 for sg13_lv_pmos), because the loop product reaches the output with gain 1. The aspect ratios come from a current density per square at the largest device current, (1 + sqrt 2) IB = 171 nA, and the cascodes from a width ratio to the lower device (exp(4.5) - 1 on SKY130, 0.06 on SG13G2).
+These are the sizes that `parquad size specs/<kit>.toml` writes. The converter runs at a divider ratio m = 0.5, so IB is half the output and a loop product reaches the output with gain m^2 = 0.25. The SKY130 gate areas give each loop device 2 % of current mismatch from the kit's probed figure (8.70 % um for nfet_01v8, 16.2 for pfet_01v8), a quarter of the area that the loop study below chose at m = 1, so that the loop puts 0.094 pF on X at ff instead of 0.33 pF (doc/sizing.md). The SG13G2 devices keep 1 % (20.2 % um for sg13_hv_nmos, 7.53 for sg13_lv_pmos). The aspect ratios come from a current density per square at the largest device current, I2 at an input of -100 nA with IB = 35 nA (111 nA), and the cascodes from a width ratio to the lower device (exp(4.5) - 1 on SKY130, 0.004 on SG13G2). The SKY130 pmos pair sits at 1.72 nA per square, half the density that a plain quarter of the area would give, because the wider pair lowers X by about 50 mV at ss and leaves the IB copy its headroom. The loop study below and its tables were run on the m = 1 cell, and the loop's accuracy at m = 0.5 comes from the ratio study (doc/ratio_study.md).
 
 On SG13G2 the pair is thick-oxide because a thin-oxide nmos diode at 14 nA sits within a few millivolts of Vgs = 0 at ff and 85 C, while an sg13_hv_nmos diode sits well above it (0.225 V at 14 nA for a 193/4.8 um pair in the design review's probe). The cascodes are thin-oxide and narrow: their lower threshold puts the lower devices about 0.2 V above their sources at ss and 0 C, and their small width keeps down the gate current that tunnels from the sense node into A (38 pA at ff for a 16.1 um cascode in the design review's probe, against 0.21 nA for a 50 um one in a one-off ngspice probe outside the repository).
 

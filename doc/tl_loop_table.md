@@ -2,24 +2,24 @@
 
 | Kit | Netlist | Corner | IB (nA) | Sine | Triangle | I2 at Iin = 0 | I4 at Iin = 0 | Command |
 |---|---|---|---|---|---|---|---|---|
-| sky130 | schematic | tt | 14 | -3.51 % | -3.41 % | +0.058 % | +0.056 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
-| sky130 | schematic | tt | 35 | -4.98 % | -4.85 % | +0.024 % | +0.024 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
-| sky130 | schematic | tt | 71 | -5.97 % | -5.82 % | -0.000 % | -0.001 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
-| sky130 | schematic | ss | 14 | -5.28 % | -5.17 % | -0.047 % | -0.047 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
-| sky130 | schematic | ss | 35 | -6.80 % | -6.66 % | -0.083 % | -0.083 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
-| sky130 | schematic | ss | 71 | -7.58 % | -7.42 % | -0.113 % | -0.113 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
-| sky130 | schematic | ff | 14 | -3.64 % | -3.60 % | -0.202 % | -0.880 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
-| sky130 | schematic | ff | 35 | -3.61 % | -3.52 % | -0.026 % | -0.296 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
-| sky130 | schematic | ff | 71 | -4.09 % | -3.97 % | +0.021 % | -0.115 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
-| sky130 | extracted | tt | 14 | -3.51 % | -3.41 % | +0.058 % | +0.056 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
-| sky130 | extracted | tt | 35 | -4.98 % | -4.85 % | +0.024 % | +0.024 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
-| sky130 | extracted | tt | 71 | -5.97 % | -5.82 % | -0.000 % | -0.001 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
-| sky130 | extracted | ss | 14 | -5.28 % | -5.17 % | -0.047 % | -0.047 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
-| sky130 | extracted | ss | 35 | -6.80 % | -6.66 % | -0.083 % | -0.083 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
-| sky130 | extracted | ss | 71 | -7.58 % | -7.42 % | -0.113 % | -0.113 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
-| sky130 | extracted | ff | 14 | -3.64 % | -3.60 % | -0.202 % | -0.869 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
-| sky130 | extracted | ff | 35 | -3.61 % | -3.52 % | -0.026 % | -0.292 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
-| sky130 | extracted | ff | 71 | -4.09 % | -3.98 % | +0.021 % | -0.113 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
+| sky130 | schematic | tt | 14 | -3.94 % | -3.83 % | +0.044 % | +0.042 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
+| sky130 | schematic | tt | 35 | -5.34 % | -5.20 % | +0.014 % | +0.014 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
+| sky130 | schematic | tt | 71 | -6.12 % | -5.97 % | -0.008 % | -0.008 % | `signoff sim signoff/rms_sky130.toml loop --corner tt --schematic` |
+| sky130 | schematic | ss | 14 | -5.60 % | -5.48 % | -0.048 % | -0.048 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
+| sky130 | schematic | ss | 35 | -6.89 % | -6.73 % | -0.079 % | -0.079 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
+| sky130 | schematic | ss | 71 | -7.33 % | -7.16 % | -0.106 % | -0.106 % | `signoff sim signoff/rms_sky130.toml loop --corner ss --schematic` |
+| sky130 | schematic | ff | 14 | -2.20 % | -2.13 % | +0.011 % | -0.848 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
+| sky130 | schematic | ff | 35 | -3.27 % | -3.17 % | +0.056 % | -0.288 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
+| sky130 | schematic | ff | 71 | -4.08 % | -3.96 % | +0.058 % | -0.114 % | `signoff sim signoff/rms_sky130.toml loop --corner ff --schematic` |
+| sky130 | extracted | tt | 14 | -3.94 % | -3.83 % | +0.044 % | +0.042 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
+| sky130 | extracted | tt | 35 | -5.34 % | -5.20 % | +0.014 % | +0.014 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
+| sky130 | extracted | tt | 71 | -6.12 % | -5.97 % | -0.008 % | -0.008 % | `signoff sim signoff/rms_sky130.toml loop --corner tt` |
+| sky130 | extracted | ss | 14 | -5.60 % | -5.48 % | -0.048 % | -0.048 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
+| sky130 | extracted | ss | 35 | -6.89 % | -6.73 % | -0.079 % | -0.079 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
+| sky130 | extracted | ss | 71 | -7.33 % | -7.16 % | -0.106 % | -0.106 % | `signoff sim signoff/rms_sky130.toml loop --corner ss` |
+| sky130 | extracted | ff | 14 | -2.21 % | -2.14 % | +0.011 % | -0.838 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
+| sky130 | extracted | ff | 35 | -3.27 % | -3.17 % | +0.056 % | -0.284 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
+| sky130 | extracted | ff | 71 | -4.08 % | -3.96 % | +0.058 % | -0.112 % | `signoff sim signoff/rms_sky130.toml loop --corner ff` |
 | sg13g2 | schematic | tt | 14 | -0.52 % | -0.51 % | -0.009 % | -0.022 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
 | sg13g2 | schematic | tt | 35 | -1.17 % | -1.15 % | -0.009 % | -0.015 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
 | sg13g2 | schematic | tt | 71 | -2.21 % | -2.16 % | -0.009 % | -0.012 % | `signoff sim signoff/rms_sg13g2.toml squarer --corner tt --schematic` |
@@ -32,6 +32,6 @@
 
 | Kit | Netlist | Least mean deviation | Greatest | Spread | Centre for the trim | Worst I2 at Iin = 0 |
 |---|---|---|---|---|---|---|
-| sky130 | schematic | -7.58 % | -3.41 % | 4.18 % | -5.50 % | -0.202 % |
-| sky130 | extracted | -7.58 % | -3.41 % | 4.18 % | -5.50 % | -0.202 % |
+| sky130 | schematic | -7.33 % | -2.13 % | 5.20 % | -4.73 % | -0.106 % |
+| sky130 | extracted | -7.33 % | -2.14 % | 5.19 % | -4.74 % | -0.106 % |
 | sg13g2 | schematic | -3.90 % | -0.51 % | 3.39 % | -2.20 % | -0.082 % |
