@@ -100,3 +100,11 @@ def test_loss_at_defaults(monkeypatch):
     assert seen[1][:6] == ("sine", 100e-9, 50.0, 30e-9, 45e-9, 0.04)
     assert seen[0][6].x == 0.3e-12 and seen[0][6].top == 10.0 * 1e-15
     assert seen[0][6].conveyor_in == 1.5e-12 and seen[1][6].conveyor_in == 0.0
+
+
+def test_a_finger_too_narrow_to_contact_is_drawn_wider():
+    narrow = {"model": "sg13_lv_nmos", "w": 0.34, "l": 4.0, "fingers": 2}
+    assert converter.contacted("sg13g2", narrow)["w"] == pytest.approx(0.6)
+    wide = dict(narrow, w=0.62)
+    assert converter.contacted("sg13g2", wide) is wide
+    assert converter.contacted("sky130", narrow) is narrow

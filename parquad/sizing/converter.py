@@ -36,6 +36,7 @@ DESIGN = {
         "nmos_density_a": 50e-9,
         "pmos_density_a": 1.32e-9,
         "conveyor_loss": 0.004,
+        # the first guess of every group's layout factor, before its unit array is drawn
         "layout_factor": 2.0,
         # one sense diode for both loops, held at 4 V_T or more at ff and 85 C by its low W/L
         "sense_role": "pmos_lvt",
@@ -60,6 +61,7 @@ DESIGN = {
         "nmos_density_a": 8.5e-9,
         "pmos_density_a": 5e-9,
         "conveyor_loss": 0.004,
+        # the first guess of every group's layout factor, before its unit array is drawn
         "layout_factor": 2.0,
         "sense_role": "pmos",
         "sense_aspect": 2.0,
@@ -565,7 +567,7 @@ class Context:
         nodes = pole_nodes(input_farad, self.c_x, self.per_area, conveyor_areas(unit_area))
         return poles.output_loss(shape, peak, self.spec.f_min_hz, ib, iq, xi_vt, nodes)
 
-    def point_at(self, iq, cap, input_farad=None):
+    def point_at(self, iq, cap):
         """The least-variance gate budget with the conveyor groups capped (one area, or an area per group), at
         the first trim."""
         typical = converter_at(self.design, 0.04, 1e-10, self.first_gain, iq, self.deviation["tt"], self.mc_shape,

@@ -51,6 +51,8 @@ Two candidates are bounds, not circuits, and neither is drawn:
 - **Input node held by local feedback.** The study removes the input pole altogether, which lets Iq fall to 20 or 30 nA. A real amplifier only helps if the input node stays the loop's dominant pole, so its own pole must sit above twice its gain times the input pole. At nA currents in weak inversion that asks for an amplifier current of several times Iq per unit of gain, and the loop then has to hold at every corner with the mux's capacitance and the signal's swing of the input pole. We have not designed it. At m = 0.5 the chosen point met the row on the SKY130 schematic without it.
 - **Buffered mirror nodes.** The estimate takes each buffered node's pole as I_b / (xi V_T C) and grows the units by I_b / Iq. A weak-inversion buffer turns each node into a two-pole loop that needs compensation, which costs about half of that pole, so the estimate is optimistic. Four buffers take 0.4 uA.
 
+The chosen conveyor adds no local loop, so there is no loop phase margin to hold. The design review's transient found no ringing at x, A or the class-AB input with 1.5 pF (finding list in doc/design_review.rst).
+
 Copies into x and y that share one device, so that their offsets cancel in I2 + I5, would need the shared current to flow from x to y and from y to x (one path for each sign of the input). x and y sit within tens of mV of each other at equal loop currents, so no such floating path fits.
 
 ### Conveyor bias
@@ -96,7 +98,7 @@ This table takes equal units and the chosen bias for both ratios, with the loop'
 | loop pairs | 4.79 | 2.26 |
 | all gates | 2.92 | 2.11 |
 
-The F array's small units (19 um2 each) and the conveyor's nmos units take the most area per gate. The loop's figure comes from arrays of its three pairs, not from `tl_loop` as drawn, which covers 2,178 um2 on SKY130 (`signoff run`) for 322 um2 of gate, a factor of 6.8 with its routing and ports. SG13G2's loop cascodes (0.17 um fingers) are drawn at the narrowest contacted finger, 0.30 um, for their factor. The assumed factor of 2 overstated the gate area left for matching on SKY130 by about half (34,700 um2 against 23,200 um2).
+The F array's small units (19 um2 each) and the conveyor's nmos units take the most area per gate. The loop's figure comes from arrays of its three pairs, not from `tl_loop` as drawn, which covers 2,178 um2 on SKY130 (`signoff run`) for 322 um2 of gate, a factor of 6.8 with its routing and ports. SG13G2's loop cascodes (0.17 um fingers) are drawn at the narrowest contacted finger, 0.30 um, for their factor. The assumed factor of 2 overstated the gate area left for matching on SKY130 by about half (34,700 um2 against 23,200 um2). The smaller capacitor of the corrected ripple model gave no gate area back: the MIM lies over the transistors, and both blocks are now set by their drawn transistor area (67,800 and 69,300 um2), not by the MIM (none on SKY130, 288 um2 on SG13G2).
 
 ### Attempts at the Monte Carlo row
 
