@@ -25,7 +25,7 @@ The steps are:
 
 ## The design study
 
-The Monte Carlo row asks for 36 of 40 runs within 8 % at 50 nA peak, which needs an output sigma of about 3.8 %. At m = 1 the sizing predicted 8.3 % on SKY130 and 6.9 % on SG13G2. The conveyor's copies carry Iq at zero input, so each copy's mismatch becomes an offset in x or y, and the mirror-node poles cap the copies' area. The model also showed that the conveyor is not the only problem: with no conveyor error at all, the loop devices, the sense copies and the subtraction gave 4.2 % (SKY130) and 4.6 % (SG13G2) at m = 1. Their gains fall with m: a loop product reaches the output with gain m^2, the sense copies with about 4.9 at m = 1 and 1.9 at m = 0.5, and a conveyor offset with about 1.7 and 1.0 per relative error of the copy (the sizing takes every gain by perturbing its closed-loop model). Both kits therefore run at m = 0.5.
+The Monte Carlo row asks for 36 of 40 runs within 8 % at 50 nA peak, which needs an output sigma of about 3.8 %. At m = 1 the sizing predicted 8.3 % on SKY130 and 6.9 % on SG13G2. The conveyor's copies carry Iq at zero input, so each copy's mismatch becomes an offset in x or y, and the mirror-node poles cap the copies' area. The model also showed that the conveyor is not the only problem: with no conveyor error at all, the loop devices, the sense copies and the subtraction gave 4.2 % (SKY130) and 4.6 % (SG13G2) at m = 1. Their gains fall with m: a loop product reaches the output with gain m^2, the sense copies with about 4.9 at m = 1 and 1.9 at m = 0.5, and a conveyor copy's relative error with 1.7 to 2.2 at m = 1 and 0.75 to 1.25 at m = 0.5 (the sizing takes every gain by perturbing its closed-loop model). Both kits therefore run at m = 0.5.
 
 On SKY130, m = 0.5 at first left no pole margin: the loop's capacitance at x (0.33 pF at ff) took 0.90 % of the 1 % hold at IB = 4.9 nA. At m = 0.5 each loop device can carry twice the current sigma for half the output error, so the SKY130 loop now has a quarter of its former gate area per device (nfet_01v8 8.06/2.36 um, pfet_01v8 65.34/1.01 um) and puts 0.094 pF on x. The ratio study measured the smaller loop at m = 0.5: its zero-input error at ff and 7 nA went from -0.52 % to -0.09 %, and its spread of mean-Isq deviation over the corners and loop currents stays near 3.4 %. The pmos pair sits at a W/L of 65 rather than 32, because the higher W/L lowers x by about 50 mV at ss and leaves the IB copy and M2C their headroom (design review, finding 51).
 
