@@ -8,7 +8,7 @@ All figures in this note come from `parquad size specs/sky130.toml` and `parquad
 
 The closed-loop model (`parquad/sizing/model.py`) takes the untrimmed output I_u as its state. The capacitor node sees k (I2 + I5), passed through the sense node and the summing node as two log-domain poles (doc/sense_path.md), against the diode array's I_u / N (1 + 2 k m N) and the trickle's compensation, with I2 and I5 from eq. 8 and eq. 14, corrected by the loop's measured deviation of mean Isq at the loop current (interpolated in ln IB between the three measured currents). Its period-mean fixed point gives the systematic error of eq. 28, and its periodic orbit gives the ripple. Every mirror carries a named relative error, and the sizing finds each device's gain into the output by perturbing the model at 50 nA peak.
 
-The pole model (`parquad/sizing/poles.py`) integrates every log-domain node ahead of the squaring: the conveyor's input node with the mux's 1.5 pF, its two mirror nodes, the two flipping mirrors into y, and x and y. The capacitances are AC probes of the sized devices at ff and 85 C. A sense node after the squarer returns its charge each period and cannot move the mean, so it does not enter the loss.
+The pole model (`parquad/sizing/poles.py`) integrates every log-domain node ahead of the squaring: the conveyor's input node with the mux's 1.5 pF, its two mirror nodes, the two flipping mirrors into y, and x and y. The capacitances are AC probes of the sized devices at ff and 85 C. A sense node after the squarer returns its charge each period and cannot move the mean, so it does not enter the loss. The AC probe's capacitance at x agrees within 0.1 % with a second simulation that ramps x slowly and reads C from the current (tests/test_x_capacitance.py, both kits at ff). The SG13G2 mismatch figures agree within 9 % with an estimate from the kit's own threshold and current-factor sigmas and the probed slope factor (tests/test_mismatch_avt.py).
 
 Block area is counted from drawn layout. For each device group, `parquad/layout/units.py` draws one common-centroid array of the group's units at their chosen size, with a dummy at both ends of every row, a channel per row and a guard ring round the array and between the rows, as the cells will be drawn (our own primitives on SKY130, the kit's PCells on SG13G2). The group's layout factor is the array's box over the gate area of its units, and the loop's factor comes from arrays of its three pairs. The area limit over 15 % of routing is then shared as drawn area, so that a group of small units pays for its rings and channels.
 
