@@ -27,7 +27,7 @@ The steps are:
 
 The Monte Carlo row asks for 36 of 40 runs within 8 % at 50 nA peak, which needs an output sigma of about 3.8 %. At m = 1 the sizing predicted 8.3 % on SKY130 and 6.9 % on SG13G2. The conveyor's copies carry Iq at zero input, so each copy's mismatch becomes an offset in x or y, and the mirror-node poles cap the copies' area. The model also showed that the conveyor is not the only problem: with no conveyor error at all, the loop devices, the sense copies and the subtraction gave 4.2 % (SKY130) and 4.6 % (SG13G2) at m = 1. Their gains fall with m: a loop product reaches the output with gain m^2, the sense copies with about 4.9 at m = 1 and 1.9 at m = 0.5, and a conveyor copy's relative error with 1.7 to 2.2 at m = 1 and 0.75 to 1.25 at m = 0.5 (the sizing takes every gain by perturbing its closed-loop model). Both kits therefore run at m = 0.5.
 
-On SKY130, m = 0.5 at first left no pole margin: the loop's capacitance at x (0.33 pF at ff) took 0.90 % of the 1 % hold at IB = 4.9 nA. At m = 0.5 each loop device can carry twice the current sigma for half the output error, so the SKY130 loop now has a quarter of its former gate area per device (nfet_01v8 8.06/2.36 um, pfet_01v8 65.34/1.01 um) and puts 0.094 pF on x. The ratio study measured the smaller loop at m = 0.5: its zero-input error at ff and 7 nA went from -0.52 % to -0.09 %, and its spread of mean-Isq deviation over the corners and loop currents stays near 3.4 %. The pmos pair sits at a W/L of 65 rather than 32, because the higher W/L lowers x by about 50 mV at ss and leaves the IB copy and M2C their headroom (design review, finding 51).
+On SKY130, m = 0.5 at first left no pole margin: the loop's capacitance at x (0.33 pF at ff) took 0.90 % of the 1 % hold at IB = 4.9 nA. At m = 0.5 each loop device can carry twice the current sigma for half the output error, so the SKY130 loop now has a quarter of its former gate area per device (nfet_01v8 8.06/2.36 um, pfet_01v8 65.34/1.01 um) and puts 0.094 pF on x. The ratio study measured the smaller loop at m = 0.5: its zero-input error at ff and 7 nA went from -0.52 % to -0.09 %, and its spread of mean-Isq deviation over the corners and loop currents stays near 3.4 %. The pmos pair sits at a W/L of 65 rather than 32, because the higher W/L lowers x at ss: at 32 the sizing's sense-path check left M2C 126 mV at ss, 0 C and 1.71 V against 144 mV, and at 65 it keeps 168 mV (design review, finding 51).
 
 ### Conveyor candidates
 
@@ -43,6 +43,8 @@ The sizing's study gives each candidate at its best bias, with the pole loss of 
 | SG13G2 | class-AB copies, split units (chosen) | 45 nA | 0.61 | 288 / 174 um2 | 0.98 % | 3.68 % | 3.03 % | 0.84 | 0.67 uA | 32,400 um2 | Nyp 1.52 %, Nf 1.15 % |
 | SG13G2 | input node held by local feedback, ideal | 20 nA | 0.61 | 148 / 90 um2 | 0.98 % | 3.27 % | 2.54 % | 0.96 | 0.55 uA | 32,900 um2 | Nyp 1.35 %, Nf 1.12 % |
 | SG13G2 | buffered mirror nodes, 100 nA each, estimate | 45 nA | 0.61 | 640 / 388 um2 | 0.98 % | 3.09 % | 2.03 % | 0.98 | 1.07 uA | 27,500 um2 | Nf 1.36 %, Nyp 1.02 % |
+
+Where a candidate can reach the target sigma (3.80 % on SKY130, 3.09 % on SG13G2 at their means), the allocation stops there with the least gate area, so those rows show the target and a P(36 of 40) of 0.98 with less gate area. The same holds for the larger units in the unit-area table below.
 
 Split units spend the pole hold where it buys the most: each group's unit area goes as the root of its variance weight (the sum of gain times mismatch figure squared over its devices) over its node's capacitance per um2. pfet_01v8 matches at 16.2 % um against 8.7 % um for nfet_01v8, so the SKY130 pmos units are 2.74 times the nmos units. On SG13G2 the thick-oxide pmos matches better than the nmos, and the ratio falls to 0.61.
 
