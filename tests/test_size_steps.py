@@ -4,6 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from parquad.layout import units
 from parquad.sizing import converter, report
 
 
@@ -104,7 +105,12 @@ def test_loss_at_defaults(monkeypatch):
 
 def test_a_finger_too_narrow_to_contact_is_drawn_wider():
     narrow = {"model": "sg13_lv_nmos", "w": 0.34, "l": 4.0, "fingers": 2}
-    assert converter.contacted("sg13g2", narrow)["w"] == pytest.approx(0.6)
+    assert units.contacted("sg13g2", narrow)["w"] == pytest.approx(0.6)
     wide = dict(narrow, w=0.62)
-    assert converter.contacted("sg13g2", wide) is wide
-    assert converter.contacted("sky130", narrow) is narrow
+    assert units.contacted("sg13g2", wide) is wide
+    # SKY130 draws down to the kit's 0.42 um finger, just past which nothing changes
+    sky = {"model": "nfet_01v8", "w": 0.84, "l": 1.0, "fingers": 2}
+    assert units.contacted("sky130", sky) is sky
+    assert units.contacted("sky130", dict(sky, w=0.8))["w"] == pytest.approx(0.84)
+    with pytest.raises(units.SizingError, match="has no model"):
+        units.contacted("sky130", narrow)

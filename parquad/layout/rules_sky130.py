@@ -24,12 +24,14 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "lvtn": (125, 44),
 }
 
-# Minimum gate length and finger width of the devices we draw
+# Minimum gate length and finger width of the devices we draw, and whether the gate takes the lvtn implant
 MODELS = {
-    "sky130_fd_pr__nfet_01v8": {"type": "n", "l_min": 0.15, "w_min": 0.42},
-    "sky130_fd_pr__pfet_01v8": {"type": "p", "l_min": 0.15, "w_min": 0.42},
+    "sky130_fd_pr__nfet_01v8": {"type": "n", "l_min": 0.15, "w_min": 0.42, "lvt": False},
+    "sky130_fd_pr__pfet_01v8": {"type": "p", "l_min": 0.15, "w_min": 0.42, "lvt": False},
+    "sky130_fd_pr__pfet_01v8_lvt": {"type": "p", "l_min": 0.35, "w_min": 0.42, "lvt": True},
 }
 
 # Rule values in um (areas in um2), named as in the periphery rules

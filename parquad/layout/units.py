@@ -25,12 +25,7 @@ SKY130_PREFIX = "sky130_fd_pr__"
 BULK = "b"
 
 # model: (kind, lvtn implant)
-SKY130_MODELS = {
-    "sky130_fd_pr__nfet_01v8": ("n", False),
-    "sky130_fd_pr__pfet_01v8": ("p", False),
-    "sky130_fd_pr__pfet_01v8_lvt": ("p", True),
-}
-SKY130_LAYERS = {**rules_sky130.LAYERS, "lvtn": (125, 44)}
+SKY130_MODELS = {model: (limits["type"], limits["lvt"]) for model, limits in rules_sky130.MODELS.items()}
 # lvtn enclosure of the gate, as the kit's KLayout fet cell (pymacros/cells/draw_fet.py, gate_lvt_enc)
 LVTN_GATE_ENCLOSURE = 0.18
 
@@ -169,15 +164,36 @@ def unit_spec(kit, unit):
     widest = SKY130_WIDEST if kit == "sky130" else table["finger_max_um"]
     fingers = max(fingers, math.ceil(w / widest - 1e-9))
     width = to_nm(w / fingers) // grid * grid
-    least = table["width_min_um"][model]
-    if kit == "sg13g2":
-        # one contact column across the finger keeps the PCell's plain shape
-        least = max(least, SG13G2_RULES["Cnt.a"] + 2 * SG13G2_RULES["Cnt.c"])
+    least = least_width(kit, model)
     if width < to_nm(least):
         raise SizingError(f"a finger of {w / fingers:g} um is below the {least:g} um that {model} is drawn at")
     kind, variant = models[model][-2:]
     return UnitSpec(kit, model, kind, variant and kit == "sky130", variant and kit == "sg13g2", width, to_nm(l),
                     fingers, segments)
+
+
+def least_width(kit, model):
+    """The narrowest finger drawn. On SG13G2 one contact column across the finger keeps the PCell's plain
+    shape."""
+    table = kits.kit(kit)["width_min_um"]
+    if model not in table:
+        raise SizingError(f"kit {kit} has no model {model!r} here; it has {', '.join(table)}")
+    least = table[model]
+    if kit == "sg13g2":
+        least = max(least, SG13G2_RULES["Cnt.a"] + 2 * SG13G2_RULES["Cnt.c"])
+    return least
+
+
+def contacted(kit, unit):
+    """A unit whose fingers are narrower than the drawing allows (the SG13G2 loop's cascodes at 0.17 um),
+    widened to the narrowest drawn finger, so that its array gives an upper bound of its area."""
+    model = unit["model"]
+    if kit == "sky130" and not model.startswith(SKY130_PREFIX):
+        model = SKY130_PREFIX + model
+    least = least_width(kit, model)
+    if unit["w"] / unit.get("fingers", 1) >= least - 1e-9:
+        return unit
+    return dict(unit, w=round(least * unit.get("fingers", 1), 3))
 
 
 def device_list(devices):
@@ -321,7 +337,7 @@ def choose_rows(total, ring_box):
 # SKY130
 
 def sky130_canvas():
-    return Canvas("units", layers=SKY130_LAYERS)
+    return Canvas("units")
 
 
 def segments_in_turn(order, spec):

@@ -376,7 +376,6 @@ def allocate_area(groups, area, caps=None):
 
 CONVEYOR_GROUPS = ("conveyor_top", "conveyor_bottom", "conveyor_flip_n", "conveyor_flip_p")
 PMOS_GROUPS = ("conveyor_top", "conveyor_flip_p")
-CONVEYOR_DEVICES = ("Ptn", "Pxn", "Pyn", "Nfn", "Nyn", "Nbp", "Nxp", "Nyp", "Pfp", "Pyp")
 # biases of the ideally held input node, which no longer sets a floor under Iq
 HELD_IQ_STUDY = (10e-9, 20e-9, 30e-9)
 # rounds of drawing the units and sharing the area again
@@ -579,8 +578,8 @@ class Context:
                         caps=caps, gate_area=self.gate_limit, factors=self.factors)
         supply = supply_at(typical, self.high_peak, iq, self.design["trickle_a"], self.k, REPLICA_SHARE)
         return {**chosen, "per_device": per_device, "mean": mean, "supply_a": supply,
-                "conveyor_sigma": math.sqrt(sum(share for name, share in chosen["shares"].items()
-                                                if name in CONVEYOR_DEVICES))}
+                "conveyor_sigma": math.sqrt(sum(chosen["shares"][name] for name, role, _, _ in self.devices
+                                                if role in CONVEYOR_GROUPS))}
 
     def loss_of(self, corner, shape, peak):
         """Pole loss of the drawn units at the chosen bias and the loop current of that corner and input."""
@@ -737,24 +736,12 @@ def drawn_factors(context, unit_area):
     drawn = gate = 0.0
     for pair in (("M1", "M2"), ("M1C", "M2C"), ("M3", "M4")):
         unit = pick(context.devices_loop[pair[0]])
-        found = units_layout.draw_unit_array(context.spec.kit, contacted(context.spec.kit, unit),
+        found = units_layout.draw_unit_array(context.spec.kit, units_layout.contacted(context.spec.kit, unit),
                                              [(name, 1) for name in pair])
         drawn += found.factor * found.gate_area
         gate += 2 * unit["w"] * unit["l"]
     factors["loop"] = drawn / gate
     return factors
-
-
-def contacted(kit, unit):
-    """A finger too narrow for a contact column (the SG13G2 loop's cascodes at 0.17 um) is drawn at the
-    narrowest contacted finger, so that its array gives an upper bound of its area."""
-    if kit != "sg13g2":
-        return unit
-    rules = units_layout.SG13G2_RULES
-    least = rules["Cnt.a"] + 2 * rules["Cnt.c"]
-    if unit["w"] / unit["fingers"] >= least:
-        return unit
-    return dict(unit, w=round(least * unit["fingers"], 3))
 
 
 def refine_factors(context):
