@@ -59,7 +59,7 @@ loop-table: all
 	    > build/loop_table/sky130_schematic_$$corner.txt; \
 	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml loop --corner $$corner \
 	    > build/loop_table/sky130_extracted_$$corner.txt; \
-	  $(SIGNOFF_PATH) signoff sim signoff/rms_sg13g2.toml squarer --corner $$corner --schematic \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_sg13g2.toml loop --corner $$corner --schematic \
 	    > build/loop_table/sg13g2_schematic_$$corner.txt; \
 	done
 	$(PYTHON) -m parquad.study.table build/loop_table

@@ -50,13 +50,15 @@ def render(cell, sizing, source):
 
 
 def array_line(kit, name, entry):
-    """A MOS of one or more parallel units, or a MIM unit.
+    """A MOS of one or more parallel units, or a MIM unit with its sides in the kit's size unit.
 
     A group of units is one kit instance with m and mult set to the count: m multiplies the current and mult
     divides the kit's mismatch draw by the root of the count, as for that many units drawn apart.
     """
     if "c0" in entry:
-        return f"X{name} {entry['c0']} {entry['c1']} {entry['model']} w={entry['w']:.2f} l={entry['l']:.2f}"
+        suffix = kits.kit(kit)["size_suffix"]
+        return (f"X{name} {entry['c0']} {entry['c1']} {entry['model']} w={entry['w']:.2f}{suffix} "
+                f"l={entry['l']:.2f}{suffix}")
     lines = device(kit, name, " ".join(entry[key] for key in "dgsb"), entry).splitlines()
     if entry["count"] > 1:
         lines = [f"{line} mult={entry['count']} m={entry['count']}" for line in lines]

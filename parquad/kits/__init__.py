@@ -49,6 +49,10 @@ KITS = {
         # The mismatch sections draw delvto, factuo, w and l with agauss inside the subcircuit, one sample
         # per instance.
         "mismatch_sections": {"tt": "mos_tt_mismatch", "ss": "mos_ss_mismatch", "ff": "mos_ff_mismatch"},
+        # cap_cmim sits in its own library, at the specification's passive corner of each process corner:
+        # high capacitance with the slow devices and low with the fast ones
+        "passive_models": {"path": "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib",
+                           "sections": {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}},
         "spiceinit": [],
         "osdi": [
             "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
@@ -109,7 +113,12 @@ def model_lines(name, corner, mismatch=False):
     if corner not in CORNERS:
         raise KitError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
     section = table["mismatch_sections" if mismatch else "sections"][corner]
-    return [f".lib {path} {section}" for path in kit_files(table["models"], "model library")]
+    lines = [f".lib {path} {section}" for path in kit_files(table["models"], "model library")]
+    passive = table.get("passive_models")
+    if passive:
+        (path,) = kit_files([passive["path"]], "model library")
+        lines.append(f".lib {path} {passive['sections'][corner]}")
+    return lines
 
 
 def startup_lines(name):

@@ -37,6 +37,24 @@ CIRCUIT = {
         # wide enough to leave the sense copy's cascode its 4 V_T + 50 mV at ss above the summing diode
         "cascode_nmos_unit": (25.0, 0.5),
     },
+    "sg13g2": {
+        "nmos": "sg13_lv_nmos",
+        "pmos": "sg13_lv_pmos",
+        "pmos_lvt": "sg13_lv_pmos",
+        "follower_n": (2.0, 2.0),
+        "follower_p": (40.0, 1.0),
+        "bias_diode": (20.0, 1.0),
+        "cascode_l": 0.5,
+        "finger_max_um": 10.0,
+        "bias_share": 16,
+        "pmos_bias_diode": (0.3, 10.0),
+        "startup_pull": (0.3, 5.0),
+        "trickle_width": 0.3,
+        "trickle_narrow": 1.0,
+        "length_max": 10.0,
+        "mim_units": 4,
+        "cascode_nmos_unit": (25.0, 0.5),
+    },
 }
 
 # The sense path and the summing diode's cascodes, on every kit the sizing checks. A kit's full table above
