@@ -69,15 +69,14 @@ loop-table: all
 ratio-study: $(STAMP)
 	$(PYTHON) -m parquad.study.ratio sg13g2 sky130
 
-# The SKY130 converter's schematic reading over the sizing model's, which the sizing reads to centre its trim.
+# Each converter's schematic reading over the sizing model's, which the sizing reads to centre its trim.
 # Run it after a change of the circuit, then size again.
 converter-residual: all
 	rm -rf build/residual
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF_PATH) signoff sim signoff/rms_sky130.toml accuracy --corner $$corner --schematic \
-	    --out build/residual/$$corner > build/residual_$$corner.txt; \
-	done
-	$(PYTHON) -m parquad.study.residual sky130 build/residual
+	for kit in $(KITS); do for corner in $(CORNERS); do \
+	  $(SIGNOFF_PATH) signoff sim signoff/rms_$$kit.toml accuracy --corner $$corner --schematic \
+	    --out build/residual/$$kit/$$corner > build/residual_$${kit}_$$corner.txt; \
+	done; $(PYTHON) -m parquad.study.residual $$kit build/residual/$$kit || exit 1; done
 
 clean:
 	rm -rf build

@@ -152,10 +152,13 @@ Third round
    * - 10
      - The Monte Carlo budget counted every error with gain 2.
      - risks mismatch_yield
-     - The loop devices take 1 % of current mismatch each, because the loop product reaches the
-       output with gain 1. The sense and subtracted copies, with gains 2 and 4, are sized with the
-       converter.
-     - Loop devices: the sizing row "sigma(I)/I". The rest: open, ``parquad:sizing:converter``.
+     - Each term of the Monte Carlo prediction carries its own gain: a loop product m^2, the sense and
+       subtracted copies about 1.9 at m = 0.5, and each conveyor copy its offset's weight. The
+       sizing prints each device's share (rows "share ...") and the root sum (row "sigma(err)") on
+       both kits.
+     - Sizing rows "sigma(I)/I" and "share ..."; ``tests/test_mismatch_sum.py`` sums the shares by
+       hand on both kits. The prediction still misses 36 of 40 at 98 % confidence:
+       ``parquad:sizing:*:p_36_of_40``.
    * - 11
      - The capacitance at x and y from the matched loop devices breaks the 1 % pole hold.
      - risks relative_error at 20 nA peak, ff
@@ -163,8 +166,10 @@ Third round
        study's AC probe of M2 and M4 at ff and 85 C gives 0.35 pF at X on SKY130, junctions included,
        and 0.07 pF on SG13G2. The sizing predicts the pole loss with the conveyor and the mux, and
        the SKY130 accuracy bench drives the schematic through the mux's 1.5 pF.
-     - ``make study`` (doc/tl_loop_study.md, column "C at X, ff"); ``signoff run
-       signoff/rms_sky130.toml`` (accuracy). Pole hold: open, ``parquad:review:pole_limits``.
+     - The sizing's AC probe of M2 and M4 at ff and 85 C (row "C_x") feeds its pole-loss prediction
+       on both kits; ``tests/test_x_capacitance.py`` checks it against the charge of a voltage ramp.
+       The accuracy bench drives both kits' schematics through the mux's 1.5 pF. Pole hold: open,
+       ``parquad:review:pole_limits``.
    * - 12
      - The loop deviation grows with IB, so a trim centred at one IB misses the amplitude spread.
      - risks relative_error at ss and ff
@@ -172,13 +177,17 @@ Third round
        cell with the least spread over corners and loop currents that holds the zero-input error.
        SKY130 spreads over 4.04 % of mean Isq (centre -5.25 %), SG13G2 over 2.29 % (centre -1.54 %).
        The trim itself is set by the converter sizing.
-     - ``make loop-table`` (doc/tl_loop_table.md). Trim: open, ``parquad:sizing:converter``.
+     - ``make loop-table`` (doc/tl_loop_table.md) and the ratio study at m = 0.5. The converter
+       sizing centres its trim on the spread over corners, shapes and amplitudes, with the schematic
+       residual of ``make converter-residual`` on both kits (doc/results_schematic.md).
    * - 13
      - A pfet_01v8_lvt sense diode at 8/8 does not fit and does not match.
      - risks every SKY130 row at ss, and mismatch_yield
      - The squarer bench holds D2 with a 75/8 diode, which leaves M2C 306 mV at ss, 0 C and 1.71 V.
-       Its mismatch probe comes with the converter sizing.
-     - Sizing row "Vds M2C". Mismatch: open, ``parquad:sizing:converter``.
+       Since m = 0.5 one summed sense diode carries both loops, at W/L 1.4 (SKY130) and 2 (SG13G2), so
+       that it keeps 4 V_T at 9.7 nA at ff; pfet_01v8_lvt and sg13_lv_pmos have their own mismatch
+       probes (``parquad/kits/*_mismatch.csv``).
+     - Sizing rows "Vds M2C out, squarer" and "diode PS, ff" on both kits.
    * - 14
      - The SG13G2 loop drawn like SKY130's fails at ff, 85 C and low current: a thin-oxide nmos
        diode sits a few mV above Vgs = 0 and the zero-input error reaches hundreds of percent.

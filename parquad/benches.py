@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .netlist import TEMPLATES, device
+from .netlist import TEMPLATES, array_line, device, loop_instance
 
 STEP_S = 1e-6
 # Margin on the model's settling and start-up times for the bench lengths. The schematic with the summed
@@ -35,13 +35,17 @@ def sweeps_of(bench):
 def loop(sizing, source):
     bench = sizing["benches"]["squarer"]
     sense = device(sizing["kit"], "sense", "top top vdd vdd", bench["sense"])
-    return TEMPLATES.get_template("loop.sp.j2").render(source=source, sweeps=sweeps_of(bench), sense=sense)
+    return TEMPLATES.get_template("loop.sp.j2").render(source=source, sweeps=sweeps_of(bench), sense=sense,
+                                                       instance=loop_instance(sizing["cells"]["tl_loop"]["ports"]))
 
 
 def squarer(sizing, source):
     share = sizing["converter"]["sense"]["replica_share"]
+    bias_diode = dict(sizing["circuit"]["input_stage"]["devices"]["Pq"], d="ib", g="ib", s="vdd", b="vdd")
     return TEMPLATES.get_template("squarer.sp.j2").render(source=source, sweeps=sweeps_of(sizing["benches"]["squarer"]),
-                                                          replica_share=f"{share:.6g}")
+                                                          replica_share=f"{share:.6g}",
+                                                          iq=f"{sizing['converter']['iq_a']:.6e}",
+                                                          bias_diode=array_line(sizing["kit"], "Pq", bias_diode))
 
 
 def find(points, shape, peak):

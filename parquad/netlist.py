@@ -10,6 +10,13 @@ TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("parquad", "templates
                                keep_trailing_newline=True)
 
 CELLS = ["tl_loop"]
+# the loop's ports that a bench of the loop alone ties to ground: its pmos gates sit on VSS there
+GROUNDED = ("G", "VSS")
+
+
+def loop_instance(ports):
+    nets = {port: "0" for port in GROUNDED} | {"VDD": "vdd"}
+    return " ".join(["Xdut", *(nets.get(port, port) for port in ports), "tl_loop"])
 
 
 def device(kit, name, nets, item):

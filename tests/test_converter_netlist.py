@@ -134,12 +134,32 @@ def test_the_squarer_cell_bench_writes_the_summed_output(sizing):
 
 
 def test_a_kit_without_a_circuit_gives_none():
-    assert circuit.build("nokit", {}, []) is None
+    assert circuit.build("nokit", {}, {}) is None
 
 
-def test_an_instance_with_the_wrong_net_count_is_refused(sizing):
-    with pytest.raises(ValueError, match="instance Xin of tl_loop has 6 nets"):
-        circuit.build("sky130", sizing["converter"], ["A", "X", "D2", "D3", "D4"])
+def test_a_loop_port_that_the_squarer_does_not_know_is_refused(sizing):
+    loop = dict(sizing["cells"]["tl_loop"], ports=["A", "X", "D2", "D3", "D4", "Q", "VSS"])
+    with pytest.raises(ValueError, match="no net for tl_loop port Q"):
+        circuit.build("sky130", sizing["converter"], loop)
+
+
+def test_the_sky130_loops_take_their_pmos_gates_from_vss(sizing):
+    nets = {name: dict(zip(sizing["cells"]["tl_loop"]["ports"], found))
+            for name, (_, found) in sizing["circuit"]["squarer"]["instances"].items()}
+    assert nets["Xin"]["G"] == nets["Xout"]["G"] == "VSS"
+    assert "Mb" not in sizing["circuit"]["squarer"]["devices"]
+
+
+def test_both_sg13g2_loops_share_the_servo_gate_and_the_loop_benches_ground_it():
+    sizing = json.loads((ROOT / "build" / "sg13g2" / "sizing.json").read_text())
+    cells = sizing["circuit"]
+    nets = {name: dict(zip(sizing["cells"]["tl_loop"]["ports"], found))
+            for name, (_, found) in cells["squarer"]["instances"].items()}
+    assert nets["Xin"]["G"] == nets["Xout"]["G"] == "G"
+    devices = cells["squarer"]["devices"]
+    assert devices["Pg"]["d"] == devices["Ng"]["d"] == devices["Mr"]["g"] == "G"
+    assert (devices["Mb"]["s"], devices["Mr"]["s"], devices["Mr"]["b"]) == ("R", "R", "R")
+    assert "Xdut A X D2 D3 D4 0 0 tl_loop" in benches.loop(sizing, "test")
 
 
 def test_a_unit_count_that_is_not_whole_is_refused():

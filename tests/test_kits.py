@@ -41,8 +41,12 @@ def test_model_lines(kit, corner, mismatch_draw, path, section):
     lines = kits.model_lines(kit, corner, mismatch=mismatch_draw)
     assert lines[0] == f".lib {kits.pdk_root() / path} {section}"
     if kit == "sg13g2":
-        # the thick-oxide nmos of the loop comes from the same section of the hv library, mismatch included
-        assert lines[1:] == [f".lib {kits.pdk_root() / path.replace('MOSlv', 'MOShv')} {section}"]
+        # the thick-oxide nmos of the loop comes from the same section of the hv library, mismatch included,
+        # and cap_cmim from its own library at the corner's passive section
+        passive = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}[corner]
+        capacitors = kits.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
+        assert lines[1:] == [f".lib {kits.pdk_root() / path.replace('MOSlv', 'MOShv')} {section}",
+                             f".lib {capacitors} {passive}"]
     else:
         assert len(lines) == 1
 

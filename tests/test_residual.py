@@ -87,6 +87,21 @@ def test_main_writes_the_table_the_sizing_reads(tmp_path):
     assert converter.converter_residual("nokit", table) == {}
 
 
+def test_writing_one_kit_keeps_the_other_kits_rows(tmp_path):
+    table = tmp_path / "residual.csv"
+    residual.write([("sky130", "tt", "sine", 20, 0.99)], table)
+    residual.write([("sg13g2", "tt", "sine", 20, 0.95)], table)
+    residual.write([("sky130", "tt", "sine", 20, 0.97)], table)
+    assert converter.converter_residual("sky130", table) == {("tt", "sine", 20): pytest.approx(0.97)}
+    assert converter.converter_residual("sg13g2", table) == {("tt", "sine", 20): pytest.approx(0.95)}
+
+
+def test_writing_over_a_garbled_table_fails(tmp_path):
+    table = table_file(tmp_path, [], header="kit,corner,ratio")
+    with pytest.raises(residual.ResidualError, match="header"):
+        residual.write([("sky130", "tt", "sine", 20, 0.99)], table)
+
+
 # the sizing's side
 
 def table_file(tmp_path, rows, header="kit,corner,shape,peak_na,reading_ratio"):

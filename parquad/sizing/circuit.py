@@ -10,6 +10,8 @@ design choices below.
 
 import math
 
+from .loop import PORTS as LOOP_PORTS
+
 # Design choices per kit. Sizes are W and L in um.
 CIRCUIT = {
     "sky130": {
@@ -18,6 +20,7 @@ CIRCUIT = {
         "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
         # followers and their bias stack: the input pin sits one pfet Vsg above VSS
         "follower_n": (2.4, 2.0),
+        "follower_pmos": "sky130_fd_pr__pfet_01v8",
         "follower_p": (100.0, 1.0),
         "bias_diode": (40.0, 1.0),
         "cascode_l": 0.5,
@@ -36,13 +39,21 @@ CIRCUIT = {
         "mim_units": 4,
         # wide enough to leave the sense copy's cascode its 4 V_T + 50 mV at ss above the summing diode
         "cascode_nmos_unit": (25.0, 0.5),
+        # Node x sits 0.4 V or more above VSS at every corner (one-off operating points at -20, 0 and
+        # +20 nA), so the loops' pmos gates go to VSS. With the level servo in place, its high-impedance gate
+        # node moved the schematic's readings by about 0.5 % (accuracy bench at tt).
+        "level_servo": False,
+        "nmos_cascode_bias": "stacked",
     },
     "sg13g2": {
         "nmos": "sg13_lv_nmos",
         "pmos": "sg13_lv_pmos",
         "pmos_lvt": "sg13_lv_pmos",
         "follower_n": (2.0, 2.0),
-        "follower_p": (40.0, 1.0),
+        # Thick-oxide followers put the input pin midway between the pmos and nmos mirror diodes, so that both
+        # followers keep their drain voltage at ss.
+        "follower_pmos": "sg13_hv_pmos",
+        "follower_p": (7.0, 1.0),
         "bias_diode": (20.0, 1.0),
         "cascode_l": 0.5,
         "finger_max_um": 10.0,
@@ -50,10 +61,23 @@ CIRCUIT = {
         "pmos_bias_diode": (0.3, 10.0),
         "startup_pull": (0.3, 5.0),
         "trickle_width": 0.3,
-        "trickle_narrow": 1.0,
+        # a 0.3 um wide sg13_lv_pmos at L = 6.75 um carries 0.26 (ss), 0.32 (tt) and 0.39 nA (ff) from the
+        # 20/1 bias diode at 45 nA, where its W/L gives 0.1 nA (one-off operating points)
+        "trickle_narrow": 3.2,
         "length_max": 10.0,
         "mim_units": 4,
         "cascode_nmos_unit": (25.0, 0.5),
+        # level servo of the loops' pmos gates: the floor's diode and its source-driven partner, 244 times
+        # the diode's W/L
+        "level_servo": True,
+        "floor_diode": (1.0, 4.0),
+        "floor_sense": (61.0, 1.0),
+        # Node x sits 0.15 to 0.35 V above VSS, below the stacked bias's 0.35 V on the lower devices, which
+        # left the copies into x at a lower drain voltage than their diode and put a 1 nA offset into x at tt
+        # (one-off operating points). The wide-swing bias holds the lower devices about 5 V_T above VSS.
+        "nmos_cascode_bias": "wide_swing",
+        "wide_swing_ratio": 150.0,
+        "wide_swing_width": 0.5,
     },
 }
 
@@ -72,7 +96,7 @@ CELLS = ("input_stage", "squarer", "lp_filter", "rms_converter")
 
 PORTS = {
     "input_stage": ["IIN", "XI", "YI", "IBIAS", "VCL", "VREF", "VDD", "VSS"],
-    "squarer": ["XI", "YI", "BI", "BO", "VCL", "SUM", "VDD", "VSS"],
+    "squarer": ["XI", "YI", "BI", "BO", "VCL", "SUM", "IBIAS", "VDD", "VSS"],
     "lp_filter": ["SUM", "VCL", "BI", "BO", "IOUT", "IBIAS", "VDD", "VSS"],
     "rms_converter": ["IIN", "IOUT", "IBIAS", "VREF", "VDD", "VSS"],
 }
@@ -101,8 +125,45 @@ def fingers_for(width, table):
     return max(1, math.ceil(width / widest - 1e-9))
 
 
+def nmos_cascode_bias(table, bottom, iq):
+    """VCN for the nmos cascodes, the sink of the pmos cascode bias, and the replica's start-up pull.
+
+    "stacked": a diode of the bottom unit under a wide diode, so that the mirrors' lower devices sit near
+    their own V_GS less n V_T ln 16. "wide_swing": a cascode replica at the cascodes' current density over a
+    narrow device in triode whose gate is on VCN, so that the lower devices sit V_T ln(1 + K) above VSS
+    whatever their threshold, K being the replica's W/L over the narrow device's. The pmos bias branch then
+    takes its sink from a diode of its own.
+    """
+    n, p = table["nmos"], table["pmos"]
+    bias_w, bias_l = table["bias_diode"]
+    share = table["bias_share"]
+    cascode = table["cascode_l"]
+    if table["nmos_cascode_bias"] == "stacked":
+        devices = {"Nb2": item(n, bottom["w"], cascode, "VCN", "VCN", "VCNM", "VSS"),
+                   "Nb1": unit(bottom, "VCNM", "VCNM", "VSS", "VSS"),
+                   "Nbs": unit(bottom, "VCP", "VCNM", "VSS", "VSS")}
+        diode = "VCNM"
+    elif table["nmos_cascode_bias"] == "wide_swing":
+        replica_w = bottom["w"] / share
+        narrow_w = table["wide_swing_width"]
+        narrow_l = narrow_w * table["wide_swing_ratio"] * cascode / replica_w
+        devices = {"Nb2": item(n, replica_w, cascode, "VCN", "VCN", "VCNM", "VSS",
+                               fingers=fingers_for(replica_w, table)),
+                   "Nb1": item(n, narrow_w, narrow_l, "VCNM", "VCN", "VSS", "VSS"),
+                   "Pbq": item(p, bias_w / share, bias_l, "NQ", "IBIAS", "VDD", "VDD"),
+                   "Nbq": unit(bottom, "NQ", "NQ", "VSS", "VSS", scale=1 / share),
+                   "Nbs": unit(bottom, "VCP", "NQ", "VSS", "VSS", scale=1 / share)}
+        diode = "NQ"
+    else:
+        raise ValueError(f"unknown nmos cascode bias {table['nmos_cascode_bias']!r}")
+    # About 0.1 nA out of the sense replica's VCL. Without it the replica can rest with VCL at VDD and
+    # the sense copy off, since the replica's sink is a copy of the sum that the copy delivers.
+    devices["Nsu"] = item(n, *table["startup_pull"], "VCL", diode, "VSS", "VSS")
+    return devices
+
+
 def input_stage(table, groups, iq):
-    n, p, lvt = table["nmos"], table["pmos"], table["pmos_lvt"]
+    n, p, lvt, follower = table["nmos"], table["pmos"], table["pmos_lvt"], table["follower_pmos"]
     top, bottom = groups["conveyor_top"], groups["conveyor_bottom"]
     flip_n, flip_p = groups["conveyor_flip_n"], groups["conveyor_flip_p"]
     cascode = table["cascode_l"]
@@ -113,23 +174,18 @@ def input_stage(table, groups, iq):
         "Pq": item(p, bias_w, bias_l, "IBIAS", "IBIAS", "VDD", "VDD"),
         "Pq1": item(p, bias_w, bias_l, "GN", "IBIAS", "VDD", "VDD"),
         "Qn": item(n, *table["follower_n"], "GN", "GN", "M", "VSS"),
-        "Qp": item(p, *table["follower_p"], "VSS", "VSS", "M", "M"),
+        "Qp": item(follower, *table["follower_p"], "VSS", "VSS", "M", "M"),
         "Mn": item(n, *table["follower_n"], "TOP", "GN", "IIN", "VSS"),
-        "Mp": item(p, *table["follower_p"], "BOT", "VSS", "IIN", "IIN"),
+        "Mp": item(follower, *table["follower_p"], "BOT", "VSS", "IIN", "IIN"),
         # VREF, an unloaded replica of the input pin
         "Mnr": item(n, *table["follower_n"], "VDD", "GN", "VREF", "VSS"),
-        "Mpr": item(p, *table["follower_p"], "VSS", "VSS", "VREF", "VREF"),
+        "Mpr": item(follower, *table["follower_p"], "VSS", "VSS", "VREF", "VREF"),
         # cascode bias
         "Pbn": item(p, bias_w / share, bias_l, "VCN", "IBIAS", "VDD", "VDD"),
-        "Nb2": item(n, bottom["w"], cascode, "VCN", "VCN", "VCNM", "VSS"),
-        "Nb1": unit(bottom, "VCNM", "VCNM", "VSS", "VSS"),
-        "Nbs": unit(bottom, "VCP", "VCNM", "VSS", "VSS"),
-        # About 0.1 nA out of the sense replica's VCL. Without it the replica can rest with VCL at VDD and
-        # the sense copy off, since the replica's sink is a copy of the sum that the copy delivers.
-        "Nsu": item(n, *table["startup_pull"], "VCL", "VCNM", "VSS", "VSS"),
         "Pb1": item(lvt, *table["pmos_bias_diode"], "VCPM", "VCPM", "VDD", "VDD"),
-        "Pb2": item(lvt, top["w"], cascode, "VCP", "VCP", "VCPM", "VDD"),
+        "Pb2": item(lvt, top["w"], cascode, "VCP", "VCP", "VCPM", "VDD", fingers=fingers_for(top["w"], table)),
     }
+    devices.update(nmos_cascode_bias(table, bottom, iq))
 
     # low-voltage cascode mirrors: (name, group, input, output, polarity)
     mirrors = [("Ptn", top, "TOP", "TOP", -1), ("Pxn", top, "TOP", "XI", -1), ("Pyn", top, "TOP", "FN", -1),
@@ -140,13 +196,39 @@ def input_stage(table, groups, iq):
         rail, bias, model = ("VSS", "VCN", n) if polarity > 0 else ("VDD", "VCP", lvt)
         inner = f"{name}_m"
         devices[name] = unit(group, inner, gate, rail, rail)
-        devices[f"{name}k"] = item(model, group["w"], cascode, drain, bias, inner, rail)
+        devices[f"{name}k"] = item(model, group["w"], cascode, drain, bias, inner, rail,
+                                   fingers=fingers_for(group["w"], table))
     return devices
 
 
-def squarer(table, groups, sense):
+def level_servo(table, replica):
+    """Devices that hold the loops' pmos gates G, so that x sits at least a few V_T above VSS.
+
+    Mr copies the loops' M4 with its source at R. Mb carries Ma's current only when R sits V_T ln(K) above
+    VSS (K the ratio of their current densities, the body effect taking out the slope factor); its current,
+    mirrored by Pd and Pg, lifts G against the sink Ng. Where x already sits higher, Mb is off and Ng holds G
+    on VSS.
+    """
+    n, p = table["nmos"], table["pmos"]
+    bias_w, bias_l = table["bias_diode"]
+    share = table["bias_share"]
+    return {
+        "Pa": item(p, bias_w / share, bias_l, "P", "IBIAS", "VDD", "VDD"),
+        "Pr": item(p, bias_w / share, bias_l, "R", "IBIAS", "VDD", "VDD"),
+        "Ma": item(n, *table["floor_diode"], "P", "P", "VSS", "VSS"),
+        "Ng": item(n, *table["floor_diode"], "G", "P", "VSS", "VSS"),
+        "Mb": item(n, *table["floor_sense"], "D", "P", "R", "VSS", fingers=fingers_for(table["floor_sense"][0], table)),
+        "Pd": item(p, bias_w / share, bias_l, "D", "D", "VDD", "VDD"),
+        "Pg": item(p, bias_w / share, bias_l, "G", "D", "VDD", "VDD"),
+        "Mr": item(replica["model"], replica["w"], replica["l"], "VSS", "G", "R", "R",
+                   fingers=replica.get("fingers", 1)),
+    }
+
+
+def squarer(table, groups, sense, loop_ports=LOOP_PORTS, gate="G"):
     """Both loops on one sense diode PS; its copy PC drives SUM through the cascode PCk, whose gate VCL is set
-    by the replica PL over PLk that the filter sinks with a copy of the sum."""
+    by the replica PL over PLk that the filter sinks with a copy of the sum. Both loops share their pmos
+    gates, on the net gate."""
     unit_group = groups["sense"]
     cascode_w, cascode_l = sense["cascode_w"], sense["cascode_l"]
     share = sense["replica_share"]
@@ -159,8 +241,12 @@ def squarer(table, groups, sense):
         "PLk": item(unit_group["model"], cascode_w * share, cascode_l, "VCL", "VCL", "PL_m", "VDD",
                     fingers=fingers_for(cascode_w * share, table)),
     }
-    instances = {"Xin": ("tl_loop", ["BI", "XI", "S", "VSS", "VSS", "VSS"]),
-                 "Xout": ("tl_loop", ["BO", "YI", "S", "VSS", "VSS", "VSS"])}
+    nets = {"D2": "S", "D3": "VSS", "D4": "VSS", "G": gate, "VSS": "VSS"}
+    unknown = [port for port in loop_ports if port not in nets and port not in ("A", "X")]
+    if unknown:
+        raise ValueError(f"the squarer has no net for tl_loop port {', '.join(unknown)}")
+    instances = {name: ("tl_loop", [{**nets, "A": a, "X": x}[port] for port in loop_ports])
+                 for name, a, x in (("Xin", "BI", "XI"), ("Xout", "BO", "YI"))}
     return devices, instances
 
 
@@ -203,7 +289,7 @@ def lp_filter(table, groups, units, iq, trickle, k, mim, sense):
     return devices
 
 
-def build(kit, converter, loop_ports):
+def build(kit, converter, loop):
     """{cell: {"ports", "devices", "instances"}} of the cells around tl_loop, or None for a kit not drawn yet."""
     if kit not in CIRCUIT:
         return None
@@ -211,7 +297,10 @@ def build(kit, converter, loop_ports):
     groups, units = converter["groups"], converter["units"]
     iq, trickle, k = converter["iq_a"], converter["trickle_a"], converter["k"]
     sense = converter["sense"]
-    square_devices, square_instances = squarer(table, groups, sense)
+    square_devices, square_instances = squarer(table, groups, sense, loop["ports"],
+                                               "G" if table["level_servo"] else "VSS")
+    if table["level_servo"]:
+        square_devices.update(level_servo(table, loop["devices"]["M4"]))
     cells = {
         "input_stage": {"devices": input_stage(table, groups, iq), "instances": {}},
         "squarer": {"devices": square_devices, "instances": square_instances},
@@ -219,13 +308,13 @@ def build(kit, converter, loop_ports):
                       "instances": {}},
         "rms_converter": {"devices": {}, "instances": {
             "Xinput": ("input_stage", ["IIN", "XI", "YI", "IBIAS", "VCL", "VREF", "VDD", "VSS"]),
-            "Xsquarer": ("squarer", ["XI", "YI", "BI", "BO", "VCL", "SUM", "VDD", "VSS"]),
+            "Xsquarer": ("squarer", ["XI", "YI", "BI", "BO", "VCL", "SUM", "IBIAS", "VDD", "VSS"]),
             "Xfilter": ("lp_filter", ["SUM", "VCL", "BI", "BO", "IOUT", "IBIAS", "VDD", "VSS"])}},
     }
     for name, cell in cells.items():
         cell["ports"] = PORTS[name]
         for instance, (child, nets) in cell["instances"].items():
-            wanted = loop_ports if child == "tl_loop" else PORTS.get(child)
+            wanted = loop["ports"] if child == "tl_loop" else PORTS.get(child)
             if wanted is None or len(nets) != len(wanted):
                 raise ValueError(f"{name}: instance {instance} of {child} has {len(nets)} nets")
     return cells

@@ -32,6 +32,7 @@ DESIGN = {
         "trim_units": 200,
         "filter_role": "pmos",
         "conveyor_pmos_role": "pmos",
+        "conveyor_nmos_role": "nmos",
         "filter_density_a": 1.32e-9,
         "nmos_density_a": 50e-9,
         "pmos_density_a": 1.32e-9,
@@ -56,10 +57,14 @@ DESIGN = {
         "mux_farad": 1.5e-12,
         "trim_units": 200,
         "filter_role": "pmos_thick",
-        "conveyor_pmos_role": "pmos_thick",
+        # The conveyor's stack (pmos diode, both followers, nmos diode) must fit 1.14 V at ss and 0 C with
+        # 4 V_T + 50 mV on each follower: the pmos mirrors are thin-oxide at a W/L of about 3, which keeps
+        # their diode 4 V_T above Vsg = 0 at ff and 85 C, and the thick-oxide nmos mirrors sit at a high W/L.
+        "conveyor_pmos_role": "pmos",
+        "conveyor_nmos_role": "nmos_thick",
         "filter_density_a": 0.5e-9,
-        "nmos_density_a": 8.5e-9,
-        "pmos_density_a": 5e-9,
+        "nmos_density_a": 1.0e-9,
+        "pmos_density_a": 40e-9,
         "conveyor_loss": 0.004,
         # the first guess of every group's layout factor, before its unit array is drawn
         "layout_factor": 2.0,
@@ -1221,7 +1226,7 @@ def record(context, study, trade, ratios, predicted, starts, wide_starts, candid
     }
     sizing.setdefault("benches", {})["converter"] = starts
     sizing["benches"]["wide"] = wide_starts
-    sizing["circuit"] = circuit.build(context.spec.kit, sizing["converter"], sizing["cells"]["tl_loop"]["ports"])
+    sizing["circuit"] = circuit.build(context.spec.kit, sizing["converter"], sizing["cells"]["tl_loop"])
 
 
 def sense_nodes(spec, geometry, units, sense_path, conditions, ib, peak):
@@ -1438,8 +1443,10 @@ def group_aspects(design, loop_design, currents):
 
 def role_models(table, loop_design, design):
     nmos, pmos = table[loop_design["nmos_role"]], table[design["conveyor_pmos_role"]]
+    conveyor_nmos = table[design["conveyor_nmos_role"]]
     return {"sense": table[design["sense_role"]], "delivery": nmos, "filter": table[design["filter_role"]],
-            "conveyor_top": pmos, "conveyor_flip_p": pmos, "conveyor_bottom": nmos, "conveyor_flip_n": nmos}
+            "conveyor_top": pmos, "conveyor_flip_p": pmos, "conveyor_bottom": conveyor_nmos,
+            "conveyor_flip_n": conveyor_nmos}
 
 
 def budget(spec, devices, per_device, devices_loop, figures, models, mean, caps=None, gate_area=None, factors=None):

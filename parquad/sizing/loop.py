@@ -61,7 +61,7 @@ MEASURED_SPAN = {1.0: 2.0, 0.5: 4.0}
 HEADROOM_EXTRA_V = 0.05
 SWEEP_POINTS = 161
 
-PORTS = ["A", "X", "D2", "D3", "D4", "VSS"]
+PORTS = ["A", "X", "D2", "D3", "D4", "G", "VSS"]
 
 
 def thermal_voltage(celsius):
@@ -179,8 +179,8 @@ def size(spec, design=None):
                           {"d": "D2", "g": "A", "s": "mid2", "b": "VSS"})
     model, area, aspect = devices["pmos"]
     minimum = max(table["length_min_um"][model], design["pmos_length_min_um"])
-    cell["M3"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D3", "g": "VSS", "s": "S", "b": "S"})
-    cell["M4"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D4", "g": "VSS", "s": "X", "b": "S"})
+    cell["M3"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D3", "g": "G", "s": "S", "b": "S"})
+    cell["M4"] = device(model, area, aspect, minimum, finger["pmos"], {"d": "D4", "g": "G", "s": "X", "b": "S"})
     for name, item in cell.items():
         refuse_outside_models(table, name, item)
     for name in ("M1", "M1C", "M3"):
@@ -217,7 +217,7 @@ def loop_deck(spec, sizing, corner, celsius, supply, inputs, bias=None):
              f"Vdd vdd 0 {supply}", f"Ib vdd A {bias}", "Iin 0 X 0", "V3 D3 0 0", "V4 D4 0 0",
              "Vsense top D2 0", netlist.device(spec.kit, "sense", "top top vdd vdd", bench["sense"])]
     for name, item in cell.items():
-        nets = " ".join("0" if item[key] == "VSS" else item[key] for key in ("d", "g", "s", "b"))
+        nets = " ".join("0" if item[key] in netlist.GROUNDED else item[key] for key in ("d", "g", "s", "b"))
         lines.append(netlist.device(spec.kit, name, nets, item))
     lines.append(".control")
     for index, value in enumerate(inputs):

@@ -18,7 +18,7 @@ NODES = ("s", "pc_m", "sum", "pl_m", "vcl", "nsm", "in_a", "in_mid2", "out_a", "
 
 def loop_lines(kit, devices, side, a, x, d2):
     """The loop cell inline, its internal nodes named for the side."""
-    names = {"A": a, "X": x, "D2": d2, "D3": "0", "D4": "0", "VSS": "0"}
+    names = {"A": a, "X": x, "D2": d2, "D3": "0", "D4": "0", "G": "0", "VSS": "0"}
     lines = []
     for name, item in devices.items():
         nets = " ".join(names.get(item[key], f"{side}_{item[key]}".lower()) for key in ("d", "g", "s", "b"))

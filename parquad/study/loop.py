@@ -72,11 +72,11 @@ def level_shifted(kit, sizing):
     for name, (model, width, length), nets in (("MF", shift["follower"], {"d": "VDD", "g": "D1", "s": "A"}),
                                                ("MB", shift["sink"], {"d": "A", "g": "NB", "s": "VSS"})):
         devices[name] = {"model": model, "w": width, "l": length, "fingers": 1, "b": "VSS", **nets}
-    cell["ports"] = ["D1", "X", "D2", "D3", "D4", "VDD", "NB", "VSS"]
+    cell["ports"] = ["D1" if port == "A" else port for port in cell["ports"][:-1]] + ["VDD", "NB", "VSS"]
+    shifted = netlist.loop_instance(cell["ports"])
     sink = netlist.device(kit, "bias", "NB NB 0 0", {"model": shift["sink"][0], "w": shift["sink"][1],
                                                      "l": shift["sink"][2]})
-    return sizing, "D1", {"Ib vdd A": "Ib vdd D1", "Xdut A X D2 D3 D4 0 tl_loop":
-                    f"Xdut D1 X D2 D3 D4 vdd NB 0 tl_loop\nInb vdd NB {shift['bias_a']}\n{sink}"}
+    return sizing, "D1", {"Ib vdd A": "Ib vdd D1", shifted: f"{shifted}\nInb vdd NB {shift['bias_a']}\n{sink}"}
 
 
 VARIANTS = {"level_shifted": level_shifted}
