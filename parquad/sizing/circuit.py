@@ -5,68 +5,16 @@ mirror: the diode and its copies each have a cascode on a common bias, so that t
 mirror sit at one drain voltage. Both loops' D2 ports share one sense diode, whose copy is cascoded from a
 replica branch that the filter sinks with a copy of the sum, so that the copy sits at the diode's drain
 voltage at every current. The followers, bias stacks, trickle sources and MIM units are sized here from the
-design choices below.
+kit's design choices in CIRCUIT.
 """
 
 import math
 
-# Design choices per kit. Sizes are W and L in um.
-CIRCUIT = {
-    "sky130": {
-        "nmos": "sky130_fd_pr__nfet_01v8",
-        "pmos": "sky130_fd_pr__pfet_01v8",
-        "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
-        # followers and their bias stack: the input pin sits one pfet Vsg above VSS
-        "follower_n": (2.4, 2.0),
-        "follower_p": (100.0, 1.0),
-        "bias_diode": (40.0, 1.0),
-        "cascode_l": 0.5,
-        "finger_max_um": None,
-        # The cascode bias branches carry Iq / 16. The pmos bias stack has a long low-threshold diode, because two
-        # pfet_01v8 diodes in series leave the cascodes no headroom at ss.
-        "bias_share": 16,
-        "pmos_bias_diode": (0.42, 20.0),
-        # 0.08 to 0.14 nA from the Iq / 16 bias diode over the corners (one-off operating points)
-        "startup_pull": (0.42, 5.0),
-        "trickle_width": 0.42,
-        # A 0.42 um wide pfet_01v8 carries about ten times the current that its W/L over the 40/1 bias diode
-        # gives (0.95 to 1.5 nA for 0.1 nA in the schematic runs), so the trickle chains are ten times longer.
-        "trickle_narrow": 10.0,
-        "length_max": 20.0,
-        "mim_units": 4,
-        # wide enough to leave the sense copy's cascode its 4 V_T + 50 mV at ss above the summing diode
-        "cascode_nmos_unit": (25.0, 0.5),
-    },
-    "sg13g2": {
-        "nmos": "sg13_lv_nmos",
-        "pmos": "sg13_lv_pmos",
-        "pmos_lvt": "sg13_lv_pmos",
-        "follower_n": (2.0, 2.0),
-        "follower_p": (40.0, 1.0),
-        "bias_diode": (20.0, 1.0),
-        "cascode_l": 0.5,
-        "finger_max_um": 10.0,
-        "bias_share": 16,
-        "pmos_bias_diode": (0.3, 10.0),
-        "startup_pull": (0.3, 5.0),
-        "trickle_width": 0.3,
-        "trickle_narrow": 1.0,
-        "length_max": 10.0,
-        "mim_units": 4,
-        "cascode_nmos_unit": (25.0, 0.5),
-    },
-}
+from .. import kits
 
-# The sense path and the summing diode's cascodes, on every kit the sizing checks. A kit's full table above
-# carries the same entries.
-SENSE = {
-    "sky130": {"summing_cascode": True,
-               **{key: CIRCUIT["sky130"][key] for key in ("nmos", "cascode_nmos_unit", "finger_max_um")}},
-    # At 1.14 V the thick-oxide Ns leaves no room for a diode-connected cascode over it, so the summing
-    # diode is plain and its copies take a low-voltage cascode.
-    "sg13g2": {"summing_cascode": False, "nmos": "sg13_lv_nmos", "cascode_nmos_unit": (25.0, 0.5),
-               "finger_max_um": 10.0},
-}
+# design choices per kit
+CIRCUIT = {name: module.CIRCUIT for name, module in kits.MODULES.items()}
+SENSE = {name: module.SENSE for name, module in kits.MODULES.items()}
 
 CELLS = ("input_stage", "squarer", "lp_filter", "rms_converter")
 

@@ -21,58 +21,8 @@ from .loop import thermal_voltage
 
 TYPICAL_C = 27.0
 
-# Design choices per kit. Densities are per square at the largest current of the device. The F array's
-# unit count sets the output trim's step, 1 / (N a).
-DESIGN = {
-    "sky130": {
-        "n": 20,
-        "margin": 1.25,
-        "trickle_a": 0.1e-9,
-        "mux_farad": 1.5e-12,
-        "trim_units": 200,
-        "filter_role": "pmos",
-        "conveyor_pmos_role": "pmos",
-        "filter_density_a": 1.32e-9,
-        "nmos_density_a": 50e-9,
-        "pmos_density_a": 1.32e-9,
-        "conveyor_loss": 0.004,
-        # the first guess of every group's layout factor, before its unit array is drawn
-        "layout_factor": 2.0,
-        # one sense diode for both loops, held at 4 V_T or more at ff and 85 C by its low W/L
-        "sense_role": "pmos_lvt",
-        "sense_aspect": 1.4,
-        # groups drawn as equal segments in series once their length passes the longest model bin
-        "series_groups": ("sense",),
-        # The copy's cascode and its replica sit at a low W/L as well, so that the diode-connected replica
-        # stays at 4 V_T or more at ff and its drain tracks the copy's.
-        "sense_cascode": (20.0, 10.0),
-        "mim": {"model": "sky130_fd_pr__cap_mim_m3_1", "farad_um2": 2.0e-15, "corner": {"tt": 1.0, "ss": 1.115,
-                                                                                      "ff": 0.89}},
-    },
-    "sg13g2": {
-        "n": 30,
-        "margin": 1.25,
-        "trickle_a": 0.1e-9,
-        "mux_farad": 1.5e-12,
-        "trim_units": 200,
-        "filter_role": "pmos_thick",
-        "conveyor_pmos_role": "pmos_thick",
-        "filter_density_a": 0.5e-9,
-        "nmos_density_a": 8.5e-9,
-        "pmos_density_a": 5e-9,
-        "conveyor_loss": 0.004,
-        # the first guess of every group's layout factor, before its unit array is drawn
-        "layout_factor": 2.0,
-        "sense_role": "pmos",
-        "sense_aspect": 2.0,
-        # Ns carries 2 IB or more, 9.7 nA at m = 0.5, and must sit 4 V_T above Vgs = 0 at ff and 85 C
-        "delivery_density_a": 1.6e-9,
-        "series_groups": ("sense", "delivery"),
-        "sense_area_cap_um2": 300.0,
-        "sense_cascode": (20.0, 10.0),
-        "mim": {"model": "cap_cmim", "farad_um2": 1.5e-15, "corner": {"tt": 1.0, "ss": 1.1, "ff": 0.9}},
-    },
-}
+# design choices per kit
+DESIGN = {name: module.CONVERTER for name, module in kits.MODULES.items()}
 
 POLE_HOLD = 0.01
 ZERO_HOLD_PCT = 0.3
@@ -1016,7 +966,7 @@ def predictions(context):
     timing = predict_timing(context)
 
     spec, sizing, rows, iq = context.spec, context.sizing, context.rows, context.iq
-    judged = diode_table(spec, context.table, context.geometry, context.units, context.devices_loop,
+    judged = diode_table(spec, context.table, context.design, context.geometry, context.units, context.devices_loop,
                          context.loop_design, iq, context.ib_low, context.low_peak, context.high_peak,
                          context.conditions, rows)
     sense_found = sense.check(spec, sizing, context.geometry, context.sense_path, context.units, context.conditions,
@@ -1291,7 +1241,7 @@ def loop_slopes(spec, devices_loop, corner, celsius, supply, ib):
     return slope.slope_factors(spec.kit, corner, celsius, supply, probes)
 
 
-def diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_low, low_peak, high_peak,
+def diode_table(spec, table, design, geometry, units, devices_loop, loop_design, iq, ib_low, low_peak, high_peak,
                 conditions, rows):
     """Every diode at ff and 85 C at its least current: Vgs of 4 V_T or more and its copy within 0.5 %."""
     celsius, supply = conditions["ff"]
@@ -1327,7 +1277,7 @@ def diode_table(spec, table, geometry, units, devices_loop, loop_design, iq, ib_
                  {"I": (item["current"], "A"), "ratio": (ratio, "")}, vgs, "V",
                  limit=(">=", slope.DIODE_LEAST_VT * thermal_voltage(celsius)), passed=vgs_ok and ratio_ok)
         carries_ib = item["current"] <= ib_low * (1 + 1e-9)
-        if spec.kit == "sg13g2" and item["polarity"] > 0 and carries_ib:
+        if design["pmos_diodes_at_ib"] and item["polarity"] > 0 and carries_ib:
             rows.add(f"diode {name} type", "a diode at I_B or less is a pmos", {"I_B": (ib_low, "A")},
                      item["model"], "", limit=("=", "pmos"), passed=False)
     return judged

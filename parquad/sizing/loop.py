@@ -15,40 +15,8 @@ from . import equations, report, statistics
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
-# Design choices per kit, from the loop study. Densities are per square at the largest loop current. The nmos
-# pair of SG13G2 is thick-oxide: a thin-oxide diode sits within a few mV of Vgs = 0 at ff and 85 C. Its
-# cascodes are thin-oxide and narrow, so that their lower threshold gives the lower devices drain voltage
-# and little gate current tunnels from the sense node into A.
-DESIGN = {
-    "sky130": {
-        # At m = 0.5 a loop product reaches the output with gain m^2, so each device takes 2 % and the loop
-        # puts a quarter of the m = 1 capacitance on x, which the pole hold needs at the lower loop current.
-        "m": 0.5,
-        "device_sigma": 0.02,
-        "nmos_role": "nmos",
-        "nmos_density_a": 32.6e-9,
-        "pmos_density_a": 1.72e-9,
-        "pmos_length_min_um": 1.0,
-        "cascode_vds_vt": 4.5,
-        "cascode_length_um": 0.5,
-        "finger_max_um": {"nmos": 8.0, "pmos": 16.0, "cascode": 10.0},
-        # The squarer's sense diode carries I2 + I5, so the bench holds D2 with half of it on I2 alone.
-        "sense": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 25.0, "l": 20.0, "fingers": 1},
-    },
-    "sg13g2": {
-        "m": 0.5,
-        "nmos_role": "nmos_thick",
-        "nmos_density_a": 5.54e-9,
-        "pmos_density_a": 11.08e-9,
-        "pmos_length_min_um": 2.5,
-        "cascode_role": "nmos",
-        # narrow enough to leave M2C the headroom that the summed sense diode takes at ss
-        "cascode_ratio": 0.004,
-        "cascode_length_um": 4.0,
-        "finger_max_um": {"nmos": 10.0, "pmos": 10.0, "cascode": 10.0},
-        "sense": {"model": "sg13_lv_pmos", "w": 15.0, "l": 10.0, "fingers": 2},
-    },
-}
+# design choices per kit, from the loop study
+DESIGN = {name: module.LOOP for name, module in kits.MODULES.items()}
 
 # shared by both kits
 MC_CONFIDENCE = 0.98

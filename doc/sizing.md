@@ -171,4 +171,4 @@ SG13G2 also misses the Nf cascode's headroom. The loop's zero-input hold is judg
 
 ## Not covered by the sizing yet
 
-The Vds of every device at ss from an operating point of the whole converter, the input conveyor's headroom, the trickle branch and the VREF buffer are not sized here and are listed in `signoff/pending`. The SKY130 netlist draws them from design choices in `parquad/sizing/circuit.py`, and doc/results_schematic.md gives what its benches show. The capacitance at x counts M2 and M4 only, not the junctions of the conveyor's copies. The mirror-node capacitance per um2 comes from one 100 um2 unit per group and is scaled with the area, and the ripple and settling use the F node's capacitance at tt for the gates at every corner. The layout factors come from unit arrays of each group on its own, not from the cells as they will be placed and routed together. Rows that come from an equation print it in sympy's rendering, and rows that come from a probe, a search or the model name the procedure in words.
+The Vds of every device at ss from an operating point of the whole converter, the input conveyor's headroom, the trickle branch and the VREF buffer are not sized here and are listed in `signoff/pending`. The SKY130 netlist draws them from the design choices in `parquad/kits/sky130.py`, and doc/results_schematic.md gives what its benches show. The capacitance at x counts M2 and M4 only, not the junctions of the conveyor's copies. The mirror-node capacitance per um2 comes from one 100 um2 unit per group and is scaled with the area, and the ripple and settling use the F node's capacitance at tt for the gates at every corner. The layout factors come from unit arrays of each group on its own, not from the cells as they will be placed and routed together. Rows that come from an equation print it in sympy's rendering, and rows that come from a probe, a search or the model name the procedure in words.
