@@ -231,3 +231,37 @@ def test_a_bench_start_missing_from_the_sizing_is_refused(sizing, spec):
                                             if not math.isclose(item["peak_a"], spec.mismatch_peak_a)]
     with pytest.raises(ValueError, match="no bench start"):
         benches.transient(broken, spec, "test", "mismatch")
+
+
+def sg13g2_devices(cell):
+    return json.loads((ROOT / "build" / "sg13g2" / "sizing.json").read_text())["circuit"][cell]["devices"]
+
+
+def test_the_wide_swing_bias_sets_its_ratio_and_feeds_the_pmos_bias_from_its_own_diode():
+    devices = sg13g2_devices("input_stage")
+    replica, narrow = devices["Nb2"], devices["Nb1"]
+    ratio = (replica["w"] / replica["l"]) / (narrow["w"] / narrow["l"])
+    assert ratio == pytest.approx(circuit.CIRCUIT["sg13g2"]["wide_swing_ratio"], rel=0.01)
+    assert (narrow["g"], narrow["d"], replica["s"]) == ("VCN", "VCNM", "VCNM")
+    assert devices["Nbs"]["g"] == devices["Nbq"]["d"] == devices["Nsu"]["g"] == "NQ"
+
+
+def test_the_sky130_bias_stays_stacked_and_has_no_kick(sizing):
+    devices = sizing["circuit"]["input_stage"]["devices"]
+    assert devices["Nb1"]["g"] == devices["Nb1"]["d"] == "VCNM" and "Nbq" not in devices
+    assert not any(name.startswith(("Pks", "Nk", "Pkr")) for name in sizing["circuit"]["lp_filter"]["devices"])
+
+
+def test_the_sg13g2_kick_pulls_f_and_is_thick_oxide():
+    devices = sg13g2_devices("lp_filter")
+    assert (devices["Nkick"]["d"], devices["Nkick"]["g"]) == ("F", "K")
+    assert {devices[name]["model"] for name in ("Nkd", "Nkc", "Nkick")} == {"sg13_hv_nmos"}
+    assert devices["Pks"]["g"] == "F" and devices["Pks"]["count"] == circuit.CIRCUIT["sg13g2"]["kick_units"]
+    assert [entry["d"] for name, entry in devices.items() if name.startswith("Pkr")][-1] == "K"
+
+
+def test_an_unknown_cascode_bias_is_refused():
+    table = dict(circuit.CIRCUIT["sg13g2"], nmos_cascode_bias="folded")
+    bottom = {"model": "sg13_hv_nmos", "w": 10.0, "l": 1.0}
+    with pytest.raises(ValueError, match="unknown nmos cascode bias 'folded'"):
+        circuit.nmos_cascode_bias(table, bottom, 45e-9)

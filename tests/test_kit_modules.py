@@ -12,11 +12,14 @@ from parquad.sizing import circuit, converter, loop
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The sizing reads these keys with a default, or one in place of another, so one kit can leave them out.
+# The sizing reads these keys with a default, or one in place of another, and the circuit reads the level
+# servo's, the wide-swing bias's and the start kick's sizes only where level_servo, nmos_cascode_bias or
+# start_kick asks for them, so one kit can leave them out.
 OPTIONAL = {
     "LOOP": {"device_sigma", "cascode_vds_vt", "cascode_role", "cascode_ratio"},
     "CONVERTER": {"delivery_density_a", "sense_area_cap_um2"},
-    "CIRCUIT": set(),
+    "CIRCUIT": {"floor_diode", "floor_sense", "wide_swing_ratio", "wide_swing_width", "kick_units", "kick_mirror",
+                "kick_nmos", "kick_sink", "kick_reference"},
     "SENSE": set(),
 }
 

@@ -114,6 +114,8 @@ CIRCUIT = {
     # +20 nA), so the loops' pmos gates go to VSS. With the level servo in place, its high-impedance gate
     # node moved the schematic's readings by about 0.5 % (accuracy bench at tt).
     "level_servo": False,
+    # the dynamics bench starts from an empty capacitor in 13.7 to 16.8 ms on the trickle alone
+    "start_kick": False,
     "nmos_cascode_bias": "stacked",
 }
 

@@ -181,7 +181,6 @@ def lp_filter(table, groups, units, iq, trickle, k, mim, sense):
     cascode_w, cascode_l = table["cascode_nmos_unit"]
     bias_w, bias_l = table["bias_diode"]
     per_square = iq / (bias_w / bias_l)
-    width = table["trickle_width"]
     devices = {
         # squarer sum into F at k, both mirrors cascoded
         "Nsc": item(n, cascode_w, cascode_l, "SUM", "SUM", "NSM", "VSS", units["sum"]),
@@ -200,17 +199,47 @@ def lp_filter(table, groups, units, iq, trickle, k, mim, sense):
 
     # trickle from IBIAS: I_t into each loop and 2 k I_t into F, each a chain of long pfets in series
     for name, drain, current in (("Pt_in", "BI", trickle), ("Pt_out", "BO", trickle), ("Pt_f", "F", 2 * k * trickle)):
-        length = width * per_square / current * table["trickle_narrow"]
-        segments = math.ceil(length / table["length_max"])
-        nodes = ["VDD"] + [f"{name}_{index}" for index in range(1, segments)] + [drain]
-        for index in range(segments):
-            devices[f"{name}_{index}"] = item(table["pmos"], width, length / segments, nodes[index + 1], "IBIAS",
-                                              nodes[index], "VDD")
+        devices.update(chain(table, name, drain, current, per_square))
+    if table["start_kick"]:
+        devices.update(start_kick(table, array, per_square, trickle))
     if not mim["area_um2"] >= 0:
         raise ValueError(f"the MIM area must be 0 or more, not {mim['area_um2']}")
     side = math.sqrt(mim["area_um2"] / table["mim_units"])
     for index in range(table["mim_units"] if mim["area_um2"] > 0 else 0):
         devices[f"C{index}"] = {"model": mim["model"], "w": round(side, 2), "l": round(side, 2), "c0": "F", "c1": "VDD"}
+    return devices
+
+
+def chain(table, name, drain, current, per_square):
+    """A small current from IBIAS: narrow pfets in series, long enough for the current at the bias diode's
+    current per square."""
+    width = table["trickle_width"]
+    length = width * per_square / current * table["trickle_narrow"]
+    segments = math.ceil(length / table["length_max"])
+    nodes = ["VDD"] + [f"{name}_{index}" for index in range(1, segments)] + [drain]
+    return {f"{name}_{index}": item(table["pmos"], width, length / segments, nodes[index + 1], "IBIAS",
+                                    nodes[index], "VDD")
+            for index in range(segments)}
+
+
+def start_kick(table, array, per_square, trickle):
+    """A sink that pulls F down while the F array carries almost nothing, as after power-up with an empty
+    averaging capacitor.
+
+    Pks copies the F array into the mirror Nkd and Nkc, which holds K low against a reference of
+    kick_reference times the trickle. Once the copy falls below the reference, K rises and Nkick pulls F
+    down. At the least operating current the copy carries about twice the reference, and K sits within a
+    few tens of mV of VSS. The mirror and the kick are thick-oxide, whose leakage at Vgs = 0 stays far under
+    the reference at ff and 85 C.
+    """
+    n = table["kick_nmos"]
+    devices = {
+        "Pks": unit(array, "K1", "F", "VDD", "VDD", table["kick_units"]),
+        "Nkd": item(n, *table["kick_mirror"], "K1", "K1", "VSS", "VSS"),
+        "Nkc": item(n, *table["kick_mirror"], "K", "K1", "VSS", "VSS"),
+        "Nkick": item(n, *table["kick_sink"], "F", "K", "VSS", "VSS"),
+    }
+    devices.update(chain(table, "Pkr", "K", table["kick_reference"] * trickle, per_square))
     return devices
 
 
