@@ -531,10 +531,10 @@ um (finding 51). We checked each finding against the sizing and the SKY130 netli
    * - 48
      - On SG13G2 at ff and 85 C node x sits at 40 to 132 mV at a 20 nA peak triangle, against 346 mV
        for the conveyor's cascoded sink copy, and the starved sink alone moves mean Isq by about 5 %.
-     - Confirmed by the sizing's own probe: x at 44.6 mV at IB = 4.9 nA. SG13G2 has no converter
-       netlist yet. The reviewer's fix (a replica servo that lifts the gates of M3 and M4 at ff) or an
-       input arrangement without a sink into x is left to the SG13G2 converter.
-     - Open, ``parquad:review:sg13g2_x_floor``.
+     - Confirmed by the sizing's own probe: x at 44.6 mV at IB = 4.9 nA. The SG13G2 converter now has
+       the reviewer's fix, a level servo on the gates of M3 and M4 (next section, findings 56 to 62).
+     - ``tests/test_level_servo.py``; the accuracy bench on the SG13G2 schematic. The least x over a
+       period: open, ``parquad:review:sg13g2_x_floor``.
    * - 49
      - sg13_lv_nmos conveyor diodes sit at 23 to 118 mV at ff and 85 C.
      - The sizing draws the conveyor's nmos mirrors as sg13_hv_nmos units, which the diode check holds
@@ -583,6 +583,72 @@ Checked and found to hold by the reviewer: SKY130 x at 0.50 to 0.60 V at ff with
 0.998 to 1.001, the zero-input error at +0.17 % of IB at 4.9 nA, a loop residual of +-1.6 % after one
 trim, the squarer row at 2.9 to 4.7 % at tt, no ringing at x, A or the class-AB input with 1.5 pF, the
 loop-product and sense gains, and about 0.69 uA of supply current.
+
+Review of the level servo on SG13G2
+-----------------------------------
+
+The first SG13G2 converter netlist starved the conveyor's sink copy into x at ff, because x sits one
+thin-oxide pmos Vsg above the loops' pmos gates. The change added port G to ``tl_loop`` and a level
+servo in the squarer that holds a replica of x at a floor of a few V_T and lets G rest on VSS where x
+sits higher. A fresh reviewer got the requirements, the plan and a note of the change, without the
+repository, and worked with its own stand-in decks of the servo, one loop and an assumed thick-oxide
+sink (kept outside the repository). Its figures are estimates where the stand-in differs from the
+netlist. The last column names what covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 56
+     - The servo holds a replica at Iq / 16, not x. At ff the least x over a 20 nA peak triangle is
+       about 90 to 112 mV, where the stand-in sink loses several percent of Iq, and the output falls by
+       an estimated 9 % (sine) to 14 % (triangle).
+     - The netlist's sink is the wide-swing cascoded copy (next section), and the accuracy bench on the
+       SG13G2 schematic at ff reads -1.37 % (sine) and +1.84 % (triangle) at 20 nA peak, worst 4.28 %.
+       The reviewer's fix (Mb ten times wider) was tried as a Ma ten times narrower in one-off
+       operating points: G rose to 157 mV at ff and 26 mV at tt, and the ff reading at plus and minus
+       10 nA of DC input moved by +9 to +12 %, which a new residual would have to take out. It was not
+       taken, because the accuracy bench at ff meets 5 % without it.
+     - ``accuracy`` bench. The least x: open, ``parquad:review:sg13g2_x_floor``.
+   * - 57
+     - From an empty capacitor the loops run at the trickle, x sits at 18 mV at ff, and the start can
+       stall.
+     - Confirmed at tt rather than ff: on the trickle alone the output stayed at pA for 8 ms. The
+       filter now has a start-up kick, and the dynamics bench starts in 4.2, 2.8 and 6.8 ms.
+     - ``dynamics`` bench on the SG13G2 schematic.
+   * - 58
+     - The floor is not V_T ln K: narrow-width and length effects move it by tens of mV.
+     - Agreed; the netlist's floor sits at 197 mV at tt and ff. The sizing does not size the servo.
+     - Open, ``parquad:review:bias_diodes``.
+   * - 59
+     - Ma, a thin-oxide diode at 2.8 nA, sits at 13 to 25 mV of Vgs at ff, and Ng carries 1.86 times
+       its current.
+     - The servo needs no precision, and the sizing's diode check does not cover it. Not changed.
+     - Open, ``parquad:review:bias_diodes``.
+   * - 60
+     - The loop product moves by about 0.2 % of IB per 50 mV of G in the stand-in loop, which has no
+       self-cascodes.
+     - The squarer bench runs the SG13G2 squarer cell with its servo and meets its row at 2.03 % at tt,
+       and the accuracy bench carries the effect at every corner.
+     - ``squarer`` and ``accuracy`` benches.
+   * - 61
+     - The note's own DC readings put ff 4 to 6 % above tt at 20 nA.
+     - The trim is centred on the schematic's whole spread with the residual of both kits (``make
+       converter-residual``).
+     - ``accuracy`` bench, ``parquad size``.
+   * - 62
+     - SKY130's ss models refuse pfet_01v8 at W = 1 um for L of 6 um or more.
+     - SKY130 keeps its loops' gates on VSS and draws no servo, so no such device is drawn.
+     - ``tests/test_converter_netlist.py`` (no servo on SKY130).
+
+Checked and found to hold by the reviewer: G on VSS at every SKY130 corner (R at 565 to 772 mV), the
+servo off at ss on SG13G2 with the ss headroom unchanged, a stable servo loop (26 to 34 % overshoot,
+settling in about 10 us), 0.73 mV of G ripple at 40 kHz, one state of the servo at power-up, gate
+leakage into G of at most about 50 pA, the cap_cmim corners and the supply current.
 
 Departure from the plan
 -----------------------

@@ -1,13 +1,15 @@
-# SKY130 converter at schematic level
+# The converter at schematic level
 
-The converter's SKY130 cells are netlisted from `build/sky130/sizing.json` by `parquad build specs/sky130.toml`, and every bench of the specification runs on them at tt, ss and ff. This note sets each simulated figure beside the sizing's prediction (doc/sizing.md) and explains where the two part. No layout exists yet except `tl_loop`, so every row below is judged on the schematic only.
+The converter's cells are netlisted from `build/<kit>/sizing.json` by `parquad build specs/<kit>.toml`, one generator for both kits, and every bench of the specification runs on them at tt, ss and ff. This note sets each simulated figure beside the sizing's prediction (doc/sizing.md) and explains where the two part. No layout exists yet except SKY130's `tl_loop`, so every row below is judged on the schematic only. SKY130 comes first, then SG13G2 with the three parts that its kit data switches on.
+
+# SKY130
 
 ## The circuit as netlisted
 
 | Cell | Content |
 |---|---|
 | `input_stage` | class-AB followers Mn and Mp on the IIN pin, biased by a replica stack from IBIAS; the top, bottom and flipping mirrors of the conveyor into x and y; the cascode bias stacks; the VREF replica; Nsu, the start-up pull-down of the sense replica's VCL |
-| `squarer` | the inward and outward `tl_loop` on one sense diode PS, its copy PC with the cascode PCk into SUM, and the replica PL over PLk that sets the cascode's gate VCL (doc/sense_path.md) |
+| `squarer` | the inward and outward `tl_loop` on one sense diode PS, its copy PC with the cascode PCk into SUM, and the replica PL over PLk that sets the cascode's gate VCL (doc/sense_path.md); on SKY130 the loops' pmos gates (port G of `tl_loop`) are tied to VSS |
 | `lp_filter` | the cascoded Ns and Nf delivery mirror at k = 1/10 with Nl, the sense replica's sink, the F array (Mf1, subtraction, both IB copies and the trimmed output) and the trickle chains; F carries the F array's gates and no MIM |
 | `rms_converter` | the three cells, with the squarer's SUM at the filter's input and VCL shared by all three |
 
@@ -29,7 +31,7 @@ Groups of equal units are one kit instance with `m` and `mult` set to the count.
 
 ## How the benches run
 
-The converter runs at m = 0.5, with the SKY130 loop at a quarter of its former device area and the conveyor's pmos units 2.74 times its nmos units (doc/sizing.md). All figures below come from `signoff run signoff/rms_sky130.toml -j 5` on the working tree of the commit that adds this note (2 minutes and 15 s of wall time, 9.5 minutes of CPU time), which runs every bench at schematic level because the converter has no layout yet. The squarer cell at ss and ff comes from `signoff sim signoff/rms_sky130.toml squarer --corner C --schematic`, because its row is held at tt only. Each transient starts from the sizing's operating point for its corner and amplitude, settles, and then prints a figure only if the mean output of its last two windows (each at least tau / 2 and a whole number of periods) agrees within 0.2 %.
+The converter runs at m = 0.5, with the SKY130 loop at a quarter of its former device area and the conveyor's pmos units 2.74 times its nmos units (doc/sizing.md). All figures below come from `signoff run signoff/rms_sky130.toml -j 5` on the working tree of the commit that adds this note (2 minutes and 15 s of wall time, 9.5 minutes of CPU time), which runs every bench at schematic level because the converter has no layout yet. The same command on the tree that adds the SG13G2 section, with the loop port G tied to VSS in the SKY130 squarer, gave the same figures to the last printed digit. The squarer cell at ss and ff comes from `signoff sim signoff/rms_sky130.toml squarer --corner C --schematic`, because its row is held at tt only. Each transient starts from the sizing's operating point for its corner and amplitude, settles, and then prints a figure only if the mean output of its last two windows (each at least tau / 2 and a whole number of periods) agrees within 0.2 %.
 
 The input is driven through the mux's 1.5 pF from the sizing. The reference rms is that of the applied current, read from the same run.
 
@@ -78,3 +80,62 @@ One-off operating points of this netlist at ss, 0 C and 1.71 V, with -100, 0 and
 ## Least margin
 
 Among the rows that the schematic meets, the relative error at ff has the least margin, 3.26 % against 5 % (sine, 50 nA peak), and then the error at ss, 3.13 % (triangle, 20 nA peak). The Monte Carlo row passes with two runs to spare at the fixed seed and one at seed 2.
+
+# SG13G2
+
+## What differs from SKY130
+
+The SG13G2 cells come from the same generator and templates, with the device table and design choices of `parquad/kits/sg13g2.py`. The averaging capacitor is cap_cmim in parallel with the F array's gates (the sizing asks for no MIM area at this point, because the 15.6 pF of gates already holds the ripple), and the models load at the specification's passive corner (cap_typ at tt, cap_wcs at ss, cap_bcs at ff). Four parts changed once the first SG13G2 netlist ran, each found with one-off operating points and `signoff sim` runs whose decks stayed outside the repository.
+
+| Part | First netlist | Now | Why |
+|---|---|---|---|
+| loops' pmos gates | on VSS | port G, held by a level servo in the squarer | x sat 20 to 90 mV above VSS at ff, and the conveyor's sink copy into x starved: 3.1 nA out for 20 nA of DC input |
+| conveyor stack | thick-oxide pmos and nmos mirrors, thin-oxide followers 40/1 | thin-oxide pmos mirrors (W/L 3.6), thick-oxide nmos mirrors at W/L 144, thick-oxide followers 7/1 | Mp sat at 2 to 7 mV of drain voltage at every corner; the stack did not fit 1.14 V at ss |
+| nmos cascode bias | stacked diodes, lower devices at 0.35 V | wide-swing bias, lower devices about 5 V_T above VSS | x sits 0.15 to 0.35 V above VSS, so the copies' cascodes sat in triode and put about +1.1 nA into x at tt; the accuracy bench read 9 to 18 % low at 20 nA peak |
+| start-up | trickle only | a kick that pulls F down while a 20-unit copy of the F array carries less than four trickles | from an empty capacitor the output stayed at pA at tt; the loops at 0.1 nA cannot carry the input |
+
+The trickle chains are 3.2 times longer than their W/L gives, from one-off operating points of a 0.3 um wide sg13_lv_pmos (0.26 to 0.39 nA where W/L gives 0.1 nA).
+
+**Level servo.** A replica Mr of the loops' M4 sits with its source at R. Two thin-oxide nmos at one gate voltage, Ma (a diode at Iq / 16, W/L 0.25) and Mb (W/L 61, source at R), agree on their current only where R sits a floor above VSS; Mb's current, mirrored by Pd and Pg, lifts G against the sink Ng. Where x already sits higher, Mb is off and Ng holds G on VSS. The loop product does not depend on G, because M3 and M4 share it. One-off operating points give G = 0.3 mV at ss, 10 mV at tt and 111 mV at ff, and `tests/test_level_servo.py` checks G and x at ss and ff at plus and minus 20 nA. On SKY130 x sits 0.4 V or more above VSS, and with the servo in place its high-impedance gate node moved the SKY130 readings by about 0.5 % (`signoff sim ... accuracy --corner tt` with and without), so SKY130's loops keep their gates on VSS.
+
+**Wide-swing bias.** Nb2, a replica of the nmos cascodes at their current density, stands on Nb1, a narrow device in triode whose gate is on VCN. They carry one current, so VCNM sits V_T ln(1 + K) above VSS with K = 150, whatever the threshold. One-off operating points put the diode's lower device at 111 to 161 mV over the corners and the copy into x within 8 to 17 mV of it at ss and tt. At ff, where Nb2 sits at 3 mV of Vgs and leaves saturation, the copy runs up to 40 mV below it at +10 nA.
+
+## Results against the predictions
+
+All figures come from `signoff run signoff/rms_sg13g2.toml -j 6` on the tree of the commit that adds the kick (5 minutes of wall time), and the trim is centred on the schematic residual of the same netlist before the kick, from the accuracy bench at every corner (`python -m parquad.study.residual sg13g2` on three `signoff sim ... accuracy` runs).
+
+| Row | Limit | tt | ss | ff | Prediction tt / ss / ff |
+|---|---|---|---|---|---|
+| relative error, worst of sine and triangle, 20 to 100 nA peak | 5 % | 4.15 % | 3.07 % | 4.28 % | with the residual 4.17 / 3.07 / 4.27 % |
+| ripple, 100 nA peak | 1 % | 0.83 % | 0.97 % | 0.53 % | 0.79 / 0.87 / 0.64 % |
+| supply current, 100 nA peak sine | 1.5 uA | 1.17 uA | 1.00 uA | 1.07 uA | 0.67 / 0.67 / 0.67 uA |
+| Monte Carlo, 40 runs within 8 % at 50 nA peak | 0.9 | 0.875 (miss) | | | p(run) 0.913 |
+| squarer output against eq. 8 and eq. 14 | 10 % | 2.03 % | | | |
+| capacitance for 1 %, tool against ngspice | 10 % | 4.84 % | 17.95 % | 56.7 % | |
+| relative error, 10 to 500 nA peak (stretch) | 3 % | 11.66 % | 5.22 % | 8.65 % | |
+| settling after a step to 100 nA peak | | 1.30 ms | 1.14 ms | 1.71 ms | 1.09 / 0.99 / 1.37 ms |
+| settling after the step back to 20 nA peak | | 5.60 ms | 4.69 ms | 7.88 ms | 4.48 / 4.07 / 5.71 ms |
+| start-up from an empty capacitor, 20 nA peak sine | | 4.2 ms | 2.8 ms | 6.8 ms | 11.3 / 12.1 / 9.3 ms (no kick in the model) |
+
+The squarer, capacitor and Monte Carlo rows are held at tt only. The supply current reads 0.33 to 0.50 uA above the sizing's branch sum, which leaves out the level servo, the kick, the bias branches and the VREF replica; the difference was not split further. The stretch row misses most at 10 nA peak (9.6 % sine and 11.7 % triangle at tt), where the loops run at 2.5 to 3.5 nA.
+
+### Relative error by case
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| sine 20 nA | 0.66 % | -1.69 % | -1.37 % |
+| sine 50 nA | -2.95 % | -3.07 % | -4.12 % |
+| sine 100 nA | -3.52 % | -3.01 % | -4.28 % |
+| triangle 20 nA | 4.15 % | 0.92 % | 1.84 % |
+| triangle 50 nA | -0.42 % | -0.98 % | -1.82 % |
+| triangle 100 nA | -1.54 % | -1.12 % | -2.41 % |
+
+Within a corner the reading rises with amplitude by 3 to 6 %, and the triangle reads about 3.5 % lower than the sine at 20 nA peak. One-off operating points with DC input show the same trend (10 nA reads 2.7 % high and 70 nA 8.8 % high at tt), so it is a static gain that grows with level rather than a pole; its source was not found. The trim sits at the centre of the whole spread, -4.28 % to +4.15 %, which puts the Monte Carlo point (sine, 50 nA, tt) at -2.95 %.
+
+### Monte Carlo
+
+35 of the 40 runs at tt lie within 8 %, against 36. The errors run from -15.2 % to +4.4 % with a mean of -3.81 % and a sigma of 4.28 %. The sizing predicted a mean of -2.94 %, a sigma of 3.69 % and p(run) = 0.913. The mean is the trim's offset at this point of the spread: centred on the Monte Carlo point alone, the trim would move every case by about +2.95 % and put the triangle at 20 nA peak and tt at about +7.1 %, so the row is listed as a miss in `signoff/pending` with this figure.
+
+## Least margin
+
+Among the rows that the SG13G2 schematic meets, the ripple at ss has the least margin, 0.97 % against 1 %, and then the relative error at ff, 4.28 % against 5 % (sine, 100 nA peak).
