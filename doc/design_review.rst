@@ -650,6 +650,76 @@ servo off at ss on SG13G2 with the ss headroom unchanged, a stable servo loop (2
 settling in about 10 us), 0.73 mV of G ripple at 40 kHz, one state of the servo at power-up, gate
 leakage into G of at most about 50 pA, the cap_cmim corners and the supply current.
 
+Review of the SG13G2 conveyor, its cascode bias and the start-up kick
+---------------------------------------------------------------------
+
+Three parts of the SG13G2 converter changed after the level-servo review: the conveyor's stack
+(thin-oxide pmos mirrors, thick-oxide nmos mirrors at W/L 144, thick-oxide followers), a wide-swing
+bias for the nmos cascodes, and a start-up kick on F. A second fresh reviewer got the requirements, the
+plan and a note of the three changes, without the repository, and rebuilt each part in its own decks
+(kept outside the repository) with sizes taken from the note or chosen where the note gave none. Its
+converter-level figures are estimates from one-line models. We set each finding beside the schematic's
+own figures, and where we read a figure off the netlist we say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 63
+     - At ff, x sits too low for the cascodes of the nmos copies into x and out of y. Their common
+       deficit leaves an Isq offset of about -0.8 to -0.9 nA, an estimated -6.6 % of output at 20 nA
+       peak.
+     - Confirmed in kind on the netlist: one-off operating points split the copy currents, and at
+       zero input the nmos copy into x runs 0.6 % (tt) and 1.4 % (ff) under its diode while the pmos
+       copy runs 0.1 to 0.5 % over, a net 0.33 nA (tt) and 1.0 nA (ff) into x. A common offset into x
+       and y lowers I2 + I5 by the same amount (DC input: 0.4 to 0.6 nA under sqrt(I^2 + 4 IB^2) at
+       tt). The accuracy bench still meets 5 % at ff (4.28 %), with ff at 20 nA reading 1.4 % high
+       and 1.8 % low. A higher servo floor cut the ff offset to 0.47 nA in one-off operating points,
+       but it raises the ff readings, which already sit at the high edge of the spread, so it was not
+       taken.
+     - ``accuracy`` bench. Open, ``parquad:review:conveyor_offset``.
+   * - 64
+     - The wide-swing bias does not hold the lower devices at V_T ln(1 + K): VCNM sits at 40 to 101 mV
+       and Nb2 is in triode at ff.
+     - Agreed: the netlist gives VCNM at 88 (ss), 95 (tt) and 49 mV (ff), and the lower devices at
+       111 to 161 mV. ``tests/test_level_servo.py`` holds the diode's lower device within 4 to 8 V_T
+       at ss and ff.
+     - Open, ``parquad:review:bias_diodes`` and ``parquad:review:conveyor_offset``.
+   * - 65
+     - The class-AB quiescent moves with the corner (41, 48 and 55 nA), because Qn and Qp sit at other
+       drain voltages than Mn and Mp.
+     - Confirmed in kind: one-off operating points at zero input give 41.1 nA (ss), 48.2 nA (tt) and
+       56.6 nA (ff) in the top diode. The sizing models Iq as 45 nA at every corner.
+     - Open, ``parquad:review:conveyor_offset``.
+   * - 66
+     - BOT's pole sits at 139 to 209 kHz at 45 nA, under the plan's 200 kHz rule, for an estimated
+       rms loss of -0.4 to -0.6 %.
+     - The sizing's pole model, with the AC probe's capacitance of the drawn units, puts the whole
+       conveyor's loss at 0.54 to 0.97 % against its 1 % hold, and the accuracy bench carries it.
+     - ``parquad size`` (rows "pole loss"); ``accuracy`` bench.
+   * - 67
+     - The kick's reference of 0.4 nA sits 12 % under the F-array copy at 10 nA peak triangle, so the
+       kick may hold the output at a floor of about 5 nA there and at zero input.
+     - The reference fell to two trickles (0.2 nA). One-off transients from an empty capacitor still
+       start at ff and tt with the thick-oxide mirror. The ``wide`` bench runs the 10 nA cases with the
+       kick in place.
+     - ``wide`` and ``dynamics`` benches.
+   * - 68
+     - A pmos mirror diode cannot take its own wide-swing cascode at ff.
+     - The netlist's TOP and FP diodes do carry a cascode. At ff it sits at 20 to 40 mV, in triode,
+       and the pmos copy into x runs 0.5 % over its diode at zero input (one-off operating points).
+       Not changed.
+     - Open, ``parquad:review:conveyor_offset``.
+
+Checked and found to hold by the reviewer: Mn and Mp keep 161 mV or more at ss over -100 to +100 nA, the
+top diode at 4.3 V_T at its least current at ff, the kick's sink leaking 0.12 pA into F when off at ff,
+no rest state with K low and F high while the F array is thick-oxide, the kick settling at zero input
+without sustained oscillation, and the supply current.
+
 Departure from the plan
 -----------------------
 

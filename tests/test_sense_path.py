@@ -27,8 +27,10 @@ def filter_devices(mim=NO_MIM, path=PATH):
 
 def test_both_loops_hang_from_one_sense_diode():
     devices, instances = circuit.squarer(TABLE, GROUPS, PATH)
-    assert instances == {"Xin": ("tl_loop", ["BI", "XI", "S", "VSS", "VSS", "VSS"]),
-                         "Xout": ("tl_loop", ["BO", "YI", "S", "VSS", "VSS", "VSS"])}
+    assert instances == {"Xin": ("tl_loop", ["BI", "XI", "S", "VSS", "VSS", "G", "VSS"]),
+                         "Xout": ("tl_loop", ["BO", "YI", "S", "VSS", "VSS", "G", "VSS"])}
+    _, grounded = circuit.squarer(TABLE, GROUPS, PATH, gate="VSS")
+    assert grounded["Xin"][1] == ["BI", "XI", "S", "VSS", "VSS", "VSS", "VSS"]
     assert nets(devices["PS"]) == ("S", "S", "VDD", "VDD")
     assert nets(devices["PC"]) == ("PC_m", "S", "VDD", "VDD")
     for name in ("PS", "PC"):

@@ -133,14 +133,15 @@ CIRCUIT = {
     "wide_swing_width": 0.5,
     # On the trickle alone an empty averaging capacitor did not start at tt within 8 ms (F moved by
     # 10 mV), because the loops at 0.1 nA cannot carry the input. The kick pulls F down while 20 F-array
-    # units carry less than four trickles, about half their least operating current. A thin-oxide mirror
-    # leaked more than the reference at ff and never let K rise (one-off transients).
+    # units carry less than two trickles, under a quarter of their least operating current (0.9 nA at a
+    # 20 nA peak triangle), so that it stays off down to about 5 nA peak. A thin-oxide mirror leaked more
+    # than the reference at ff and never let K rise (one-off transients).
     "start_kick": True,
     "kick_units": 20,
     "kick_mirror": (1.0, 4.0),
     "kick_nmos": "sg13_hv_nmos",
     "kick_sink": (0.3, 10.0),
-    "kick_reference": 4.0,
+    "kick_reference": 2.0,
 }
 
 # The sense path and the summing diode's cascodes, which the sizing checks. CIRCUIT carries the same entries.

@@ -228,7 +228,7 @@ def start_kick(table, array, per_square, trickle):
 
     Pks copies the F array into the mirror Nkd and Nkc, which holds K low against a reference of
     kick_reference times the trickle. Once the copy falls below the reference, K rises and Nkick pulls F
-    down. At the least operating current the copy carries about twice the reference, and K sits within a
+    down. At the least operating current the copy carries several times the reference, and K sits within a
     few tens of mV of VSS. The mirror and the kick are thick-oxide, whose leakage at Vgs = 0 stays far under
     the reference at ff and 85 C.
     """

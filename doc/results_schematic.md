@@ -92,7 +92,7 @@ The SG13G2 cells come from the same generator and templates, with the device tab
 | loops' pmos gates | on VSS | port G, held by a level servo in the squarer | x sat 20 to 90 mV above VSS at ff, and the conveyor's sink copy into x starved: 3.1 nA out for 20 nA of DC input |
 | conveyor stack | thick-oxide pmos and nmos mirrors, thin-oxide followers 40/1 | thin-oxide pmos mirrors (W/L 3.6), thick-oxide nmos mirrors at W/L 144, thick-oxide followers 7/1 | Mp sat at 2 to 7 mV of drain voltage at every corner; the stack did not fit 1.14 V at ss |
 | nmos cascode bias | stacked diodes, lower devices at 0.35 V | wide-swing bias, lower devices about 5 V_T above VSS | x sits 0.15 to 0.35 V above VSS, so the copies' cascodes sat in triode and put about +1.1 nA into x at tt; the accuracy bench read 9 to 18 % low at 20 nA peak |
-| start-up | trickle only | a kick that pulls F down while a 20-unit copy of the F array carries less than four trickles | from an empty capacitor the output stayed at pA at tt; the loops at 0.1 nA cannot carry the input |
+| start-up | trickle only | a kick that pulls F down while a 20-unit copy of the F array carries less than two trickles (0.2 nA) | from an empty capacitor the output stayed at pA at tt; the loops at 0.1 nA cannot carry the input |
 
 The trickle chains are 3.2 times longer than their W/L gives, from one-off operating points of a 0.3 um wide sg13_lv_pmos (0.26 to 0.39 nA where W/L gives 0.1 nA).
 
@@ -102,7 +102,7 @@ The trickle chains are 3.2 times longer than their W/L gives, from one-off opera
 
 ## Results against the predictions
 
-All figures come from `signoff run signoff/rms_sg13g2.toml -j 6` on the tree of the commit that adds the kick (5 minutes of wall time), and the trim is centred on the schematic residual of the same netlist before the kick, from the accuracy bench at every corner (`python -m parquad.study.residual sg13g2` on three `signoff sim ... accuracy` runs).
+All figures come from `signoff run signoff/rms_sg13g2.toml -j 4` on the tree of the commit that sets the kick's reference to two trickles (5 minutes of wall time), and the trim is centred on the schematic residual of the same netlist before the kick, from the accuracy bench at every corner (`python -m parquad.study.residual sg13g2` on three `signoff sim ... accuracy` runs).
 
 | Row | Limit | tt | ss | ff | Prediction tt / ss / ff |
 |---|---|---|---|---|---|
@@ -112,12 +112,12 @@ All figures come from `signoff run signoff/rms_sg13g2.toml -j 6` on the tree of 
 | Monte Carlo, 40 runs within 8 % at 50 nA peak | 0.9 | 0.875 (miss) | | | p(run) 0.913 |
 | squarer output against eq. 8 and eq. 14 | 10 % | 2.03 % | | | |
 | capacitance for 1 %, tool against ngspice | 10 % | 4.84 % | 17.95 % | 56.7 % | |
-| relative error, 10 to 500 nA peak (stretch) | 3 % | 11.66 % | 5.22 % | 8.65 % | |
+| relative error, 10 to 500 nA peak (stretch) | 3 % | not settled | 5.22 % | 7.40 % | |
 | settling after a step to 100 nA peak | | 1.30 ms | 1.14 ms | 1.71 ms | 1.09 / 0.99 / 1.37 ms |
 | settling after the step back to 20 nA peak | | 5.60 ms | 4.69 ms | 7.88 ms | 4.48 / 4.07 / 5.71 ms |
 | start-up from an empty capacitor, 20 nA peak sine | | 4.2 ms | 2.8 ms | 6.8 ms | 11.3 / 12.1 / 9.3 ms (no kick in the model) |
 
-The squarer, capacitor and Monte Carlo rows are held at tt only. The supply current reads 0.33 to 0.50 uA above the sizing's branch sum, which leaves out the level servo, the kick, the bias branches and the VREF replica; the difference was not split further. The stretch row misses most at 10 nA peak (9.6 % sine and 11.7 % triangle at tt), where the loops run at 2.5 to 3.5 nA.
+The squarer, capacitor and Monte Carlo rows are held at tt only. The supply current reads 0.33 to 0.50 uA above the sizing's branch sum, which leaves out the level servo, the kick, the bias branches and the VREF replica; the difference was not split further. The stretch row misses most at 10 nA peak, where the loops run at 2.5 to 3.5 nA (7.4 % for the triangle at ff). At tt the 10 nA triangle did not settle within the bench's run: its last two windows differ by 0.225 % against 0.2 %, so the row prints no tt figure. With the kick's reference at four trickles the same run read 11.7 % at tt and -8.65 % at ff, where the kick held the output up (design review, finding 67).
 
 ### Relative error by case
 

@@ -1,6 +1,6 @@
 # Translinear loop cell
 
-`tl_loop` is one four-transistor translinear loop of the squarer, and the same topology serves both kits. The nmos pair M1 and M2 shares the gate A, and the pmos pair M3 and M4 has its gates and drains on VSS, so that node S sits one source-gate voltage of M3 above VSS and X one of M4. IB enters A and flows through M1 and M3. The input enters X, where M2 supplies I2 and M4 returns I4 = Iin + I2 to VSS. With equal pairs the loop holds I2 I4 = IB squared, which gives eq. 8 for I2 and eq. 14's form for I4. In the converter the outward loop is the same cell with the input drawn out of its X, so its sensed current I5 is this cell's I2 at -Iin, and the squarer output is I2(Iin) + I2(-Iin) - 2 IB.
+`tl_loop` is one four-transistor translinear loop of the squarer, and the same topology serves both kits. The nmos pair M1 and M2 shares the gate A, and the pmos pair M3 and M4 has its drains on VSS and its gates on port G, so that node S sits one source-gate voltage of M3 above G and X one of M4. G is VSS in the loop benches and on SKY130; on SG13G2 a level servo in the squarer lifts it at the fast corner (doc/results_schematic.md). The loop product does not depend on G, because M3 and M4 share it. IB enters A and flows through M1 and M3. The input enters X, where M2 supplies I2 and M4 returns I4 = Iin + I2 to VSS. With equal pairs the loop holds I2 I4 = IB squared, which gives eq. 8 for I2 and eq. 14's form for I4. In the converter the outward loop is the same cell with the input drawn out of its X, so its sensed current I5 is this cell's I2 at -Iin, and the squarer output is I2(Iin) + I2(-Iin) - 2 IB.
 
 The diode connection of M1 is closed round a self-cascode M1C, and M2 carries an equal self-cascode M2C, both with their gates on A. The two lower devices then sit at equal drain voltage whatever their currents, and M2's composite needs only a few hundred millivolts above X. The pmos pair shares one nwell tied to S, the source of the diode device M3, so X carries no well capacitance.
 
@@ -26,6 +26,7 @@ On SG13G2 the pair is thick-oxide because a thin-oxide nmos diode at 14 nA sits 
 | D2 | drain of M2C, carrying I2 to the sense diode |
 | D3 | drain of M3, returned to VSS here and through a replica in the squarer |
 | D4 | drain of M4, carrying I4 |
+| G | gates of M3 and M4 |
 | VSS | ground and the nmos substrate |
 
 ## Squarer bench
@@ -95,4 +96,4 @@ The bench's diode on I2 alone is more pessimistic than the squarer's summed diod
 
 ## Layout
 
-The SKY130 layout is drawn by `parquad/layout` with our own primitives. Each pair sits in two rows in cross-coupled order with a dummy finger at both ends of every row and a closed tap ring: p+ to VSS round the nmos pairs, n+ in the pmos pair's own nwell to S. A channel router wires the cell on met1 and met2 and labels the ports on met1. With the sizes above the cell is 3,212 um2, and it passes drc, lvs and pex in `signoff run signoff/rms_sky130.toml`. The SG13G2 cell has no layout yet.
+The SKY130 layout is drawn by `parquad/layout` with our own primitives. Each pair sits in two rows in cross-coupled order with a dummy finger at both ends of every row and a closed tap ring: p+ to VSS round the nmos pairs, n+ in the pmos pair's own nwell to S. A channel router wires the cell on met1 and met2 and labels the ports on met1. With the sizes above and the port G the cell is 2,208 um2 (figure `tl_loop.area_um2` of `signoff run signoff/rms_sky130.toml`), and it passes drc, lvs and pex in that run. The SG13G2 cell has no layout yet.
