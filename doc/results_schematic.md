@@ -134,7 +134,7 @@ Within a corner the reading rises with amplitude by 3 to 6 %, and the triangle r
 
 ### Monte Carlo
 
-35 of the 40 runs at tt lie within 8 %, against 36. The errors run from -15.2 % to +4.4 % with a mean of -3.81 % and a sigma of 4.28 %. The sizing predicted a mean of -2.94 %, a sigma of 3.69 % and p(run) = 0.913. The mean is the trim's offset at this point of the spread: centred on the Monte Carlo point alone, the trim would move every case by about +2.95 % and put the triangle at 20 nA peak and tt at about +7.1 %, so the row is listed as a miss in `signoff/pending` with this figure.
+35 of the 40 runs at tt lie within 8 %, against 36. The errors run from -15.2 % to +4.4 % with a mean of -3.81 % and a sigma of 4.28 %. The sizing predicted a mean of -2.94 %, a sigma of 3.69 % and p(run) = 0.913. The mean is the trim's offset at this point of the spread: centred on the Monte Carlo point alone, the trim would move every case by about +2.95 % and put the triangle at 20 nA peak and tt at about +7.1 %, so the row is listed as a miss in `signoff/pending` with this figure. A second draw outside CI (`signoff sim signoff/rms_sg13g2.toml mismatch --corner tt --schematic --seed 2`) gave 36 of 40, from -15.6 % to +6.0 %, with a mean of -2.20 % and a sigma of 4.89 %. That draw is a score beside the gated figure, not a gate.
 
 ## Least margin
 
