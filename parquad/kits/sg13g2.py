@@ -75,7 +75,7 @@ CONVERTER = {
     "trim_units": 200,
     "filter_role": "pmos_thick",
     # The conveyor's stack (pmos diode, both followers, nmos diode) must fit 1.14 V at ss and 0 C with
-    # 4 V_T + 50 mV on each follower: the pmos mirrors are thin-oxide at a W/L of about 3, which keeps
+    # 4 V_T + 50 mV on each follower: the pmos mirrors are thin-oxide at a W/L of about 3.6, which keeps
     # their diode 4 V_T above Vsg = 0 at ff and 85 C, and the thick-oxide nmos mirrors sit at a high W/L.
     "conveyor_pmos_role": "pmos",
     "conveyor_nmos_role": "nmos_thick",
@@ -134,8 +134,9 @@ CIRCUIT = {
     # On the trickle alone an empty averaging capacitor did not start at tt within 8 ms (F moved by
     # 10 mV), because the loops at 0.1 nA cannot carry the input. The kick pulls F down while 20 F-array
     # units carry less than two trickles, under a quarter of their least operating current (0.9 nA at a
-    # 20 nA peak triangle), so that it stays off down to about 5 nA peak. A thin-oxide mirror leaked more
-    # than the reference at ff and never let K rise (one-off transients).
+    # 20 nA peak triangle), so that it stays off at the wide-range bench's 10 nA peak, where four trickles
+    # held the output up at ff. A thin-oxide mirror leaked more than the reference at ff and never let K
+    # rise (one-off transients).
     "start_kick": True,
     "kick_units": 20,
     "kick_mirror": (1.0, 4.0),

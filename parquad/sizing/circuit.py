@@ -55,9 +55,10 @@ def nmos_cascode_bias(table, bottom, iq):
 
     "stacked": a diode of the bottom unit under a wide diode, so that the mirrors' lower devices sit near
     their own V_GS less n V_T ln 16. "wide_swing": a cascode replica at the cascodes' current density over a
-    narrow device in triode whose gate is on VCN, so that the lower devices sit V_T ln(1 + K) above VSS
-    whatever their threshold, K being the replica's W/L over the narrow device's. The pmos bias branch then
-    takes its sink from a diode of its own.
+    narrow device in triode whose gate is on VCN, so that the lower devices sit near V_T ln(1 + K) above VSS
+    whatever their threshold, K being the replica's W/L over the narrow device's. On SG13G2 at ff the
+    thin-oxide replica sits at a few mV of V_GS and leaves saturation, and VCNM falls to about 50 mV. The
+    pmos bias branch then takes its sink from a diode of its own.
     """
     n, p = table["nmos"], table["pmos"]
     bias_w, bias_l = table["bias_diode"]
@@ -129,10 +130,11 @@ def input_stage(table, groups, iq):
 def level_servo(table, replica):
     """Devices that hold the loops' pmos gates G, so that x sits at least a few V_T above VSS.
 
-    Mr copies the loops' M4 with its source at R. Mb carries Ma's current only when R sits V_T ln(K) above
-    VSS (K the ratio of their current densities, the body effect taking out the slope factor); its current,
-    mirrored by Pd and Pg, lifts G against the sink Ng. Where x already sits higher, Mb is off and Ng holds G
-    on VSS.
+    Mr copies the loops' M4 with its source at R. Mb carries Ma's current only when R sits at a floor above
+    VSS, V_T ln(K) for ideal long devices (K the ratio of their current densities); the narrow-width and
+    length effects of the drawn pair put it higher on SG13G2 (197 mV at tt and ff in one-off operating
+    points). Mb's current, mirrored by Pd and Pg, lifts G against the sink Ng. Where x already sits higher,
+    Mb is off and Ng holds G on VSS.
     """
     n, p = table["nmos"], table["pmos"]
     bias_w, bias_l = table["bias_diode"]
