@@ -7,6 +7,7 @@ import pytest
 
 from parquad import kits, spice
 from parquad.sizing import circuit
+from parquad.sizing.loop import thermal_voltage
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sg13g2"
@@ -23,8 +24,8 @@ def operating_points(corner):
     lines += [f"Vdd vdd 0 {supply}", f"Ibias ib 0 {sizing['converter']['iq_a']:.6e}", f"Vload out 0 {supply / 2}",
               "Iin 0 pin 0", "Xdut pin out ib vref vdd 0 rms_converter", ".option gmin=1e-15", ".control"]
     for index, current in enumerate(INPUTS):
-        lines += [f"alter iin = {current:.6e}", "op", f"let g{index} = v(xdut.xsquarer.g)", f"let x{index} = v(xdut.xi)",
-                  f"let diode{index} = v(xdut.xinput.nbp_m)", f"let copy{index} = v(xdut.xinput.nxp_m)",
+        lines += [f"alter iin = {current:.6e}", "op", f"let g{index} = v(xdut.xsquarer.g)",
+                  f"let x{index} = v(xdut.xi)", f"let diode{index} = v(xdut.xinput.nbp_m)", f"let copy{index} = v(xdut.xinput.nxp_m)",
                   f"print g{index} x{index} diode{index} copy{index}"]
     lines += [".endc", ".end", ""]
     found = spice.run("sg13g2", "\n".join(lines))
@@ -42,7 +43,7 @@ def test_the_servo_rests_on_vss_at_ss(points):
 
 
 def test_the_servo_lifts_the_gates_and_x_at_ff(points):
-    thermal = 8.617333e-5 * (85 + 273.15)
+    thermal = thermal_voltage(85)
     for point in points["ff"]:
         assert point["g"] > 50e-3
         assert point["x"] >= 4 * thermal
@@ -50,6 +51,6 @@ def test_the_servo_lifts_the_gates_and_x_at_ff(points):
 
 def test_the_wide_swing_bias_keeps_the_lower_devices_near_5_vt(points):
     for corner, (celsius, _) in CONDITIONS.items():
-        thermal = 8.617333e-5 * (celsius + 273.15)
+        thermal = thermal_voltage(celsius)
         for point in points[corner]:
             assert 4 * thermal <= point["diode"] <= 8 * thermal, corner

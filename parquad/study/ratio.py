@@ -27,8 +27,8 @@ def deck(spec, sizing, corner, celsius, supply, currents):
     sense = netlist.device(spec.kit, "sense", "top top vdd vdd", sizing["benches"]["squarer"]["sense"])
     lines = ["* tl_loop swept to +-4 IB for the ratio study", *kits.model_lines(spec.kit, corner), f".temp {celsius}",
              cell, f"Ib vdd A {currents[0]:.6e}", "Iin 0 X 0", f"Vdd vdd 0 {supply}", "Vsense top D2 0", sense,
-             "V3 D3 0 0", "V4 D4 0 0", netlist.loop_instance(sizing["cells"]["tl_loop"]["ports"]), ".option gmin=1e-15", ".control",
-             "set wr_singlescale", "set wr_vecnames"]
+             "V3 D3 0 0", "V4 D4 0 0", netlist.loop_instance(sizing["cells"]["tl_loop"]["ports"]),
+             ".option gmin=1e-15", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ib in enumerate(currents, 1):
         step = 2 * SPAN * ib / (POINTS - 1)
         lines += [f"alter ib dc = {ib:.6e}", f"dc Iin {-SPAN * ib:.6e} {SPAN * ib + step / 2:.6e} {step:.6e}",
