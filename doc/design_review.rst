@@ -570,8 +570,8 @@ um (finding 51). We checked each finding against the sizing and the SKY130 netli
      - ``make ratio-study``, ``parquad size``.
    * - 54
      - The exact loops leave +-0.96 % between sine and triangle, and the trickle's error doubles.
-     - Both are in the sizing's closed-loop model. The SKY130 schematic's worst errors are 1.73 % (tt),
-       3.13 % (ss) and 3.26 % (ff), and the triangle reads about 2 % lower than the sine at each corner.
+     - Both are in the sizing's closed-loop model. The SKY130 schematic's worst errors are 1.40 % (tt),
+       3.08 % (ss) and 3.12 % (ff), and the triangle reads about 2 % lower than the sine at each corner.
      - ``accuracy`` bench on the SKY130 schematic (doc/results_schematic.md).
    * - 55
      - Start-up from an empty capacitor takes about twice as long.
@@ -608,7 +608,7 @@ netlist. The last column names what covers each finding now.
        about 90 to 112 mV, where the stand-in sink loses several percent of Iq, and the output falls by
        an estimated 9 % (sine) to 14 % (triangle).
      - The netlist's sink is the wide-swing cascoded copy (next section), and the accuracy bench on the
-       SG13G2 schematic at ff reads -1.37 % (sine) and +1.84 % (triangle) at 20 nA peak, worst 4.28 %.
+       SG13G2 schematic at ff reads -1.55 % (sine) and +1.72 % (triangle) at 20 nA peak, worst 3.83 %.
        The reviewer's fix (Mb ten times wider) was tried as a Ma ten times narrower in one-off
        operating points: G rose to 157 mV at ff and 26 mV at tt, and the ff reading at plus and minus
        10 nA of DC input moved by +9 to +12 %, which a new residual would have to take out. It was not
@@ -677,8 +677,8 @@ own figures, and where we read a figure off the netlist we say so.
        zero input the nmos copy into x runs 0.6 % (tt) and 1.4 % (ff) under its diode while the pmos
        copy runs 0.1 to 0.5 % over, a net 0.33 nA (tt) and 1.0 nA (ff) into x. A common offset into x
        and y lowers I2 + I5 by the same amount (DC input: 0.4 to 0.6 nA under sqrt(I^2 + 4 IB^2) at
-       tt). The accuracy bench still meets 5 % at ff (4.28 %), with ff at 20 nA reading 1.4 % high
-       and 1.8 % low. A higher servo floor cut the ff offset to 0.47 nA in one-off operating points,
+       tt). The accuracy bench still meets 5 % at ff (3.83 %), with ff at 20 nA reading 1.5 % high
+       and 1.7 % low. A higher servo floor cut the ff offset to 0.47 nA in one-off operating points,
        but it raises the ff readings, which already sit at the high edge of the spread, so it was not
        taken.
      - ``accuracy`` bench. Open, ``parquad:review:conveyor_offset``.
@@ -719,6 +719,26 @@ Checked and found to hold by the reviewer: Mn and Mp keep 161 mV or more at ss o
 top diode at 4.3 V_T at its least current at ff, the kick's sink leaking 0.12 pA into F when off at ff,
 no rest state with K low and F high while the F array is thick-oxide, the kick settling at zero input
 without sustained oscillation, and the supply current.
+
+Findings from later runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - What we did
+     - Covered by
+   * - 69
+     - The Monte Carlo row ran at tt only.
+     - signoff draws a row without corners at tt, so both configurations add ``mismatch_yield_ss_ff``.
+     - ``signoff run``; SG13G2 open.
+   * - 70
+     - At reltol 1e-3 the benches read up to 0.6 points optimistic at 20 nA peak.
+     - reltol 1e-4 at the 1 us step; residual and figures run again.
+     - ``tests/test_converter_netlist.py``.
 
 Departure from the plan
 -----------------------

@@ -187,6 +187,17 @@ def test_each_corner_writes_the_files_the_post_script_reads(sizing, spec, bench,
         assert names == {*post.DYNAMICS_WAVES.values(), post.DYNAMICS_STEP, post.DYNAMICS_STARTUP}
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("bench", benches.TRANSIENT)
+def test_every_transient_deck_runs_at_reltol_1e_4_with_a_1_us_step(kit, bench):
+    sizing = json.loads((ROOT / "build" / kit / "sizing.json").read_text())
+    deck = benches.transient(sizing, specs.read(ROOT / "specs" / f"{kit}.toml"), "test", bench)
+    options = re.findall(r"^\.option (.*)$", deck, re.M)
+    assert options == ["gmin=1e-15 reltol=1e-4"]
+    steps = {line.split()[1] for line in re.findall(r"^tran .*$", deck, re.M)}
+    assert steps == {"1e-06"}
+
+
 def test_every_run_is_a_whole_number_of_periods_and_holds_two_windows(sizing, spec):
     deck = benches.transient(sizing, spec, "test", "accuracy")
     period = 1 / spec.f_min_hz

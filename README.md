@@ -27,7 +27,7 @@ make check    # the same, then the unit tests and a whole signoff run; this is w
 
 Six targets outside CI renew the design documents: `make study` runs the loop topology study into `doc/tl_loop_study.md`, `make loop-table` runs the loop cell's squarer bench (`loop` on both kits) with `signoff sim` at every corner (schematic on both kits, extracted on SKY130) and writes `doc/tl_loop_table.md` and the loop-deviation table that the sizing reads, `make ratio-study` sweeps the loop past the bench's range for the divider-ratio study and writes `doc/ratio_study.md`, `make sense-study` compares the sense-path candidates on the squarer cell of both kits and writes `doc/sense_study.md`, `make converter-residual` runs the accuracy bench on each kit's schematic at every corner and writes the schematic's reading over the model's, which the sizing reads to centre its trim, and `make crossings` runs the accuracy and dynamics benches at the fast, hot, low-supply crossing and writes `doc/crossings.md`.
 
-Until the converter's cells are drawn, `signoff run signoff/rms_sky130.toml` runs every converter bench on the schematic at tt, ss and ff and the 40 mismatch runs at tt. With `-j 5` on an eight-core machine it took 2 minutes of wall time and 8.8 minutes of CPU time.
+Until the converter's cells are drawn, `signoff run signoff/rms_sky130.toml` runs every converter bench on the schematic at tt, ss and ff, and the 40 mismatch runs at tt for the specification's row and at ss and ff for the row `mismatch_yield_ss_ff` that the configuration adds, because `signoff` draws the samples of a row that names no corners at tt only. The transient benches run at gmin 1e-15 S and reltol 1e-4 with a 1 us step. With `-j 3` on an eight-core machine, beside the SG13G2 run, it took 5 minutes and 13 s of wall time and 15 minutes of CPU time; `signoff run signoff/rms_sg13g2.toml` took 7 minutes and 43 s and 23 minutes.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing it lists is signed off.
 

@@ -19,23 +19,23 @@ A run whose deck or post script failed, and a figure that is missing, count as f
 
 | Crossing | Bench | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|
-| ff hot low | accuracy | err_sine_20_pct | -2.723 % | abs <= 5 % | pass |
-| ff hot low | accuracy | err_sine_50_pct | -2.938 % | abs <= 5 % | pass |
-| ff hot low | accuracy | err_sine_100_pct | -2.554 % | abs <= 5 % | pass |
-| ff hot low | accuracy | err_triangle_20_pct | -0.9024 % | abs <= 5 % | pass |
-| ff hot low | accuracy | err_triangle_50_pct | -0.8583 % | abs <= 5 % | pass |
-| ff hot low | accuracy | err_triangle_100_pct | -0.8771 % | abs <= 5 % | pass |
-| ff hot low | accuracy | err_max_pct | 2.938 % | abs <= 5 % | pass |
-| ff hot low | dynamics | ripple_sine_pct | 0.3765 % | <= 1 % | pass |
-| ff hot low | dynamics | ripple_triangle_pct | 0.2684 % | <= 1 % | pass |
-| ff hot low | dynamics | ripple_pct | 0.3765 % | <= 1 % | pass |
-| ff hot low | dynamics | idd_ua | 0.7665 uA | <= 1.5 uA | pass |
-| ff hot low | dynamics | cap_dev_sine_pct | -10.46 % |  | no limit |
-| ff hot low | dynamics | cap_dev_triangle_pct | -16.44 % |  | no limit |
-| ff hot low | dynamics | cap_dev_pct | 16.44 % |  | no limit |
-| ff hot low | dynamics | settle_up_us | 1294 us |  | no limit |
-| ff hot low | dynamics | settle_down_us | 4739 us |  | no limit |
-| ff hot low | dynamics | startup_ms | 13.77 ms |  | no limit |
+| ff hot low | accuracy | err_sine_20_pct | -2.838 % | abs <= 5 % | pass |
+| ff hot low | accuracy | err_sine_50_pct | -2.599 % | abs <= 5 % | pass |
+| ff hot low | accuracy | err_sine_100_pct | -2.139 % | abs <= 5 % | pass |
+| ff hot low | accuracy | err_triangle_20_pct | -0.9415 % | abs <= 5 % | pass |
+| ff hot low | accuracy | err_triangle_50_pct | -0.859 % | abs <= 5 % | pass |
+| ff hot low | accuracy | err_triangle_100_pct | -0.4451 % | abs <= 5 % | pass |
+| ff hot low | accuracy | err_max_pct | 2.838 % | abs <= 5 % | pass |
+| ff hot low | dynamics | ripple_sine_pct | 0.3774 % | <= 1 % | pass |
+| ff hot low | dynamics | ripple_triangle_pct | 0.2689 % | <= 1 % | pass |
+| ff hot low | dynamics | ripple_pct | 0.3774 % | <= 1 % | pass |
+| ff hot low | dynamics | idd_ua | 0.7662 uA | <= 1.5 uA | pass |
+| ff hot low | dynamics | cap_dev_sine_pct | -10.47 % |  | no limit |
+| ff hot low | dynamics | cap_dev_triangle_pct | -16.43 % |  | no limit |
+| ff hot low | dynamics | cap_dev_pct | 16.43 % |  | no limit |
+| ff hot low | dynamics | settle_up_us | 1292 us |  | no limit |
+| ff hot low | dynamics | settle_down_us | 4710 us |  | no limit |
+| ff hot low | dynamics | startup_ms | 13.74 ms |  | no limit |
 
 ## Passive crossings
 

@@ -15,7 +15,7 @@ The converter's cells are netlisted from `build/<kit>/sizing.json` by `parquad b
 
 | Pin | Function |
 |---|---|
-| IIN | input current, held at about one pfet Vsg above VSS (0.56 to 0.84 V over the corners and plus or minus 100 nA of DC input in one-off operating points) |
+| IIN | input current, held at about one pfet Vsg above VSS (0.56 to 0.84 V over the corners and plus or minus 100 nA of DC input in one-off operating points). |
 | IOUT | output current into a load at mid-supply |
 | IBIAS | 45 nA sunk from the pin by the testbench |
 | VREF | unloaded replica of the input followers, for the mux's VBIAS |
@@ -31,47 +31,49 @@ Groups of equal units are one kit instance with `m` and `mult` set to the count.
 
 ## How the benches run
 
-The converter runs at m = 0.5, with the SKY130 loop at a quarter of its former device area and the conveyor's pmos units 2.74 times its nmos units (doc/sizing.md). All figures below come from `signoff run signoff/rms_sky130.toml -j 5` on the working tree of the commit that adds this note (2 minutes and 15 s of wall time, 9.5 minutes of CPU time), which runs every bench at schematic level because the converter has no layout yet. The same command on the tree that adds the SG13G2 section, with the loop port G tied to VSS in the SKY130 squarer, gave the same figures to the last printed digit. The squarer cell at ss and ff comes from `signoff sim signoff/rms_sky130.toml squarer --corner C --schematic`, because its row is held at tt only. Each transient starts from the sizing's operating point for its corner and amplitude, settles, and then prints a figure only if the mean output of its last two windows (each at least tau / 2 and a whole number of periods) agrees within 0.2 %.
+The converter runs at m = 0.5, with the SKY130 loop at a quarter of its former device area and the conveyor's pmos units 2.74 times its nmos units (doc/sizing.md). All figures below come from `signoff run signoff/rms_sky130.toml -j 3` on the tree of the commit that sets reltol to 1e-4 in the transient benches (5 minutes and 13 s of wall time and 15 minutes of CPU time, beside the SG13G2 run), which runs every bench at schematic level because the converter has no layout yet. The trim comes from the sizing with the schematic residual of `make converter-residual`, run at reltol 1e-4 on the same netlist before the trim moved. The squarer cell at ss and ff comes from `signoff sim signoff/rms_sky130.toml squarer --corner C --schematic`, because its row is held at tt only. Each transient starts from the sizing's operating point for its corner and amplitude, settles, and then prints a figure only if the mean output of its last two windows (each at least tau / 2 and a whole number of periods) agrees within 0.2 %.
 
 The input is driven through the mux's 1.5 pF from the sizing. The reference rms is that of the applied current, read from the same run.
+
+The benches set reltol to 1e-4 with a 1 us step, because at the default of 1e-3 the cases at 20 nA peak settle to another level.
 
 ## Results against the predictions
 
 | Row | Limit | tt | ss | ff | Prediction tt / ss / ff |
 |---|---|---|---|---|---|
-| relative error, worst of sine and triangle, 20 to 100 nA peak | 5 % | 1.73 % | 3.13 % | 3.26 % | model alone 2.26 / 1.83 / 3.10 % |
+| relative error, worst of sine and triangle, 20 to 100 nA peak | 5 % | 1.40 % | 3.08 % | 3.12 % | model alone 1.84 / 1.41 / 2.68 % |
 | ripple, 100 nA peak | 1 % | 0.48 % | 0.53 % | 0.38 % | 0.34 / 0.33 / 0.34 % |
 | supply current, 100 nA peak sine | 1.5 uA | 0.75 uA | 0.73 uA | 0.77 uA | 0.67 / 0.67 / 0.67 uA |
-| Monte Carlo, 40 runs within 8 % at 50 nA peak | 0.9 | 0.95 | | | p(run) 0.918 |
+| Monte Carlo, 40 runs within 8 % at 50 nA peak | 0.9 | 0.95 | 1.0 | 0.95 | p(run) 0.925 at tt |
 | squarer output against eq. 8 and eq. 14 | 10 % | 4.87 % | 5.23 % | 3.60 % | |
-| capacitance for 1 %, tool against ngspice | 10 % | 35.0 % (miss) | 42.0 % | 16.3 % | |
-| relative error, 10 to 500 nA peak (stretch) | 3 % | 2.54 % | 5.91 % | 3.17 % | |
-| settling after a step to 100 nA peak | | 1.22 ms | 1.22 ms | 1.30 ms | 1.15 / 1.17 / 1.16 ms |
-| settling after the step back to 20 nA peak | | 4.28 ms | 4.23 ms | 4.75 ms | 4.71 / 4.79 / 4.74 ms |
-| start-up from an empty capacitor, 20 nA peak sine | | 15.5 ms | 16.8 ms | 13.7 ms | 12.9 / 14.5 / 8.2 ms |
+| capacitance for 1 %, tool against ngspice | 10 % | 34.9 % (miss) | 42.0 % | 16.3 % | |
+| relative error, 10 to 500 nA peak (stretch) | 3 % | 2.66 % | 6.02 % | 3.12 % | |
+| settling after a step to 100 nA peak | | 1.21 ms | 1.21 ms | 1.29 ms | 1.15 / 1.17 / 1.15 ms |
+| settling after the step back to 20 nA peak | | 4.25 ms | 4.20 ms | 4.72 ms | 4.70 / 4.78 / 4.73 ms |
+| start-up from an empty capacitor, 20 nA peak sine | | 15.4 ms | 16.7 ms | 13.7 ms | 12.9 / 14.5 / 8.2 ms |
 
-The squarer and capacitor rows are held at tt only, and the Monte Carlo row at tt only. The settling and start-up figures have no limit in the specification. The relative-error prediction is the closed-loop model's before the schematic residual (doc/sense_path.md). With the residual, which comes from `make converter-residual` on the same netlist, the sizing's figures equal the run's.
+The squarer and capacitor rows are held at tt only. The specification's Monte Carlo row names no corners, and `signoff` then draws its samples at tt only, so both configurations add a row, `mismatch_yield_ss_ff`, that draws the same 40 seeds at ss and ff. The settling and start-up figures have no limit in the specification. The relative-error prediction is the closed-loop model's before the schematic residual (doc/sense_path.md). With the residual, which comes from `make converter-residual` on the same netlist, the sizing's figures equal the run's.
 
 ### Relative error by case
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| sine 20 nA | -1.13 % | 0.99 % | -3.00 % |
-| sine 50 nA | -1.73 % | -0.19 % | -3.26 % |
-| sine 100 nA | -1.48 % | -0.19 % | -2.89 % |
-| triangle 20 nA | 0.83 % | 3.13 % | -1.16 % |
-| triangle 50 nA | 0.27 % | 1.83 % | -1.09 % |
-| triangle 100 nA | 0.21 % | 1.55 % | -1.21 % |
+| sine 20 nA | -1.25 % | 0.88 % | -3.12 % |
+| sine 50 nA | -1.40 % | 0.14 % | -2.92 % |
+| sine 100 nA | -1.07 % | 0.22 % | -2.48 % |
+| triangle 20 nA | 0.78 % | 3.08 % | -1.21 % |
+| triangle 50 nA | 0.38 % | 1.99 % | -1.17 % |
+| triangle 100 nA | 0.64 % | 1.97 % | -0.78 % |
 
-A negative error is an output above the input's rms (eq. 28). Within a corner the error moves by at most 1.6 % from 20 to 100 nA peak, and the triangle reads about 2 % lower than the sine at every corner, which the single trim cannot take out. The exact loops alone give about 1 % of that at m = 0.5 (design review, finding 54). The spread between corners sets the worst case: ss reads low and ff high.
+A negative error is an output above the input's rms (eq. 28). Within a corner the error moves by at most 1.1 % from 20 to 100 nA peak, and the triangle reads about 2 % lower than the sine at every corner, which the single trim cannot take out. The exact loops alone give about 1 % of that at m = 0.5 (design review, finding 54). The spread between corners sets the worst case: ss reads low and ff high.
 
 ### The capacitor row
 
-The schematic ripples 0.48 % (sine) and 0.34 % (triangle) at 100 nA peak and tt with 19.9 pF of gates on F, against the tool's 0.34 %, and the row misses by 35.0 % at tt. At m = 1 half of the schematic's sine ripple was a term at f, not 2 f, which came from the input conveyor: Iin reaches x through one mirror and y through two, so the two loops see the input at slightly different times (doc/sense_path.md lists the three attempts made then). The split of the ripple into f and 2 f was not measured again at m = 0.5.
+The schematic ripples 0.48 % (sine) and 0.35 % (triangle) at 100 nA peak and tt with 19.9 pF of gates on F, against the tool's 0.34 %, and the row misses by 34.9 % at tt. At m = 1 half of the schematic's sine ripple was a term at f, not 2 f, which came from the input conveyor: Iin reaches x through one mirror and y through two, so the two loops see the input at slightly different times (doc/sense_path.md lists the three attempts made then). The split of the ripple into f and 2 f was not measured again at m = 0.5.
 
 ### Monte Carlo
 
-38 of the 40 runs at tt lie within 8 %, against 36. The errors run from -9.47 % to +4.65 % with a mean of -2.50 % and a sigma of 3.20 %. The sizing predicted a sigma of 4.27 %, a mean of -1.73 % and p(run) = 0.918, which gives 36.7 runs on average. A second draw outside CI (`signoff sim signoff/rms_sky130.toml mismatch --corner tt --schematic --seed 2`) gave 37 of 40, from -12.0 % to +6.87 %, with a mean of -1.58 % and a sigma of 4.25 %. That draw is a score beside the gated figure, not a gate. At m = 1 the same bench gave 28 of 40.
+The 40 runs meet the row at every corner: 38 lie within 8 % at tt, 40 at ss and 38 at ff, against 36. At tt the errors run from -9.11 % to +4.98 % with a mean of -2.16 % and a sigma of 3.24 %, at ss from -7.67 % to +6.50 % (mean -0.64 %, sigma 3.26 %) and at ff from -10.06 % to +3.14 % (mean -3.61 %, sigma 3.02 %). The mean follows each corner's trimmed reading of the 50 nA peak sine (-1.40, +0.14 and -2.92 %), so ff, which reads highest, has the least room in its low tail. The sizing predicts tt only: a sigma of 4.27 %, a mean of -1.40 % and p(run) = 0.925, which gives 37.0 runs on average. A second draw at tt outside CI (`signoff sim signoff/rms_sky130.toml mismatch --corner tt --schematic --seed 2`, on the same tree) gave 38 of 40, from -11.7 % to +7.18 %, with a mean of -1.24 % and a sigma of 4.29 %. That draw is a score beside the gated figure, not a gate. At m = 1 the same bench gave 28 of 40.
 
 ### Headroom
 
@@ -79,7 +81,7 @@ One-off operating points of this netlist at ss, 0 C and 1.71 V, with -100, 0 and
 
 ## Least margin
 
-Among the rows that the schematic meets, the relative error at ff has the least margin, 3.26 % against 5 % (sine, 50 nA peak), and then the error at ss, 3.13 % (triangle, 20 nA peak). The Monte Carlo row passes with two runs to spare at the fixed seed and one at seed 2.
+Among the rows that the schematic meets, the relative error at ff has the least margin, 3.12 % against 5 % (sine, 20 nA peak), and then the error at ss, 3.08 % (triangle, 20 nA peak). At the fixed seeds the Monte Carlo row passes with two runs to spare at tt and ff and four at ss.
 
 # SG13G2
 
@@ -102,40 +104,40 @@ The trickle chains are 3.2 times longer than their W/L gives, from one-off opera
 
 ## Results against the predictions
 
-All figures come from `signoff run signoff/rms_sg13g2.toml -j 4` on the tree of the commit that sets the kick's reference to two trickles (5 minutes of wall time), and the trim is centred on the schematic residual of the same netlist before the kick, from the accuracy bench at every corner (`python -m parquad.study.residual sg13g2` on three `signoff sim ... accuracy` runs).
+All figures come from `signoff run signoff/rms_sg13g2.toml -j 3` on the tree of the commit that sets reltol to 1e-4 in the transient benches (7 minutes and 43 s of wall time and 23 minutes of CPU time, beside the SKY130 run). The benches run as on SKY130, at gmin 1e-15 S and reltol 1e-4 with a 1 us step, and the trim is centred on the schematic residual of `make converter-residual`, run at reltol 1e-4 on the same netlist before the trim moved.
 
 | Row | Limit | tt | ss | ff | Prediction tt / ss / ff |
 |---|---|---|---|---|---|
-| relative error, worst of sine and triangle, 20 to 100 nA peak | 5 % | 4.15 % | 3.07 % | 4.28 % | with the residual 4.17 / 3.07 / 4.27 % |
-| ripple, 100 nA peak | 1 % | 0.83 % | 0.97 % | 0.53 % | 0.79 / 0.87 / 0.64 % |
+| relative error, worst of sine and triangle, 20 to 100 nA peak | 5 % | 4.10 % | 2.64 % | 3.83 % | with the residual 4.10 / 2.64 / 3.83 %, model alone 3.87 / 3.96 / 2.81 % |
+| ripple, 100 nA peak | 1 % | 0.83 % | 0.97 % | 0.53 % | 0.80 / 0.87 / 0.65 % |
 | supply current, 100 nA peak sine | 1.5 uA | 1.17 uA | 1.00 uA | 1.07 uA | 0.67 / 0.67 / 0.67 uA |
-| Monte Carlo, 40 runs within 8 % at 50 nA peak | 0.9 | 0.875 (miss) | | | p(run) 0.913 |
+| Monte Carlo, 40 runs within 8 % at 50 nA peak | 0.9 | 0.875 (miss) | 0.875 (miss) | 0.825 (miss) | p(run) 0.925 at tt |
 | squarer output against eq. 8 and eq. 14 | 10 % | 2.03 % | | | |
-| capacitance for 1 %, tool against ngspice | 10 % | 4.84 % | 17.95 % | 56.7 % | |
-| relative error, 10 to 500 nA peak (stretch) | 3 % | not settled | 5.22 % | 7.40 % | |
+| capacitance for 1 %, tool against ngspice | 10 % | 4.84 % | 17.9 % | 56.9 % | |
+| relative error, 10 to 500 nA peak (stretch) | 3 % | not settled | 5.53 % | 7.26 % | |
 | settling after a step to 100 nA peak | | 1.30 ms | 1.14 ms | 1.71 ms | 1.09 / 0.99 / 1.37 ms |
-| settling after the step back to 20 nA peak | | 5.60 ms | 4.69 ms | 7.88 ms | 4.48 / 4.07 / 5.71 ms |
-| start-up from an empty capacitor, 20 nA peak sine | | 4.2 ms | 2.8 ms | 6.8 ms | 11.3 / 12.1 / 9.3 ms (no kick in the model) |
+| settling after the step back to 20 nA peak | | 5.56 ms | 4.69 ms | 7.82 ms | 4.47 / 4.06 / 5.69 ms |
+| start-up from an empty capacitor, 20 nA peak sine | | 4.1 ms | 2.8 ms | 6.7 ms | 11.3 / 12.0 / 9.3 ms (no kick in the model) |
 
-The squarer, capacitor and Monte Carlo rows are held at tt only. The supply current reads 0.33 to 0.50 uA above the sizing's branch sum, which leaves out the level servo, the kick, the bias branches and the VREF replica; the difference was not split further. The stretch row misses most at 10 nA peak, where the loops run at 2.5 to 3.5 nA (7.4 % for the triangle at ff). At tt the 10 nA triangle did not settle within the bench's run: its last two windows differ by 0.225 % against 0.2 %, so the row prints no tt figure. With the kick's reference at four trickles the same run read 11.7 % at tt and -8.65 % at ff, where the kick held the output up (design review, finding 67).
+The squarer and capacitor rows are held at tt only, and the Monte Carlo row at tt, ss and ff through the added row `mismatch_yield_ss_ff`. The supply current reads 0.33 to 0.50 uA above the sizing's branch sum, which leaves out the level servo, the kick, the bias branches and the VREF replica; the difference was not split further. The stretch row misses most at 10 nA peak, where the loops run at 2.5 to 3.5 nA (7.26 % for the triangle at ff). At tt the 10 nA triangle did not settle within the bench's run: its last two windows differ by 0.212 % against 0.2 %, so the row prints no tt figure. With the kick's reference at four trickles, an earlier run of this bench read 11.7 % at tt and -8.65 % at ff, where the kick held the output up (design review, finding 67).
 
 ### Relative error by case
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| sine 20 nA | 0.66 % | -1.69 % | -1.37 % |
-| sine 50 nA | -2.95 % | -3.07 % | -4.12 % |
-| sine 100 nA | -3.52 % | -3.01 % | -4.28 % |
-| triangle 20 nA | 4.15 % | 0.92 % | 1.84 % |
-| triangle 50 nA | -0.42 % | -0.98 % | -1.82 % |
-| triangle 100 nA | -1.54 % | -1.12 % | -2.41 % |
+| sine 20 nA | 0.53 % | -1.27 % | -1.55 % |
+| sine 50 nA | -2.64 % | -2.64 % | -3.83 % |
+| sine 100 nA | -3.08 % | -2.60 % | -3.83 % |
+| triangle 20 nA | 4.10 % | 1.32 % | 1.72 % |
+| triangle 50 nA | -0.33 % | -0.57 % | -1.76 % |
+| triangle 100 nA | -1.08 % | -0.72 % | -1.95 % |
 
-Within a corner the reading rises with amplitude by 3 to 6 %, and the triangle reads about 3.5 % lower than the sine at 20 nA peak. One-off operating points with DC input show the same trend (10 nA reads 2.7 % high and 70 nA 8.8 % high at tt), so it is a static gain that grows with level rather than a pole; its source was not found. The trim sits at the centre of the whole spread, -4.28 % to +4.15 %, which puts the Monte Carlo point (sine, 50 nA, tt) at -2.95 %.
+Within a corner the reading rises with amplitude by 1.3 to 5.2 %, and the triangle reads 2.6 to 3.6 % lower than the sine at 20 nA peak. One-off operating points with DC input show the same trend (10 nA reads 2.7 % high and 70 nA 8.8 % high at tt), so it is a static gain that grows with level rather than a pole; its source was not found. The trim sits at the centre of the whole spread, -3.83 % to +4.10 %, which puts the Monte Carlo point (sine, 50 nA) at -2.64 % at tt and ss and -3.83 % at ff.
 
 ### Monte Carlo
 
-35 of the 40 runs at tt lie within 8 %, against 36. The errors run from -15.2 % to +4.4 % with a mean of -3.81 % and a sigma of 4.28 %. The sizing predicted a mean of -2.94 %, a sigma of 3.69 % and p(run) = 0.913. The mean is the trim's offset at this point of the spread: centred on the Monte Carlo point alone, the trim would move every case by about +2.95 % and put the triangle at 20 nA peak and tt at about +7.1 %, so the row is listed as a miss in `signoff/pending` with this figure. A second draw outside CI (`signoff sim signoff/rms_sg13g2.toml mismatch --corner tt --schematic --seed 2`) gave 36 of 40, from -15.6 % to +6.0 %, with a mean of -2.20 % and a sigma of 4.89 %. That draw is a score beside the gated figure, not a gate.
+The row misses at every corner: 35 of the 40 runs lie within 8 % at tt and at ss and 33 at ff, against 36. At tt the errors run from -14.9 % to +4.71 % with a mean of -3.49 % and a sigma of 4.28 %, at ss from -15.5 % to +4.78 % (mean -3.49 %, sigma 4.38 %) and at ff from -14.5 % to +2.63 % (mean -4.62 %, sigma 3.82 %). The sizing predicted a mean of -2.64 %, a sigma of 3.69 % and p(run) = 0.925 at tt. The mean is the trim's offset at this point of the spread: centred on the Monte Carlo point alone, the trim would move every case by about +2.64 % and put the triangle at 20 nA peak and tt at about +6.7 %, so the row is listed as a miss in `signoff/pending` with these figures. A second draw at tt outside CI (`signoff sim signoff/rms_sg13g2.toml mismatch --corner tt --schematic --seed 2`, on the same tree) gave 36 of 40, from -15.3 % to +6.41 %, with a mean of -1.88 % and a sigma of 4.91 %. That draw is a score beside the gated figure, not a gate.
 
 ## Least margin
 
-Among the rows that the SG13G2 schematic meets, the ripple at ss has the least margin, 0.97 % against 1 %, and then the relative error at ff, 4.28 % against 5 % (sine, 100 nA peak).
+Among the rows that the SG13G2 schematic meets, the ripple at ss has the least margin, 0.97 % against 1 %, and then the relative error at tt, 4.10 % against 5 % (triangle, 20 nA peak).
