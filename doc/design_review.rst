@@ -739,6 +739,10 @@ Findings from later runs
      - At reltol 1e-3 the benches read up to 0.6 points optimistic at 20 nA peak.
      - reltol 1e-4 at the 1 us step; residual and figures run again.
      - ``tests/test_converter_netlist.py``.
+   * - 71
+     - The error figures hold only at 20 kHz, 1.5 pF on IIN and gmin 1e-15 S, unstated.
+     - The README and doc/results_schematic.md state them.
+     - Documents only.
 
 Departure from the plan
 -----------------------

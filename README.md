@@ -2,7 +2,7 @@
 
 Parquad sizes, draws and signs off weak-inversion translinear blocks on open PDKs. Its first product is a current-mode true RMS-to-DC converter and the 4:1 current-input mux in front of it, on SKY130 and SG13G2, re-targeted from a short spec file (`specs/<kit>.toml`). Every device size comes from the design equations in `parquad/sizing`, and the netlists, benches and layouts are generated from `build/<kit>/sizing.json`, never from a hand-typed number.
 
-This tree holds the first cell, the translinear loop `tl_loop`, on both kits: on SKY130 from sizing through layout and sign-off, on SG13G2 sized and simulated at schematic level. `doc/tl_loop.md` describes the cell and the study that chose it. The whole converter is sized from the equations on both kits, with its design study and predictions in `doc/sizing.md`. On both kits its cells (`input_stage`, `squarer`, `lp_filter` and the top cell `rms_converter`) are netlisted from the sizing through the same generator, and every converter bench runs on them at schematic level, with the figures beside the sizing's predictions in `doc/results_schematic.md`. Each kit's device table and design choices sit in one module, `parquad/kits/sky130.py` or `parquad/kits/sg13g2.py`. Both loops of the squarer share one sense diode, whose choice and checks `doc/sense_path.md` describes. On SG13G2 three parts are switched on by that kit's data: a level servo on the loops' pmos gates, a wide-swing bias for the conveyor's nmos cascodes and a start-up kick on the averaging node (`doc/results_schematic.md`). The layouts other than SKY130's `tl_loop` and the mux are listed as open in `signoff/pending`.
+This tree holds the first cell, the translinear loop `tl_loop`, on both kits: on SKY130 from sizing through layout and sign-off, on SG13G2 sized and simulated at schematic level. `doc/tl_loop.md` describes the cell and the study that chose it. The whole converter is sized from the equations on both kits, with its design study and predictions in `doc/sizing.md`. On both kits its cells (`input_stage`, `squarer`, `lp_filter` and the top cell `rms_converter`) are netlisted from the sizing through the same generator, and every converter bench runs on them at schematic level, with the figures beside the sizing's predictions in `doc/results_schematic.md`. Every figure is taken at 20 kHz, the specification's f_min. On SKY130 the input conveyor's gain falls above it, so the converter reads low at higher frequencies, and the relative-error row is held at 20 kHz only. On SG13G2 the relative-error row is held at 20 kHz only. Each kit's device table and design choices sit in one module, `parquad/kits/sky130.py` or `parquad/kits/sg13g2.py`. Both loops of the squarer share one sense diode, whose choice and checks `doc/sense_path.md` describes. On SG13G2 three parts are switched on by that kit's data: a level servo on the loops' pmos gates, a wide-swing bias for the conveyor's nmos cascodes and a start-up kick on the averaging node (`doc/results_schematic.md`). The layouts other than SKY130's `tl_loop` and the mux are listed as open in `signoff/pending`.
 
 ## Use
 

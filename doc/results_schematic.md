@@ -15,7 +15,7 @@ The converter's cells are netlisted from `build/<kit>/sizing.json` by `parquad b
 
 | Pin | Function |
 |---|---|
-| IIN | input current, held at about one pfet Vsg above VSS (0.56 to 0.84 V over the corners and plus or minus 100 nA of DC input in one-off operating points). |
+| IIN | input current, held at about one pfet Vsg above VSS (0.56 to 0.84 V over the corners and plus or minus 100 nA of DC input in one-off operating points). The figures hold with 1.5 pF on IIN in total, counting the pad, the ESD diodes, the mux and the sensor. More capacitance lowers the reading. |
 | IOUT | output current into a load at mid-supply |
 | IBIAS | 45 nA sunk from the pin by the testbench |
 | VREF | unloaded replica of the input followers, for the mux's VBIAS |
@@ -33,9 +33,9 @@ Groups of equal units are one kit instance with `m` and `mult` set to the count.
 
 The converter runs at m = 0.5, with the SKY130 loop at a quarter of its former device area and the conveyor's pmos units 2.74 times its nmos units (doc/sizing.md). All figures below come from `signoff run signoff/rms_sky130.toml -j 3` on the tree of the commit that sets reltol to 1e-4 in the transient benches (5 minutes and 13 s of wall time and 15 minutes of CPU time, beside the SG13G2 run), which runs every bench at schematic level because the converter has no layout yet. The trim comes from the sizing with the schematic residual of `make converter-residual`, run at reltol 1e-4 on the same netlist before the trim moved. The squarer cell at ss and ff comes from `signoff sim signoff/rms_sky130.toml squarer --corner C --schematic`, because its row is held at tt only. Each transient starts from the sizing's operating point for its corner and amplitude, settles, and then prints a figure only if the mean output of its last two windows (each at least tau / 2 and a whole number of periods) agrees within 0.2 %.
 
-The input is driven through the mux's 1.5 pF from the sizing. The reference rms is that of the applied current, read from the same run.
+The input is driven through the mux's 1.5 pF from the sizing. The reference rms is that of the applied current, read from the same run. Every figure is taken at 20 kHz, the specification's f_min. The input conveyor's gain falls above it, so the converter reads low at higher frequencies, and the relative-error row is held at 20 kHz only.
 
-The benches set reltol to 1e-4 with a 1 us step, because at the default of 1e-3 the cases at 20 nA peak settle to another level.
+The benches set ngspice's gmin to 1e-15 S, because the default of 1e-12 S across every junction leaks part of the nA currents at 85 C and moves the readings. They set reltol to 1e-4 with a 1 us step, because at the default of 1e-3 the cases at 20 nA peak settle to another level.
 
 ## Results against the predictions
 
@@ -104,7 +104,7 @@ The trickle chains are 3.2 times longer than their W/L gives, from one-off opera
 
 ## Results against the predictions
 
-All figures come from `signoff run signoff/rms_sg13g2.toml -j 3` on the tree of the commit that sets reltol to 1e-4 in the transient benches (7 minutes and 43 s of wall time and 23 minutes of CPU time, beside the SKY130 run). The benches run as on SKY130, at gmin 1e-15 S and reltol 1e-4 with a 1 us step, and the trim is centred on the schematic residual of `make converter-residual`, run at reltol 1e-4 on the same netlist before the trim moved.
+All figures come from `signoff run signoff/rms_sg13g2.toml -j 3` on the tree of the commit that sets reltol to 1e-4 in the transient benches (7 minutes and 43 s of wall time and 23 minutes of CPU time, beside the SKY130 run). The benches run as on SKY130, at gmin 1e-15 S and reltol 1e-4 with a 1 us step, and the trim is centred on the schematic residual of `make converter-residual`, run at reltol 1e-4 on the same netlist before the trim moved. The relative-error row is held at 20 kHz only. The figures hold with 1.5 pF on IIN in total, counting the pad, the ESD diodes, the mux and the sensor.
 
 | Row | Limit | tt | ss | ff | Prediction tt / ss / ff |
 |---|---|---|---|---|---|
