@@ -736,7 +736,8 @@ Findings from later runs
      - signoff draws a row without corners at tt, so both configurations add ``mismatch_yield_ss_ff``.
      - ``signoff run``; SG13G2 open.
    * - 70
-     - At reltol 1e-3 the benches read up to 0.6 points optimistic at 20 nA peak.
+     - At reltol 1e-3 the SKY130 20 nA sine read -3.00 % at ff; ``make converter-residual`` at 1e-4
+       gave -3.54 %.
      - reltol 1e-4 at the 1 us step; residual and figures run again.
      - ``tests/test_converter_netlist.py``.
    * - 71
